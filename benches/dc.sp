@@ -1,0 +1,42 @@
+Gelroot DC operating points over load
+.param vdd=1.2
+
+* SOURCES
+Vsup vsup 0 {vdd}
+Rsup vsup vin 0.5
+Vref vrefs 0 1.0
+Rref vrefs vref 10k
+Ibias vin ibias 10u
+Rbias vin ibias 1meg
+Iload vout 0 0
+
+xdut vin vout vref ibias 0 gelroot_ldo
+
+.nodeset v(vout)=1.0 v(xdut.x)=0.5 v(xdut.xloops.vg)=0.6
+
+* Each sweep point is an operating point started from the one before, and
+* 0, 50 uA, 0.5 mA and 5 mA all fall on the 50 uA grid. The sweep runs one
+* step past 5 mA, since a measure exactly at its end is out of interval.
+.dc Iload 0 5.05m 50u
+
+.control
+run
+meas dc vout_0 find v(vout) at=0
+meas dc vout_50u find v(vout) at=50u
+meas dc vout_500u find v(vout) at=500u
+meas dc vout_5m find v(vout) at=5m
+meas dc vout_high max v(vout) from=50u to=5m
+meas dc vout_low min v(vout) from=50u to=5m
+meas dc vx_5ma find v(xdut.x) at=5m
+let vout = vout_0
+print vout
+let vout = vout_50u
+print vout
+let vout = vout_500u
+print vout
+let vout = vout_5m
+print vout
+let load_reg_mv = (vout_high - vout_low) * 1000
+print load_reg_mv
+.endc
+.end

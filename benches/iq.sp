@@ -1,0 +1,27 @@
+Gelroot quiescent current at no load
+.param vdd=1.2
+
+* SOURCES
+Vsup vsup 0 {vdd}
+Rsup vsup vin 0.5
+Vref vrefs 0 1.0
+Rref vrefs vref 10k
+Ibias vin ibias 10u
+Rbias vin ibias 1meg
+
+xdut vin vout vref ibias 0 gelroot_ldo
+
+.nodeset v(vout)=1.0 v(xdut.x)=0.6 v(xdut.xloops.vg)=0.7
+
+* The current is averaged over a settled stretch of a transient, because an
+* operating point can sit in a state the circuit never reaches by itself.
+.tran 10n 20u 0 50n
+
+.control
+run
+meas tran isup avg i(Vsup) from=15u to=20u
+meas tran vout_iq avg v(vout) from=15u to=20u
+let iq_ua = -isup * 1e6
+print iq_ua
+.endc
+.end

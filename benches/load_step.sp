@@ -1,0 +1,30 @@
+Gelroot load step, 50 uA to 5 mA and back
+.param vdd=1.2
+
+* SOURCES
+Vsup vsup 0 {vdd}
+Rsup vsup vin 0.5
+Vref vrefs 0 1.0
+Rref vrefs vref 10k
+Ibias vin ibias 10u
+Rbias vin ibias 1meg
+Iload vout 0 pwl(0 50u 2u 50u 2.001u 5m 4u 5m 4.001u 50u)
+
+xdut vin vout vref ibias 0 gelroot_ldo
+
+.nodeset v(vout)=1.0 v(xdut.x)=0.5 v(xdut.xloops.vg)=0.6
+
+.tran 0.2n 6u 0 0.2n
+
+.control
+run
+meas tran vout_before avg v(vout) from=1.5u to=2u
+meas tran vout_low min v(vout) from=2u to=4u
+meas tran vout_loaded avg v(vout) from=3.5u to=4u
+meas tran vout_high max v(vout) from=4u to=6u
+let undershoot_mv = (vout_before - vout_low) * 1000
+let overshoot_mv = (vout_high - vout_loaded) * 1000
+print undershoot_mv
+print overshoot_mv
+.endc
+.end

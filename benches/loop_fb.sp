@@ -1,0 +1,44 @@
+Gelroot accuracy loop gain, broken at the VOUT sense input
+.param vdd=1.2
+.param iload=0
+
+* SOURCES
+Vsup vsup 0 {vdd}
+Rsup vsup vin 0.5
+Vref vrefs 0 1.0
+Rref vrefs vref 10k
+Ibias vin ibias 10u
+Rbias vin ibias 1meg
+Iload vout 0 {iload}
+
+* BREAK AT VFB
+* Vbreak carries the voltage injection into the amplifier's sense input,
+* Ibreak the current injection into VOUT. Only one of them is on in each run.
+Vbreak vfb vout dc 0 ac 1
+Ibreak 0 vout dc 0 ac 0
+
+xdut vin vout vref ibias 0 x x vrep vrep vfb gelroot_loops
+
+.nodeset v(vout)=1.0 v(x)={0.5-20*iload} v(xdut.vg)={0.6-20*iload}
+
+.control
+save v(vout) v(vfb) i(vbreak)
+op
+let vout_op = v(vout)
+print vout_op
+
+* VOLTAGE INJECTION
+ac dec 20 1 10G
+let tv = -v(vout)/v(vfb)
+
+* CURRENT INJECTION
+alter vbreak acmag = 0
+alter ibreak acmag = 1
+ac dec 20 1 10G
+let ti = -(1 + i(vbreak))/i(vbreak)
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_fb.dat t
+.endc
+.end

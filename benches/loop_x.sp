@@ -1,0 +1,64 @@
+Gelroot fast loop gain, broken at X
+.param vdd=1.2
+.param iload=0
+
+* SOURCES
+Vsup vsup 0 {vdd}
+Rsup vsup vin 0.5
+Vref vrefs 0 1.0
+Rref vrefs vref 10k
+Ibias vin ibias 10u
+Rbias vin ibias 1meg
+Iload vout 0 {iload}
+
+* BREAK AT X
+* Vbreak carries the voltage injection into the buffer side, Ibreak the
+* current injection into the FVF side. Only one of them is on in each run.
+* The pulse on Ibreak kicks the closed loop in the transient at the end.
+Vbreak xbuf x dc 0 ac 1
+Ibreak 0 x dc 0 ac 0 pulse(0 20u 50n 1n 1n 20n 1)
+
+* Holds VOUT for the impedance run only. It stays at zero for the loop runs,
+* since a capacitor does not move the operating point.
+Chold vout 0 0
+
+xdut vin vout vref ibias 0 x xbuf vrep vrep vout gelroot_loops
+
+.nodeset v(vout)=1.0 v(x)={0.5-20*iload} v(xdut.vg)={0.6-20*iload}
+
+.control
+save v(vout) v(x) v(xbuf) i(vbreak)
+op
+let vout_op = v(vout)
+print vout_op
+
+* VOLTAGE INJECTION
+ac dec 20 1 10G
+let tv = -v(x)/v(xbuf)
+
+* CURRENT INJECTION
+alter vbreak acmag = 0
+alter ibreak acmag = 1
+ac dec 20 1 10G
+let ti = -(1 + i(vbreak))/i(vbreak)
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_x.dat t
+
+* X IMPEDANCE, VOUT HELD
+alter chold = 1
+ac dec 20 1 10G
+let zx = v(x)
+wrdata loop_x_zx.dat zx
+
+* CLOSED-LOOP KICK
+* The X break leaves the local loop through b1's source closed, so the opened
+* circuit can have right-half-plane poles. The ring-down of the closed loop
+* then shows whether the Nyquist count comes out right.
+alter chold = 0
+tran 1n 3u 0 1n
+meas tran ring_early pp v(vout) from=100n to=600n
+meas tran ring_late pp v(vout) from=2.5u to=3u
+.endc
+.end

@@ -1,0 +1,32 @@
+Gelroot supply rejection at 5 mA
+.param vdd=1.2
+
+* SOURCES
+Vsup vsup 0 dc {vdd} ac 1
+Rsup vsup vin 0.5
+Vref vrefs 0 1.0
+Rref vrefs vref 10k
+Ibias vin ibias 10u
+Rbias vin ibias 1meg
+Iload vout 0 5m
+
+xdut vin vout vref ibias 0 gelroot_ldo
+
+.nodeset v(vout)=1.0 v(xdut.x)=0.4 v(xdut.xloops.vg)=0.5
+
+.control
+op
+let vout_op = v(vout)
+print vout_op
+* A regulator far from 1.00 V is in a wrong state, and its small-signal
+* figures would mean nothing, so none are printed. The sweep runs past 10 GHz,
+* since a measure exactly at its end is out of interval.
+if abs(vout_op - 1.0) le 0.1
+  ac dec 20 1 12G
+  let psr_db = db(v(vin)) - db(v(vout))
+  meas ac psr_min_db min psr_db from=1 to=2e9
+  meas ac psr_10ghz_db find psr_db at=10e9
+  meas ac f_psr_min_hz when psr_db=psr_min_db
+end
+.endc
+.end

@@ -1,0 +1,26 @@
+Gelroot start-up on a 10 us supply ramp
+.param vdd=1.2
+.param iload=0
+
+* SOURCES
+Vsup vsup 0 pwl(0 0 10u {vdd})
+Rsup vsup vin 0.5
+Vref vrefs 0 1.0
+Rref vrefs vref 10k
+Ibias vin ibias 10u
+Rbias vin ibias 1meg
+* The load is a resistor, which draws {iload} at 1.00 V.
+Rload vout 0 {1 / max(iload, 1e-9)}
+
+xdut vin vout vref ibias 0 gelroot_ldo
+
+.tran 10n 50u 0 20n
+
+.control
+run
+meas tran vout_30us find v(vout) at=30u
+meas tran vout_final avg v(vout) from=48u to=50u
+let settle_error_pct = abs(vout_30us - vout_final) / vout_final * 100
+print settle_error_pct
+.endc
+.end

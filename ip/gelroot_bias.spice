@@ -1,0 +1,24 @@
+.subckt gelroot_bias VIN IBIAS VBN VBP VCP VSS
+
+* VBN
+* The diode sits on VBN and IBIAS reaches it through a short resistor, because
+* the two ports are separate nets. The drop is a few mV at the pin only.
+XRIN IBIAS VBN VSS rppd w=1u l=2u b=0                       ; about 0.6 kohm, carries no gate current
+XMN0 VBN VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1            ; VBN unit, 10 uA
+
+* VBP
+* Two VBN units in series give half the unit current. A single 1 um wide
+* device strays by 8% over corners from the narrow-width effect, the stack by 3%.
+XMN1A VBP VBN NP VSS sg13_lv_nmos w=2u l=1u ng=1            ; stacked units, 5 uA
+XMN1B NP VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1            ; stacked units, 5 uA
+XMP1 VBP VBP VIN VIN sg13_lv_pmos w=2u l=1u ng=1            ; VBP unit at 5 uA
+
+* VCP
+* The resistor drop sets the Vsd of the ea folding sources, about 0.27 V, and
+* the diode copies the current density of the ea cascodes so their Vsg cancels.
+XMN2A VCP VBN NC VSS sg13_lv_nmos w=2u l=1u ng=1            ; stacked units, 5 uA
+XMN2B NC VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1            ; stacked units, 5 uA
+XRCP VIN RCP VSS rppd w=0.5u l=100u b=0                     ; 51 kohm, 0.27 V at 5 uA
+XMP2 VCP VCP RCP VIN sg13_lv_pmos w=10u l=0.5u ng=1         ; ea cascode W and current, both x1.25
+
+.ends gelroot_bias

@@ -1,0 +1,29 @@
+.subckt gelroot_buffer VIN VOUT X VG VSS
+
+* MAIN PATH
+* b1 carries 270 uA at 5 mA, ss, -40 C with X at 0.33 V and N1 at 0.68 V
+XB1 N1 X VOUT VOUT sg13_lv_pmos w=32u l=0.13u ng=4
+* mirror unit at 0.2u for a lower threshold than 0.13u, so N1 leaves b1 room
+XN1 N1 N1 VSS VSS sg13_lv_nmos w=6u l=0.2u ng=1
+* M = 12 units; the X headroom at the slow corner sets M against b1's width
+XN2 VG N1 VSS VSS sg13_lv_nmos w=72u l=0.2u ng=12
+
+* START PATH
+* b1s alone pulls the pass device past 5 mA with X at 0 V and VOUT at 0.5 V,
+* at ss and both temperatures
+XB1S S X VIN VIN sg13_lv_pmos w=1.2u l=0.13u ng=1
+* start mirror input, wide enough to leave b1s 0.4 V at 1.15 V
+XN3 S S VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+* 14 units against XN3
+XN4 VG S VSS VSS sg13_lv_nmos w=56u l=0.13u ng=14
+* XN5 shorts the start mirror once VOUT is up. b1s has the whole of VIN - X as
+* gate drive and would otherwise take a large share of the buffer's gm at
+* 5 mA, and at ff, 125 C with no load it alone would push more than I_F
+* into VOUT. It stays weak below VOUT = 0.6 V, where b1 cannot yet start.
+XN5 S VOUT VSS VSS sg13_lv_nmos w=0.65u l=0.13u ng=1
+
+* DIODE
+* a third of the pass device, 34 of its 8u fingers
+XD1 VG VG VIN VIN sg13_lv_pmos w=272u l=0.13u ng=34
+
+.ends gelroot_buffer

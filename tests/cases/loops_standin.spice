@@ -1,0 +1,45 @@
+* Ideal stand-in for gelroot_loops, written by hand to test the loop benches
+* without the PDK. Each break pair closes a loop of ideal transconductors and
+* R-C nodes whose gain tests/test_measure.py computes in closed form from the
+* values below, so every value stays a plain number.
+.subckt gelroot_loops VIN VOUT VREF IBIAS VSS X XBUF VREP VREPEA VFB
+
+* REFERENCES
+Eone one VSS VREF VSS 1
+Vhalf half VSS 0.5
+Rin VIN VSS 1e5
+Rbias IBIAS VSS 5e4
+
+* FAST LOOP
+* VOUT and VSET steer the X current as the common-gate device does, so the
+* loop through X also carries VSET to VOUT.
+Ro VOUT one 2e3
+Co VOUT VSS 100e-12
+G8 half X VOUT VSET 1e-3
+Rx X half 20e3
+Cx X VSS 50e-15
+Rxb XBUF half 1e9
+Cxb XBUF VSS 20e-15
+Gb vg half XBUF half 0.5e-3
+Rg vg half 5e3
+Cg vg VSS 0.2e-12
+Gp one VOUT vg half 0.5e-3
+
+* ACCURACY LOOP
+Rf VFB one 2e3
+Cf VFB VSS 20e-15
+Ge VSET one VFB one 60e-6
+Rs VSET one 10e6
+Cs VSET VSS 3e-12
+
+* REPLICA LOOP
+* Gr sets the DC gain to exactly 1/3.
+Rr VREP one 10e3
+Cr VREP VSS 1e-12
+Rre VREPEA one 10e3
+Cre VREPEA VSS 10e-15
+Gw w half VREPEA one 1e-4
+Rw w half 10e3
+Cw w VSS 1e-12
+Gr one VREP w half 6.66666666667e-05
+.ends gelroot_loops
