@@ -12,7 +12,8 @@ Iload vout 0 0
 
 xdut vin vout vref ibias 0 gelroot_ldo
 
-.nodeset v(vout)=1.0 v(xdut.x)=0.5 v(xdut.xloops.vg)=0.6
+.nodeset v(vout)=1.0 v(xdut.x)=0.72 v(xdut.xloops.vg)=0.86 v(xdut.xloops.vset)=0.5
++ v(xdut.xloops.xbuffer.n1)=0.28
 
 * Each sweep point is an operating point started from the one before, and
 * 0, 50 uA, 0.5 mA and 5 mA all fall on the 50 uA grid. The sweep runs one

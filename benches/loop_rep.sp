@@ -19,7 +19,8 @@ Ibreak 0 vrep dc 0 ac 0
 
 xdut vin vout vref ibias 0 x x vrep vrepea vout gelroot_loops
 
-.nodeset v(vout)=1.0 v(x)={0.5-20*iload} v(xdut.vg)={0.6-20*iload}
+.nodeset v(vout)=1.0 v(x)={0.72-51*iload} v(xdut.vg)={0.86-45*iload} v(xdut.vset)=0.5
++ v(xdut.xbuffer.n1)={0.28+58*iload}
 
 .control
 save v(vout) v(vrep) v(vrepea) i(vbreak)

@@ -12,7 +12,8 @@ Iload vout 0 5m
 
 xdut vin vout vref ibias 0 gelroot_ldo
 
-.nodeset v(vout)=1.0 v(xdut.x)=0.4 v(xdut.xloops.vg)=0.5
+.nodeset v(vout)=1.0 v(xdut.x)=0.46 v(xdut.xloops.vg)=0.63 v(xdut.xloops.vset)=0.5
++ v(xdut.xloops.xbuffer.n1)=0.57
 
 .control
 op
@@ -26,7 +27,6 @@ if abs(vout_op - 1.0) le 0.1
   let psr_db = db(v(vin)) - db(v(vout))
   meas ac psr_min_db min psr_db from=1 to=2e9
   meas ac psr_10ghz_db find psr_db at=10e9
-  meas ac f_psr_min_hz when psr_db=psr_min_db
 end
 .endc
 .end

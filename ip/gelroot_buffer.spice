@@ -5,8 +5,8 @@
 XB1 N1 X VOUT VOUT sg13_lv_pmos w=32u l=0.13u ng=4
 * mirror unit at 0.2u for a lower threshold than 0.13u, so N1 leaves b1 room
 XN1 N1 N1 VSS VSS sg13_lv_nmos w=6u l=0.2u ng=1
-* M = 12 units; the X headroom at the slow corner sets M against b1's width
-XN2 VG N1 VSS VSS sg13_lv_nmos w=72u l=0.2u ng=12
+* M = 9 units; with K = 4 the product K M of 36 keeps b1 at its X headroom
+XN2 VG N1 VSS VSS sg13_lv_nmos w=54u l=0.2u ng=9
 
 * START PATH
 * b1s alone pulls the pass device past 5 mA with X at 0 V and VOUT at 0.5 V,
@@ -23,7 +23,8 @@ XN4 VG S VSS VSS sg13_lv_nmos w=56u l=0.13u ng=14
 XN5 S VOUT VSS VSS sg13_lv_nmos w=0.65u l=0.13u ng=1
 
 * DIODE
-* a third of the pass device, 34 of its 8u fingers
-XD1 VG VG VIN VIN sg13_lv_pmos w=272u l=0.13u ng=34
+* a quarter of the pass device, 26 of its 8u fingers; K = 4 rather than 3 cuts
+* the idle current of d1, and the no-load VG pole stays ten times above UGF1
+XD1 VG VG VIN VIN sg13_lv_pmos w=208u l=0.13u ng=26
 
 .ends gelroot_buffer

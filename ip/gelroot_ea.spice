@@ -13,13 +13,13 @@ XMF2 FB VFB TAIL VSS sg13_lv_nmos w=2u l=2u ng=1             ; unit, 4 um^2 for 
 XMF3 FB VFB TAIL VSS sg13_lv_nmos w=2u l=2u ng=1             ; unit, 4 um^2 for matching
 
 * TAIL
-XMT TAIL VBN VSS VSS sg13_lv_nmos w=2.8u l=1u ng=1           ; 16 uA, W trimmed for its Vds against the VBN diode
+XMT TAIL VBN VSS VSS sg13_lv_nmos w=2.1u l=1u ng=1           ; 12 uA, W trimmed for its Vds against the VBN diode
 
 * FOLDING SOURCES
 * L is 2 um rather than the 1 um of the VBP unit to reach 10 um^2 for
-* matching. W is set for 12 uA at the Vsd that VCP leaves them.
-XMSA FA VBP VIN VIN sg13_lv_pmos w=10.6u l=2u ng=1           ; 12 uA, 21 um^2 for matching
-XMSB FB VBP VIN VIN sg13_lv_pmos w=10.6u l=2u ng=1           ; 12 uA, 21 um^2 for matching
+* matching. W is set for 10 uA at the Vsd that VCP leaves them.
+XMSA FA VBP VIN VIN sg13_lv_pmos w=8.8u l=2u ng=1            ; 10 uA, 18 um^2 for matching
+XMSB FB VBP VIN VIN sg13_lv_pmos w=8.8u l=2u ng=1            ; 10 uA, 18 um^2 for matching
 
 * CASCODES
 XMCA MA VCP FA VIN sg13_lv_pmos w=8u l=0.5u ng=1              ; 4 uA, density of the VCP diode
@@ -36,6 +36,10 @@ XMLA SA MB VSS VSS sg13_lv_nmos w=3u l=3.4u ng=1             ; 10 um^2 for match
 XMLB SB MB VSS VSS sg13_lv_nmos w=3u l=3.4u ng=1             ; 10 um^2 for matching
 
 * CAPACITORS
-XCC VSET VSS cap_cmim w=44.7u l=44.7u                        ; Cc, 3 pF, dominant pole of loops 2 and 3
+* Cc is 8 pF rather than 3 so that loops 2 and 3 cross near 1.5 MHz, well
+* below the no-load crossover of loop 1 at about 12 MHz. Closer together, the
+* two loops shared phase and loop 1 kept under 30 degrees at no load.
+XCC1 VSET VSS cap_cmim w=51.6u l=51.6u                       ; Cc half, 4 pF
+XCC2 VSET VSS cap_cmim w=51.6u l=51.6u                       ; Cc half, 4 pF
 XCR VREF VSS cap_cmim w=36.5u l=36.5u                        ; 2 pF, 20 ns with the 10 kohm source
 .ends gelroot_ea
