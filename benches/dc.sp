@@ -1,6 +1,10 @@
 Gelroot DC operating points over load
 .param vdd=1.2
 
+* Gmin stepping in finer steps than ngspice's default finds the operating
+* point at ss_cold, where the default falls back to a transient.
+.option gminfactor=2
+
 * SOURCES
 Vsup vsup 0 {vdd}
 Rsup vsup vin 0.5
@@ -12,8 +16,7 @@ Iload vout 0 0
 
 xdut vin vout vref ibias 0 gelroot_ldo
 
-.nodeset v(vout)=1.0 v(xdut.x)=0.72 v(xdut.xloops.vg)=0.86 v(xdut.xloops.vset)=0.5
-+ v(xdut.xloops.xbuffer.n1)=0.28
+.nodeset v(vout)=1.0 v(xdut.x)=0.72 v(xdut.xloops.vg)=0.86
 
 * Each sweep point is an operating point started from the one before, and
 * 0, 50 uA, 0.5 mA and 5 mA all fall on the 50 uA grid. The sweep runs one

@@ -11,8 +11,7 @@ Rbias vin ibias 1meg
 
 xdut vin vout vref ibias 0 gelroot_ldo
 
-.nodeset v(vout)=1.0 v(xdut.x)=0.72 v(xdut.xloops.vg)=0.86 v(xdut.xloops.vset)=0.5
-+ v(xdut.xloops.xbuffer.n1)=0.28
+.nodeset v(vout)=1.0 v(xdut.x)=0.72 v(xdut.xloops.vg)=0.86
 
 * The current is averaged over a settled stretch of a transient, because an
 * operating point can sit in a state the circuit never reaches by itself.

@@ -2,6 +2,10 @@ Gelroot accuracy loop gain, broken at the VOUT sense input
 .param vdd=1.2
 .param iload=0
 
+* Gmin stepping in finer steps than ngspice's default finds the operating
+* point at ss_cold, where the default falls back to a transient.
+.option gminfactor=5
+
 * SOURCES
 Vsup vsup 0 {vdd}
 Rsup vsup vin 0.5
@@ -9,7 +13,9 @@ Vref vrefs 0 1.0
 Rref vrefs vref 10k
 Ibias vin ibias 10u
 Rbias vin ibias 1meg
-Iload vout 0 {iload}
+* The load is a current source above 0.5 V, with no conductance at 1.00 V,
+* and fades to nothing at 0 V, so the operating point is found at every corner.
+Bload vout 0 i={iload}*(1-exp(-max(v(vout),0)/0.1))
 
 * BREAK AT VFB
 * Vbreak carries the voltage injection into the amplifier's sense input,
@@ -19,8 +25,6 @@ Ibreak 0 vout dc 0 ac 0
 
 xdut vin vout vref ibias 0 x x vrep vrep vfb gelroot_loops
 
-.nodeset v(vout)=1.0 v(x)={0.72-51*iload} v(xdut.vg)={0.86-45*iload} v(xdut.vset)=0.5
-+ v(xdut.xbuffer.n1)={0.28+58*iload}
 
 .control
 save v(vout) v(vfb) i(vbreak)

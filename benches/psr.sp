@@ -1,6 +1,10 @@
 Gelroot supply rejection at 5 mA
 .param vdd=1.2
 
+* Gmin stepping in finer steps than ngspice's default finds the operating
+* point at ss_cold, where the default falls back to a transient.
+.option gminfactor=5
+
 * SOURCES
 Vsup vsup 0 dc {vdd} ac 1
 Rsup vsup vin 0.5
@@ -8,12 +12,13 @@ Vref vrefs 0 1.0
 Rref vrefs vref 10k
 Ibias vin ibias 10u
 Rbias vin ibias 1meg
-Iload vout 0 5m
+* The load is a current source above 0.5 V, with no conductance at 1.00 V,
+* and fades to nothing at 0 V, so the operating point is found at every corner.
+Bload vout 0 i=5m*(1-exp(-max(v(vout),0)/0.1))
 
 xdut vin vout vref ibias 0 gelroot_ldo
 
-.nodeset v(vout)=1.0 v(xdut.x)=0.46 v(xdut.xloops.vg)=0.63 v(xdut.xloops.vset)=0.5
-+ v(xdut.xloops.xbuffer.n1)=0.57
+.nodeset v(vout)=1.0 v(xdut.x)=0.46 v(xdut.xloops.vg)=0.63
 
 .control
 op
