@@ -16,11 +16,11 @@ xea vinea vref vrep vfb vset vbn vbp vcp 0 gelroot_ea
 xcw_vset vset 0 cparasitic c=10f
 
 * NEXT STAGE ON VSET
-* Kit PMOS gates sized as M8 and M7 stand in for gelroot_fvf and
-* gelroot_replica. X is held where the buffer would put it, so the gates load
-* VSET in saturation.
-XM8 x vset vout vout sg13_lv_pmos w=48u l=0.13u ng=8
-XM7 x vset vrep vrep sg13_lv_pmos w=12u l=0.13u ng=2
+* The FVF and the replica load VSET with M8 and M7. X is held where the
+* buffer would put it, so both stay in saturation. The replica's source runs
+* from VIN, so ea_iq_ua stays the bias and the amplifier alone.
+xfvf vout vset x vbn 0 gelroot_fvf
+xreplica vin vset vrep x vbp gelroot_replica
 Vx x 0 0.5
 
 * BALANCE SERVO

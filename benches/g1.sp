@@ -14,10 +14,11 @@ XMbp vbp vbp vin vin sg13_lv_pmos w=2u l=1u ng=1
 Ibp vbp 0 5u
 
 * VSET DRIVE
-* The ea holds VSET on its 3 pF compensation capacitor, which is copied here.
+* The ea holds VSET on its 8 pF compensation capacitor, which is copied here.
 Vset vsetsrc 0 0.5
 Rset vsetsrc vset 10k
-XCset vset 0 cap_cmim w=44u l=44u
+XCset1 vset 0 cap_cmim w=51.6u l=51.6u
+XCset2 vset 0 cap_cmim w=51.6u l=51.6u
 
 * FAST LOOP
 xfvf vout vset x vbn 0 gelroot_fvf

@@ -15,7 +15,8 @@ Ibp vbp 0 5u
 * VSET DRIVE
 Vset vsetsrc 0 0.5
 Rset vsetsrc vset 10k
-XCset vset 0 cap_cmim w=44u l=44u
+XCset1 vset 0 cap_cmim w=51.6u l=51.6u
+XCset2 vset 0 cap_cmim w=51.6u l=51.6u
 
 * FAST LOOP
 * The buffer and pass device stay in so that X sits where the load puts it.
