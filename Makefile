@@ -3,7 +3,6 @@ BENCH ?= dc
 CORNER ?= tt
 PYTHON ?= python3
 
-export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
 .PHONY: setup signoff test unit bench blocks
@@ -27,11 +26,13 @@ unit: setup
 	$(PYTHON) -m pytest -q tests
 
 test: unit
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 	signoff run $(CONFIG)
 
 # ONE BENCH AT ONE CORNER
 bench: setup
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 blocks: setup
 	signoff sim $(CONFIG) ea replica g1 --corner $(CORNER)

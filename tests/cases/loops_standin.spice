@@ -1,4 +1,4 @@
-* Ideal stand-in for gelroot_loops, written by hand to test the loop benches
+* Ideal stand-in for gelroot_loops, so that the loop benches run
 * without the PDK. Each break pair closes a loop of ideal transconductors and
 * R-C nodes whose gain tests/test_measure.py computes in closed form from the
 * values below, so every value stays a plain number.
