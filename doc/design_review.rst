@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before any circuit existed, by hand calculation from the
 kit's model cards, and each finding was folded into the architecture. A second
-reading of the plan added case 10. The table keeps the failing case, how bad it
-was, what was done, and the row, bench or test that now covers it. Rows named
-here are those of ``signoff/gelroot.limits.toml``.
+reading of the plan added case 10, and the first transistor-level circuit
+showed case 11. The table keeps the failing case, how bad it was, what was
+done, and the row, bench or test that now covers it. Rows named here are those
+of ``signoff/gelroot.limits.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -91,3 +92,14 @@ here are those of ``signoff/gelroot.limits.toml``.
      - b1s has its own NMOS mirror pulling on VG, so no node is shared with
        b1's drain, and it is sized for 5 mA at ss_cold and ss_hot.
      - ``startup_vout`` at 5 mA, ss_cold and ss_hot
+   * - 11
+     - Loop 1 broken at X, every corner: b1's source at VOUT keeps a local
+       loop (VOUT, b1, mirror, VG, pass device) closed, and it is positive
+       feedback with a gain above one, so the opened circuit has
+       right-half-plane poles and a Bode margin read from T means nothing.
+     - medium
+     - ``loop_x`` kicks the closed loop and checks that it settles, and the
+       margin is read as the angle between T and -1 at the last crossing
+       (``doc/notes/loop_x.rst``).
+     - ``pm_loop_x``; ``tests/test_measure.py`` (right-half-plane pole with a
+       known margin, and a loop that does not settle)
