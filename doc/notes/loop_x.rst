@@ -21,7 +21,27 @@ Fix
   ``open_rhp = 1`` beside the margin. ``loop_rep`` and ``loop_fb`` have no
   such kick and refuse such a T.
 
+Attempts
+  Each with ``signoff sim signoff/gelroot.toml loop_x --corner tt`` at 0 and
+  5 mA, on the schematic.
+
+  ==============================================  =========  =========  ====
+  change                                          0 mA, deg  5 mA, deg  kept
+  ==============================================  =========  =========  ====
+  first cut (Cc 3 pF, sink of ten units, K = 3)   29.0       39.8
+  Cc 8 pF                                         41.9       39.5       yes
+  sink of nine units                              39.2       39.5       no
+  R-C capacitor 9.6 pF to 16 pF                   44.8       39.8       no
+  K = 4 and M = 9                                 42.8       39.8       yes
+  amplifier tail 12 uA                            44.2       39.8       yes
+  ==============================================  =========  =========  ====
+
+  The two changes that were not kept raised the undershoot past 400 mV.
+
 Open
   At tt the margin is 44.2 degrees at no load and 39.8 degrees at 5 mA
-  (``signoff run``, schematic), against 45. At ff_hot with no load there is
-  no figure, see ``ff_hot_no_load.rst``.
+  (``signoff run``, schematic), against 45. At 5 mA the X pole (573 MHz
+  against a crossover of 202 MHz) and the mirror pole take about 30 degrees,
+  and the local loop through b1's source takes about 17 more, since above
+  the R-C shelf A_x is only about 3. At ff_hot with no load there is no
+  figure, see ``ff_hot_no_load.rst``.
