@@ -46,7 +46,7 @@ Every figure below comes from a simulation of the schematic netlists (no layout 
 
 Loop 2 never crosses unity, since its gain is 1/3 at DC with the other loops closed, so its bench prints 180 degrees with the peak gain beside it. Loop 1 opened at X leaves the path through b1's source closed, which puts right-half-plane poles in the opened circuit. Its margin is read as the angle between T and -1 at the last crossing, and only after a kick of the closed loop has died away (`doc/notes/loop_x.rst`). The PSR at 10 GHz leaves out the inductance of the wiring and is optimistic.
 
-A full `signoff run` takes about 40 s of simulation on 8 cores, and `.ci/run` took about 1 minute in all on a clean clone.
+On 8 cores a full `signoff run` takes about 30 s, and `.ci/run` took 34 s in all on a clean clone of this version, unit tests included.
 
 ## Ports
 
