@@ -40,8 +40,9 @@ Attempts
 
 Open
   At tt the margin is 44.2 degrees at no load and 39.8 degrees at 5 mA
-  (``signoff run``, schematic), against 45. By hand estimate, at 5 mA the X pole (573 MHz
-  against a crossover of 202 MHz) and the mirror pole take about 30 degrees,
-  and the local loop through b1's source takes about 17 more, since above
-  the R-C shelf A_x is only about 3. At ff_hot with no load there is no
+  (``signoff run``, schematic), against 45. An estimate from the pole
+  frequencies of bench ``g1`` at 5 mA gives about 30 degrees to the X pole
+  (573 MHz against a crossover of 202 MHz) and the mirror pole, and about 17
+  more to the local loop through b1's source, since above the R-C shelf A_x
+  is only about 3. At ff_hot with no load there is no
   figure, see ``ff_hot_no_load.rst``.
