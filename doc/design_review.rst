@@ -93,9 +93,10 @@ of ``signoff/gelroot.limits.toml``.
        b1's drain, and it is sized for 5 mA at ss_cold and ss_hot. A small
        NMOS gated by VOUT shunts that mirror's input once VOUT is up, so b1s
        keeps to a few percent of the buffer's gm in regulation. A DC sweep of
-       VOUT from 0.1 to 1.0 V with X at 0 V (a run outside CI, schematic)
-       found the pass current at least 2.1 times the 200 ohm load current at
-       every corner.
+       VOUT from 0.1 to 1.0 V with X at 0 V (a run outside CI on the first
+       sizes with K = 3, schematic) found the pass current at least 2.1 times
+       the 200 ohm load current at every corner. K = 4 gives the start path a
+       third more pull on the pass device.
      - ``startup_vout`` at 5 mA, ss_cold and ss_hot
    * - 11
      - Loop 1 broken at X, every corner: b1's source at VOUT keeps a local
