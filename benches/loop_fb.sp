@@ -25,7 +25,6 @@ Ibreak 0 vout dc 0 ac 0
 
 xdut vin vout vref ibias 0 x x vrep vrep vfb gelroot_loops
 
-
 .control
 save v(vout) v(vfb) i(vbreak)
 op

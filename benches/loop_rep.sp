@@ -25,7 +25,6 @@ Ibreak 0 vrep dc 0 ac 0
 
 xdut vin vout vref ibias 0 x x vrep vrepea vout gelroot_loops
 
-
 .control
 save v(vout) v(vrep) v(vrepea) i(vbreak)
 op

@@ -30,7 +30,6 @@ Chold vout 0 0
 
 xdut vin vout vref ibias 0 x xbuf vrep vrep vout gelroot_loops
 
-
 .control
 save v(vout) v(x) v(xbuf) i(vbreak)
 op

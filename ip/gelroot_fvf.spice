@@ -5,8 +5,8 @@
 XM8 X VSET VOUT VOUT sg13_lv_pmos w=33.6u l=0.25u ng=12
 
 * SINK FOR I_F + I_R
-* nine copies of the 2u/1u VBN unit give 100 uA at the Vds that X sets, since
-* the unit is set at the lower Vds of its diode; still saturated with X at 0.3 V
+* ten copies of the 2u/1u VBN unit, about 110 uA at the Vds that X sets; nine
+* copies left X too slow on the load step; still saturated with X at 0.3 V
 XM9 X VBN VSS VSS sg13_lv_nmos w=20u l=1u ng=10
 
 * GAIN SHELF AT X
