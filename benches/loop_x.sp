@@ -28,10 +28,19 @@ Ibreak 0 x dc 0 ac 0 pulse(0 20u 50n 1n 1n 20n 1)
 * since a capacitor does not move the operating point.
 Chold vout 0 0
 
+* OUTPUT IMPEDANCE
+* Iout drives VOUT for the Zout run only. The copy of the output capacitor
+* follows VOUT through Ecout, so it sits at the same bias and draws nothing
+* from the regulator. Its current over v(vout) gives Cout at this corner.
+Iout 0 vout dc 0 ac 0
+Ecout cout_copy 0 vout 0 1
+Vcout cout_copy cout_sense dc 0
+xcout_copy cout_sense 0 gelroot_cout
+
 xdut vin vout vref ibias 0 x xbuf vrep vrep vout gelroot_loops
 
 .control
-save v(vout) v(x) v(xbuf) i(vbreak)
+save v(vout) v(x) v(xbuf) i(vbreak) i(vcout)
 op
 let vout_op = v(vout)
 print vout_op
@@ -64,5 +73,14 @@ alter chold = 0
 tran 1n 3u 0 1n
 meas tran ring_early pp v(vout) from=100n to=600n
 meas tran ring_late pp v(vout) from=2.5u to=3u
+
+* CLOSED-LOOP OUTPUT IMPEDANCE
+alter ibreak acmag = 0
+alter iout acmag = 1
+ac dec 20 1 10G
+let zout = v(vout)
+let ycout = i(vcout)/v(vout)
+wrdata loop_x_zout.dat zout
+wrdata loop_x_cout.dat ycout
 .endc
 .end

@@ -13,6 +13,9 @@ VOUT_WINDOW = 0.1          # beyond this the regulator is in a wrong state
 MIN_POINTS = 21            # one decade at 20 points a decade
 LOOP_FILES = ("loop_x.dat", "loop_rep.dat", "loop_fb.dat")
 IMPEDANCE_FILE = "loop_x_zx.dat"
+ZOUT_FILE = "loop_x_zout.dat"
+COUT_FILE = "loop_x_cout.dat"  # admittance of the copy of the output capacitor
+ZOUT_FROM = 1e6            # Hz, Cout is read here and the Zout peak is sought above it
 
 # Wording of ngspice 45. A fallback that succeeds prints only the two notes.
 OP_FAILED = re.compile(r"DC solution failed|operating point failed|operating point could not be simulated|"
@@ -189,6 +192,38 @@ def pole_frequency(frequency, impedance):
     return 10 ** interpolate(log_frequency, k, fraction)
 
 
+# OUTPUT IMPEDANCE
+
+def output_capacitance(frequency, admittance):
+    """Cout as |Y|/(2 pi f) at ZOUT_FROM, interpolated in log frequency."""
+    if not frequency[0] <= ZOUT_FROM <= frequency[-1]:
+        raise MeasureError(f"{COUT_FILE} runs from {frequency[0]:g} to {frequency[-1]:g} Hz, "
+                           f"so Cout at {ZOUT_FROM:g} Hz cannot be read")
+    capacitance = np.abs(admittance) / (2 * np.pi * frequency)
+    return float(np.interp(np.log10(ZOUT_FROM), np.log10(frequency), capacitance))
+
+
+def zout_figures(frequency, impedance, capacitance):
+    """Peak of |Zout| 2 pi f Cout above ZOUT_FROM, and the margin it implies.
+
+    Near the crossover Zout = Z_C/(1+T), and |1+T| at the crossover is
+    2 sin(PM/2), so the peak gives a margin without breaking the loop. The peak
+    of 1/|1+T| can lie off the crossover and above its value there, which makes
+    this margin the lower of the two for a plain second-order loop.
+    """
+    if not (math.isfinite(capacitance) and capacitance > 0):
+        raise MeasureError(f"Cout is {capacitance:g} F")
+    above = frequency > ZOUT_FROM
+    if not above.any():
+        raise MeasureError(f"{ZOUT_FILE} holds no point above {ZOUT_FROM:g} Hz")
+    normalized = np.abs(impedance[above]) * 2 * np.pi * frequency[above] * capacitance
+    peak = float(normalized.max())
+    if peak < 0.5:
+        raise MeasureError(f"the peak of |Zout| over the line of Cout is {peak:.3g}, below 0.5, "
+                           "so it implies no margin")
+    return {"zout_peak": peak, "zout_pm_deg": math.degrees(2 * math.asin(1 / (2 * peak)))}
+
+
 # COMMANDS
 
 def opcheck(folder):
@@ -213,6 +248,8 @@ def loop(folder):
     figures = loop_figures(*read_complex(folder / present[0]), ring=ring)
     if present[0] == "loop_x.dat":
         figures["fx_mhz"] = pole_frequency(*read_complex(folder / IMPEDANCE_FILE)) / 1e6
+        capacitance = output_capacitance(*read_complex(folder / COUT_FILE))
+        figures.update(zout_figures(*read_complex(folder / ZOUT_FILE), capacitance))
     return figures
 
 

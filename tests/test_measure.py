@@ -14,6 +14,7 @@ CASES = ROOT / "tests" / "cases"
 STANDIN = CASES / "loops_standin.spice"
 
 GOOD_LOG = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nvout_op = 1.000000e+00\n"
+COUT = 100e-12
 SETTLED = "ring_early          =  2.000000e-03 from=  1.000000e-07 to=  6.000000e-07\n" \
           "ring_late           =  1.000000e-06 from=  2.500000e-06 to=  3.000000e-06\n"
 
@@ -38,6 +39,13 @@ def make_run(folder, value, log=GOOD_LOG, name="loop_fb.dat", frequency=None):
     (folder / "run.log").write_text(log)
     write_wrdata(folder / name, frequency, value)
     return folder
+
+
+def write_output_impedance(folder, frequency, gain, capacitance=COUT):
+    """Zout = 1/(sC(1+T)) and the admittance sC of the copy of Cout."""
+    s = 2j * np.pi * frequency
+    write_wrdata(folder / "loop_x_zout.dat", frequency, 1 / (s * capacitance * (1 + gain)), name="zout")
+    write_wrdata(folder / "loop_x_cout.dat", frequency, s * capacitance, name="ycout")
 
 
 def measure(command, folder):
@@ -133,6 +141,7 @@ def test_right_half_plane_pole_at_x_settled(tmp_path):
     s = 1j * f
     make_run(tmp_path, gain / ((s / a - 1) * (1 + s / p)), log=GOOD_LOG + SETTLED, name="loop_x.dat")
     write_wrdata(tmp_path / "loop_x_zx.dat", f, poles(f, 20e3, 150e6), name="zx")
+    write_output_impedance(tmp_path, f, gain / ((s / a - 1) * (1 + s / p)))
     rc, figures, error = measure("loop", tmp_path)
     assert rc == 0, error
     b = a ** 2 + p ** 2
@@ -199,6 +208,7 @@ def test_x_pole_single(tmp_path):
     fx = 150e6
     make_run(tmp_path, poles(f, 1000.0, 1e3, 20e6), log=GOOD_LOG + SETTLED, name="loop_x.dat")
     write_wrdata(tmp_path / "loop_x_zx.dat", f, poles(f, 20e3, fx), name="zx")
+    write_output_impedance(tmp_path, f, poles(f, 1000.0, 1e3, 20e6))
     rc, figures, _ = measure("loop", tmp_path)
     assert rc == 0
     assert figures["fx_mhz"] == pytest.approx(fx / 1e6, rel=0.01)
@@ -213,6 +223,7 @@ def test_x_pole_behind_rc_shelf(tmp_path):
     admittance = 1 / 20e3 + s * 50e-15 + 1 / (2e3 + 1 / (s * 2e-12))
     make_run(tmp_path, poles(f, 1000.0, 1e3, 20e6), log=GOOD_LOG + SETTLED, name="loop_x.dat")
     write_wrdata(tmp_path / "loop_x_zx.dat", f, 1 / admittance, name="zx")
+    write_output_impedance(tmp_path, f, poles(f, 1000.0, 1e3, 20e6))
     rc, figures, _ = measure("loop", tmp_path)
     assert rc == 0
     parallel = 1 / (1 / 20e3 + 1 / 2e3)
@@ -224,6 +235,111 @@ def test_x_impedance_is_required(tmp_path):
     rc, figures, error = measure("loop", tmp_path)
     assert rc != 0 and not figures
     assert "loop_x_zx.dat" in error
+
+
+# CLOSED-LOOP OUTPUT IMPEDANCE
+
+def make_x_run(folder):
+    f = sweep()
+    make_run(folder, poles(f, 1000.0, 1e3, 20e6), log=GOOD_LOG + SETTLED, name="loop_x.dat")
+    write_wrdata(folder / "loop_x_zx.dat", f, poles(f, 20e3, 150e6), name="zx")
+    write_output_impedance(folder, f, poles(f, 1000.0, 1e3, 20e6))
+    return folder
+
+
+def test_zout_second_order(tmp_path):
+    # T = w0^2/(s(s+p)) with w0^2 = sqrt(2) p^2 crosses unity at w = p with a
+    # margin of 45 deg. |1/(1+T)|^2 = x(x+p^2)/((w0^2-x)^2+p^2 x) in x = w^2
+    # peaks at x = (w0^2 + sqrt(w0^4 + 2 p^2 w0^2))/2 at 1.61, above 1/(2 sin(PM/2)) = 1.31.
+    f = sweep()
+    p = 2 * np.pi * 30e6
+    w0_squared = math.sqrt(2) * p ** 2
+    s = 2j * np.pi * f
+    gain = w0_squared / (s * (s + p))
+    make_x_run(tmp_path)
+    write_output_impedance(tmp_path, f, gain)
+    rc, figures, error = measure("loop", tmp_path)
+    assert rc == 0, error
+
+    x = (w0_squared + math.sqrt(w0_squared ** 2 + 2 * p ** 2 * w0_squared)) / 2
+    peak = math.sqrt(x * (x + p ** 2) / ((w0_squared - x) ** 2 + p ** 2 * x))
+    assert figures["zout_peak"] == pytest.approx(peak, rel=0.005)
+    assert figures["zout_pm_deg"] == pytest.approx(math.degrees(2 * math.asin(1 / (2 * peak))), abs=0.3)
+    assert 30 < figures["zout_pm_deg"] < 45
+
+
+@pytest.mark.parametrize("first, second", [(1.8, 1.3), (1.3, 1.8)])
+def test_zout_peak_above_1mhz(tmp_path, first, second):
+    # |Zout| 2 pi f Cout rises to 3 just below 1 MHz, which must not count, and
+    # has two peaks above it. Knots sit on sweep points, so the peak is exact.
+    f = sweep()
+    knots = [(0, 0.01), (5, 0.01), (5.9, 3.0), (6, 0.2), (6.5, first), (7, 0.6), (8, second), (9, 1.0), (10, 1.0)]
+    s = 2j * np.pi * f
+    make_x_run(tmp_path)
+    write_wrdata(tmp_path / "loop_x_zout.dat", f, from_knots(f, knots) / (s * COUT), name="zout")
+    rc, figures, error = measure("loop", tmp_path)
+    assert rc == 0, error
+    assert figures["zout_peak"] == pytest.approx(1.8, rel=1e-4)
+    assert figures["zout_pm_deg"] == pytest.approx(math.degrees(2 * math.asin(1 / 3.6)), abs=0.01)
+
+
+def drop_file(folder, name):
+    (folder / name).unlink()
+
+
+def garble_line(folder, name):
+    path = folder / name
+    lines = path.read_text().splitlines()
+    lines[130] = lines[130][:20]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def stop_at_1mhz(folder, name):
+    path = folder / name
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:122]) + "\n")
+
+
+def stop_below_1mhz(folder, name):
+    path = folder / name
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:101]) + "\n")
+
+
+def zero_cout(folder, name):
+    write_wrdata(folder / name, sweep(), np.zeros(sweep().size, complex), name="ycout")
+
+
+def nan_cout(folder, name):
+    value = 2j * np.pi * sweep() * COUT
+    value[120] = complex("nan")
+    write_wrdata(folder / name, sweep(), value, name="ycout")
+
+
+def low_peak(folder, name):
+    s = 2j * np.pi * sweep()
+    write_wrdata(folder / name, sweep(), 0.4 / (s * COUT), name="zout")
+
+
+@pytest.mark.parametrize("spoil, name, fragment", [
+    (drop_file, "loop_x_zout.dat", "loop_x_zout.dat is missing"),
+    (drop_file, "loop_x_cout.dat", "loop_x_cout.dat is missing"),
+    (garble_line, "loop_x_zout.dat", "loop_x_zout.dat line 131"),
+    (garble_line, "loop_x_cout.dat", "loop_x_cout.dat line 131"),
+    (stop_at_1mhz, "loop_x_zout.dat", "no point above"),
+    (stop_below_1mhz, "loop_x_cout.dat", "cannot be read"),
+    (zero_cout, "loop_x_cout.dat", "zero value"),
+    (nan_cout, "loop_x_cout.dat", "not finite"),
+    (low_peak, "loop_x_zout.dat", "below 0.5"),
+], ids=["no zout", "no cout", "garbled zout", "garbled cout", "zout to 1 MHz", "cout below 1 MHz",
+        "zero cout", "nan cout", "low peak"])
+def test_zout_bad_input_fails(tmp_path, spoil, name, fragment):
+    make_x_run(tmp_path)
+    assert measure("loop", tmp_path)[0] == 0
+    spoil(tmp_path, name)
+    rc, figures, error = measure("loop", tmp_path)
+    assert rc != 0 and not figures
+    assert fragment in error
 
 
 # BAD INPUT
@@ -329,6 +445,11 @@ def standin_values():
     return values
 
 
+def standin_cout():
+    """An ideal gelroot_cout equal to Co of the stand-in, for the copy in loop_x."""
+    return [".subckt gelroot_cout VOUT VSS", f"Ccopy VOUT VSS {standin_values()['co']}", ".ends gelroot_cout"]
+
+
 def standin_responses(frequency):
     """Loop gains and X impedance of the stand-in in closed form, with Chold = 1 F for Z_X."""
     v = standin_values()
@@ -348,7 +469,10 @@ def standin_responses(frequency):
     accuracy = inner * v["ge"] / y_set / (y_out + inner + y_fb)
     replica = v["gw"] * v["gr"] / admittance("rw", "cw") / (admittance("rr", "cr") + admittance("rre", "cre"))
     impedance = 1 / (y_x * (1 + fast_loop(s * 1.0)))
-    return {"loop_x": fast_loop(0), "loop_fb": accuracy, "loop_rep": replica, "zx": impedance}
+
+    # VOUT shorted leaves no return through X, so Zout = Z_open/(1+T)
+    output = 1 / ((y_out + y_fb) * (1 + fast_loop(0)))
+    return {"loop_x": fast_loop(0), "loop_fb": accuracy, "loop_rep": replica, "zx": impedance, "zout": output}
 
 
 def expected_figures(value, frequency):
@@ -364,7 +488,7 @@ def expected_figures(value, frequency):
 @pytest.mark.parametrize("bench", ["loop_x", "loop_rep", "loop_fb"])
 def test_loop_bench_on_standin(tmp_path, bench):
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    deck = "\n".join([lines[0], f".include {STANDIN}", *lines[1:]]) + "\n"
+    deck = "\n".join([lines[0], f".include {STANDIN}", *standin_cout(), *lines[1:]]) + "\n"
     text = ngspice(deck, tmp_path)
     assert "vout_op" in text
     rc, figures, error = measure("loop", tmp_path)
@@ -382,6 +506,9 @@ def test_loop_bench_on_standin(tmp_path, bench):
         phase = np.degrees(np.unwrap(np.angle(responses["zx"])))
         fx = dense[np.flatnonzero((phase[:-1] > -45) & (phase[1:] <= -45))[-1]]
         assert figures["fx_mhz"] == pytest.approx(fx / 1e6, rel=0.03)
+        above = dense > 1e6
+        normalized = np.abs(responses["zout"][above]) * 2 * np.pi * dense[above] * standin_values()["co"]
+        assert figures["zout_peak"] == pytest.approx(normalized.max(), rel=0.02)
 
 
 def test_opcheck_passes_on_standin(tmp_path):

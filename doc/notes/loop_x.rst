@@ -21,6 +21,41 @@ Fix
   ``open_rhp = 1`` beside the margin. ``loop_rep`` and ``loop_fb`` have no
   such kick and refuse such a T.
 
+Closed-loop check
+  ``loop_x`` also measures the closed-loop output impedance. With every
+  injection at AC 0, so that the loop is closed, 1 A AC is driven into VOUT
+  and Zout is written to ``loop_x_zout.dat``. ``benches/measure.py`` prints
+  two more figures:
+
+  - ``zout_peak``, the largest ``|Zout| 2 pi f Cout`` above 1 MHz, taken at the
+    sweep points (20 a decade).
+  - ``zout_pm_deg``, equal to ``2 asin(1/(2 zout_peak))``, the margin that
+    peak implies, because ``Zout = Z_C/(1+T)`` near the crossover and
+    ``|1+T|`` there is ``2 sin(PM/2)``. A peak below 0.5 fails the run.
+
+  Cout is not typed in. The deck holds a second ``gelroot_cout``, which
+  Ecout keeps at the voltage of VOUT through a 0 V sense source, so it sits
+  at the same bias and draws nothing from the regulator. Its current over
+  v(VOUT) at 1 MHz gives Cout at each corner (100.26 pF at tt).
+
+  The check needs no Nyquist count, so it holds where the opened circuit has
+  right-half-plane poles. It need not agree exactly with ``pm_deg``. The peak
+  of ``1/|1+T|`` can lie off the crossover, and the impedance of VOUT with X
+  opened still carries the local loop through b1's source, so it is not
+  exactly Z_C.
+
+  We ran ``signoff sim signoff/gelroot.toml loop_x --corner tt`` and
+  ``--corner ff_cold`` on the schematic:
+
+  =======  ======  =========  =========  ===========
+  corner   load    pm_deg     zout_peak  zout_pm_deg
+  =======  ======  =========  =========  ===========
+  tt       0 mA    44.2       1.29       45.5
+  tt       5 mA    39.8       1.53       38.2
+  ff_cold  0 mA    38.4       1.45       40.3
+  ff_cold  5 mA    32.4       1.77       32.8
+  =======  ======  =========  =========  ===========
+
 Attempts
   Each with ``signoff sim signoff/gelroot.toml loop_x --corner tt`` at 0 and
   5 mA, on the schematic.
