@@ -2,8 +2,8 @@ Gelroot replica loop gain, broken at VREP
 .param vdd=1.2
 .param iload=0
 
-* Gmin stepping in finer steps than ngspice's default finds the operating
-* point at ss_cold, where the default falls back to a transient.
+* Gmin stepping in finer steps than ngspice's default finds the first
+* point of the load sweep at ss_cold.
 .option gminfactor=5
 
 * SOURCES
@@ -14,8 +14,17 @@ Rref vrefs vref 10k
 Ibias vin ibias 10u
 Rbias vin ibias 1meg
 * The load is a current source above 0.5 V, with no conductance at 1.00 V,
-* and fades to nothing at 0 V, so the operating point is found at every corner.
-Bload vout 0 i={iload}*(1-exp(-max(v(vout),0)/0.1))
+* and fades to nothing at 0 V.
+Vload load 0 {iload}
+Bload vout 0 i=v(load)*(1-exp(-max(v(vout),0)/0.1))
+
+* OPERATING POINT BY LOAD SWEEP
+* At ss_cold with 5 mA Newton iteration from ngspice's own start fails, and
+* the transient fallback is refused. The load is swept up from zero, and
+* the sweep's last point sets the nodesets of the operating point.
+.dc Vload 0 {iload + 1u} {iload/20 + 0.1u}
+.param ns0=0 ns1=0 ns2=0 ns3=0 ns4=0 ns5=0 ns6=0 ns7=0 ns8=0 ns9=0 ns10=0 ns11=0 ns12=0
+.nodeset v(vout)={ns0} v(x)={ns1} v(vrep)={ns2} v(vrepea)={ns3} v(xdut.vg)={ns4} v(xdut.vset)={ns5} v(xdut.xbuffer.n1)={ns6} v(xdut.xbuffer.s)={ns7} v(xdut.xfvf.xrc)={ns8} v(xdut.xea.fa)={ns9} v(xdut.xea.fb)={ns10} v(xdut.xea.tail)={ns11} v(xdut.xea.ma)={ns12}
 
 * BREAK AT VREP
 * Vbreak carries the voltage injection into the amplifier input, Ibreak the
@@ -26,7 +35,19 @@ Ibreak 0 vrep dc 0 ac 0
 xdut vin vout vref ibias 0 x x vrep vrepea vout gelroot_loops
 
 .control
-save v(vout) v(vrep) v(vrepea) i(vbreak)
+save v(vout) v(vrep) v(vrepea) i(vbreak) v(x) v(xdut.vg) v(xdut.vset) v(xdut.xbuffer.n1) v(xdut.xbuffer.s) v(xdut.xfvf.xrc) v(xdut.xea.fa) v(xdut.xea.fb) v(xdut.xea.tail) v(xdut.xea.ma)
+
+* NODESETS FROM THE SWEEP
+run
+let k = 0
+foreach net vout x vrep vrepea xdut.vg xdut.vset xdut.xbuffer.n1 xdut.xbuffer.s xdut.xfvf.xrc xdut.xea.fa xdut.xea.fb xdut.xea.tail xdut.xea.ma
+  let last = v($net)[length(v($net)) - 1]
+  alterparam ns$&k = $&last
+  let k = k + 1
+end
+reset
+
+* OPERATING POINT
 op
 let vout_op = v(vout)
 print vout_op

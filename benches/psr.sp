@@ -1,8 +1,8 @@
 Gelroot supply rejection at 5 mA
 .param vdd=1.2
 
-* Gmin stepping in finer steps than ngspice's default finds the operating
-* point at ss_cold, where the default falls back to a transient.
+* Gmin stepping in finer steps than ngspice's default finds the first
+* point of the load sweep at ss_cold.
 .option gminfactor=5
 
 * SOURCES
@@ -13,14 +13,32 @@ Rref vrefs vref 10k
 Ibias vin ibias 10u
 Rbias vin ibias 1meg
 * The load is a current source above 0.5 V, with no conductance at 1.00 V,
-* and fades to nothing at 0 V, so the operating point is found at every corner.
-Bload vout 0 i=5m*(1-exp(-max(v(vout),0)/0.1))
+* and fades to nothing at 0 V.
+Vload load 0 5m
+Bload vout 0 i=v(load)*(1-exp(-max(v(vout),0)/0.1))
+
+* OPERATING POINT BY LOAD SWEEP
+* At ss_cold with 5 mA Newton iteration from ngspice's own start fails, and
+* the transient fallback is refused. The load is swept up from zero, and
+* the sweep's last point sets the nodesets of the operating point.
+.dc Vload 0 5m 0.25m
+.param ns0=0 ns1=0 ns2=0 ns3=0 ns4=0 ns5=0 ns6=0 ns7=0 ns8=0 ns9=0 ns10=0 ns11=0
+.nodeset v(vout)={ns0} v(xdut.x)={ns1} v(xdut.vrep)={ns2} v(xdut.xloops.vg)={ns3} v(xdut.xloops.vset)={ns4} v(xdut.xloops.xbuffer.n1)={ns5} v(xdut.xloops.xbuffer.s)={ns6} v(xdut.xloops.xfvf.xrc)={ns7} v(xdut.xloops.xea.fa)={ns8} v(xdut.xloops.xea.fb)={ns9} v(xdut.xloops.xea.tail)={ns10} v(xdut.xloops.xea.ma)={ns11}
 
 xdut vin vout vref ibias 0 gelroot_ldo
 
-.nodeset v(vout)=1.0 v(xdut.x)=0.46 v(xdut.xloops.vg)=0.63
-
 .control
+* NODESETS FROM THE SWEEP
+run
+let k = 0
+foreach net vout xdut.x xdut.vrep xdut.xloops.vg xdut.xloops.vset xdut.xloops.xbuffer.n1 xdut.xloops.xbuffer.s xdut.xloops.xfvf.xrc xdut.xloops.xea.fa xdut.xloops.xea.fb xdut.xloops.xea.tail xdut.xloops.xea.ma
+  let last = v($net)[length(v($net)) - 1]
+  alterparam ns$&k = $&last
+  let k = k + 1
+end
+reset
+
+* OPERATING POINT
 op
 let vout_op = v(vout)
 print vout_op

@@ -109,3 +109,141 @@ of ``signoff/gelroot.limits.toml``.
        (``doc/notes/loop_x.rst``).
      - ``pm_loop_x``; ``tests/test_measure.py`` (right-half-plane pole with a
        known margin, and a loop that does not settle)
+   * - 12
+     - Loop 1 at tt with 5 mA, broken between the buffer and the pass gate: b1
+       driven by VOUT - X closes a positive current loop of gain K M through
+       its source, so T sits at -180 degrees at 1 Hz.
+     - high
+     - The shelf capacitor returns to VOUT, so above the shelf corner b1's
+       drive is gm8 R times the VOUT error with no -1 term, and ``loop_x``
+       prints the closed-loop output-impedance peak and its margin beside
+       ``pm_deg`` (``doc/notes/loop_x.rst``).
+     - ``pm_loop_x`` at every corner and load; ``zout_pm_deg`` printed by
+       ``loop_x``; ``tests/test_measure.py``
+   * - 13
+     - Load step at tt, 50 uA to 5 mA in 1 ns: the shelf's capacitor held X
+       near 0.31 V, and VOUT fell by 176.5 mV (348.9 mV at ss_hot).
+     - high
+     - 400 pF of thin-oxide NMOS capacitance under the MIM array and the
+       shelf returned to VOUT. ``load_step`` gives 27 to 54 mV over the five
+       corners (schematic, ``signoff sim``).
+     - ``undershoot`` at every corner
+   * - 14
+     - ff_hot with no load: b1 carried 0.7 uA, X rose to 0.955 V and
+       ``loop_x`` printed no margin.
+     - high
+     - An rhigh floor from N1 to VSS and the larger Cout give a figure of
+       51 degrees. X still sits at 0.91 V there, so M8 keeps only about
+       90 mV (``doc/notes/ff_hot_no_load.rst``).
+     - ``pm_loop_x`` at ff_hot, 0 mA
+   * - 15
+     - ``loop_x`` over the ten runs: the loop-1 crossover ran from 8 to
+       265 MHz, while the undershoot wants speed at the light-load end and
+       the pole at X wants the heavy-load end low.
+     - medium
+     - Cout of about 500 pF moves both ends down by five against poles that
+       stay put, and the shorter M8 lifts the pole at X. No bias follows the
+       load.
+     - ``ugf_mhz`` and ``fx_mhz`` printed by ``loop_x``
+   * - 16
+     - ``iq`` at tt: 198.6 of 200 uA, so no fix could buy current.
+     - medium
+     - The sink went from ten to nine units. ``iq`` gives 191.5 uA with the
+       rhigh floor and about 4.5 uA of gate leakage of the thin-oxide
+       capacitor (schematic).
+     - ``quiescent_current``
+   * - 17
+     - ``loop_fb`` at ss_cold and ss_hot with 5 mA reached its operating point
+       only by ngspice's transient fallback.
+     - medium
+     - The loop and PSR benches sweep the load from zero and set nodesets
+       from the sweep's last point, so Newton iteration finds the point
+       (``doc/notes/operating_points.rst``). The fallback is still refused.
+     - ``pm_loop_x``, ``pm_loop_rep``, ``pm_loop_fb`` and ``psr`` at every
+       corner and load
+   * - 18
+     - ss_hot at 1.15 V: the replica's source had 0.18 V across it where it
+       needs 0.27 V, and VREP - VOUT reached -26 mV.
+     - low
+     - No change. A quarter of the error reaches VOUT, which stays within
+       0.9977 to 1.0036 V over corners and supply, and bench ``replica``
+       gives -15.3 mV at its worst crossing (ff at 1.15 V, 125 C).
+     - ``vout_accuracy``; bench ``replica`` in ``doc/crossings.rst``
+   * - 19
+     - ``psr`` at ss_hot: 16.7 dB against 15, and some loop-1 fixes cost PSR.
+     - medium
+     - Every loop-1 attempt was judged on ``psr`` at ss_hot as well. With the
+       larger Cout it gives 25.9 dB.
+     - ``psr`` at every corner
+   * - 20
+     - Load step at ff_hot, first version of the loop-1 change: 174.3 mV
+       (191 mV in a stand-in), because X sat at 0.91 V before the step.
+     - high
+     - About 400 pF of thin-oxide MOS capacitance on VOUT. ``load_step``
+       gives 84.7 mV at ff_hot (schematic).
+     - ``undershoot`` at ff_hot
+   * - 21
+     - ff_hot with no load: M8 had 66 mV across it against a vdsat of about
+       0.2 V, and the rhigh floor carried only 0.49 uA, because N1 falls to
+       0.1 V there.
+     - high
+     - Not mended. A longer b1, a 5 uA floor from VBN and longer mirrors
+       were tried (``doc/notes/ff_hot_no_load.rst``), and each cost margin
+       or idle current. X stays at 0.91 V, the loop keeps 50.5 degrees there.
+     - ``pm_loop_x`` at ff_hot, 0 mA; ``doc/crossings.rst``
+   * - 22
+     - Loop 1 at X, ff_cold with 5 mA and no load, first version: 29.5 and
+       27.8 degrees in a stand-in, 32 degrees in the change's own runs.
+     - high
+     - The larger Cout, the shorter M8 and the shelf at 5.8 kohm and
+       19.2 pF. ``loop_x`` gives 59.6 and 57.6 degrees there.
+     - ``pm_loop_x`` at ff_cold
+   * - 23
+     - The rhigh floor raised loop 1's no-load gain at ff_cold by 12 dB and
+       cost 5 degrees there.
+     - medium
+     - Kept, since at ff_hot it is what gives a figure at all. With Cout of
+       about 500 pF the no-load margin at ff_cold is 57.6 degrees.
+     - ``pm_loop_x`` at ff_cold, 0 mA
+   * - 24
+     - ss_cold with 5 mA: the loop and PSR benches found no operating point
+       without the transient fallback.
+     - medium
+     - Load sweep and nodesets before the operating point (row 17).
+     - ``pm_loop_x``, ``psr`` at ss_cold
+   * - 25
+     - The rhigh floor is 0.36 Mohm at tt, not 0.3, and spans 213 to
+       518 kohm over corners and temperature.
+     - low
+     - Values restated in the change and the netlist.
+     - none needed
+   * - 26
+     - Second version, 5 mA at every corner: the margin from the output
+       impedance peak was 40.9 to 44.7 degrees, below 45.
+     - high
+     - The shelf went to 5.8 kohm and 19.2 pF, which lowers the 5 mA
+       crossover from about 110 to 60 to 90 MHz. Both readings are now
+       49.0 degrees or more at 5 mA. The row is read at X.
+     - ``pm_loop_x``; ``zout_pm_deg`` printed by ``loop_x``
+   * - 27
+     - Second version, ff_hot with no load: loop 3 crossed near 1 MHz, next to
+       loop 1's 2 MHz, so the margin depended on the amplifier's gm.
+     - medium
+     - Cc raised from 16 to 24 pF. ``loop_x`` gives 50.5 degrees there with
+       the real amplifier.
+     - ``pm_loop_x`` at ff_hot, 0 mA
+   * - 28
+     - Supply crossing, ss_cold at 1.32 V with 5 mA: 39.8 degrees in a
+       stand-in (44.9 in the project's own run of the second version).
+     - medium
+     - The shelf change of row 26. ``loop_x`` gives 57.4 degrees there, and
+       the case is kept in ``crossings/crossings.toml``.
+     - ``doc/crossings.rst``
+   * - 29
+     - The thin-oxide capacitor's gate leakage was quoted low: 5.0 uA at tt
+       and 36 uA at ff_hot from the kit's model, 172 uA at ff_hot with
+       1.32 V on the gate during start-up.
+     - low
+     - Figures restated. The idle current at tt is 191.5 uA, and start-up
+       settles at every corner.
+     - ``quiescent_current``, ``startup_settling``

@@ -100,4 +100,8 @@ XC97 VOUT VSS cap_cmim w=25.8u l=25.8u
 XC98 VOUT VSS cap_cmim w=25.8u l=25.8u
 XC99 VOUT VSS cap_cmim w=25.8u l=25.8u
 XC100 VOUT VSS cap_cmim w=25.8u l=25.8u
+* Thin-oxide NMOS under the MIM array, about 400 pF. Both loop-1 crossovers
+* fall by five against poles that stay put. Thick oxide loses half its
+* capacitance by 1 GHz at this length and made the closed loop peak more.
+XMC VSS VOUT VSS VSS sg13_lv_nmos w=16000u l=2u ng=1600
 .ends gelroot_cout

@@ -36,10 +36,13 @@ XMLA SA MB VSS VSS sg13_lv_nmos w=3u l=3.4u ng=1             ; 10 um^2 for match
 XMLB SB MB VSS VSS sg13_lv_nmos w=3u l=3.4u ng=1             ; 10 um^2 for matching
 
 * CAPACITORS
-* Cc is 8 pF rather than 3 so that loops 2 and 3 cross near 1.5 MHz, well
-* below the no-load crossover of loop 1 at about 12 MHz. Closer together, the
-* two loops shared phase and loop 1 kept under 30 degrees at no load.
-XCC1 VSET VSS cap_cmim w=51.6u l=51.6u                       ; Cc half, 4 pF
-XCC2 VSET VSS cap_cmim w=51.6u l=51.6u                       ; Cc half, 4 pF
+* Cc is 24 pF so that loops 2 and 3 cross well below the no-load crossover of
+* loop 1, which at ff_hot sits near 2 MHz, and take little of its phase.
+XCC1 VSET VSS cap_cmim w=51.6u l=51.6u                       ; Cc sixth, 4 pF
+XCC2 VSET VSS cap_cmim w=51.6u l=51.6u                       ; Cc sixth, 4 pF
+XCC3 VSET VSS cap_cmim w=51.6u l=51.6u                       ; Cc sixth, 4 pF
+XCC4 VSET VSS cap_cmim w=51.6u l=51.6u                       ; Cc sixth, 4 pF
+XCC5 VSET VSS cap_cmim w=51.6u l=51.6u                       ; Cc sixth, 4 pF
+XCC6 VSET VSS cap_cmim w=51.6u l=51.6u                       ; Cc sixth, 4 pF
 XCR VREF VSS cap_cmim w=36.5u l=36.5u                        ; 2 pF, 20 ns with the 10 kohm source
 .ends gelroot_ea

@@ -22,4 +22,7 @@ Fix
   amplifier tail 12 uA, folding 10 uA       198.6     yes
   ========================================  ========  ================================
 
-  The row is met at 198.6 uA with 1.4 uA to spare.
+  The row was met at 198.6 uA with 1.4 uA to spare. The loop-1 change took
+  the sink to nine units and added the rhigh floor on b1 and about 5 uA of
+  gate leakage in the thin-oxide capacitor on VOUT. ``iq`` now gives
+  191.5 uA at tt (schematic).

@@ -39,22 +39,24 @@ Closed-loop check
   v(VOUT) at 1 MHz gives Cout at each corner (100.26 pF at tt).
 
   The check needs no Nyquist count, so it holds where the opened circuit has
-  right-half-plane poles. It need not agree exactly with ``pm_deg``. The peak
-  of ``1/|1+T|`` can lie off the crossover, and the impedance of VOUT with X
-  opened still carries the local loop through b1's source, so it is not
-  exactly Z_C.
+  right-half-plane poles. It reads lower than ``pm_deg`` wherever the phase
+  of T keeps falling past the crossover, because the peak of ``1/|1+T|`` then
+  lies above the crossover and above its value there. In the first cut the
+  two agreed within 2 degrees. After the loop-1 change they part by up to 12
+  degrees, since the shelf now sets a low crossover and the pole at X keeps
+  taking phase above it. The row is read at X, and both readings are shown.
 
-  We ran ``signoff sim signoff/gelroot.toml loop_x --corner tt`` and
-  ``--corner ff_cold`` on the schematic:
+  ``signoff sim signoff/gelroot.toml loop_x`` at every corner, schematic:
 
-  =======  ======  =========  =========  ===========
-  corner   load    pm_deg     zout_peak  zout_pm_deg
-  =======  ======  =========  =========  ===========
-  tt       0 mA    44.2       1.29       45.5
-  tt       5 mA    39.8       1.53       38.2
-  ff_cold  0 mA    38.4       1.45       40.3
-  ff_cold  5 mA    32.4       1.77       32.8
-  =======  ======  =========  =========  ===========
+  =======  ============  ============  ============  ============
+  corner   0 mA pm_deg   0 mA zout     5 mA pm_deg   5 mA zout
+  =======  ============  ============  ============  ============
+  tt       59.6          53.7          62.2          50.3
+  ss_cold  65.7          55.3          63.3          50.2
+  ss_hot   60.4          54.7          67.2          51.9
+  ff_cold  57.6          51.6          59.6          49.0
+  ff_hot   50.5          55.3          62.0          50.8
+  =======  ============  ============  ============  ============
 
 Attempts
   Each with ``signoff sim signoff/gelroot.toml loop_x --corner tt`` at 0 and
@@ -73,11 +75,28 @@ Attempts
 
   The two changes that were not kept raised the undershoot past 400 mV.
 
-Open
-  At tt the margin is 44.2 degrees at no load and 39.8 degrees at 5 mA
-  (``signoff run``, schematic), against 45. An estimate from the pole
-  frequencies of bench ``g1`` at 5 mA gives about 30 degrees to the X pole
-  (573 MHz against a crossover of 202 MHz) and the mirror pole, and about 17
-  more to the local loop through b1's source, since above the R-C shelf A_x
-  is only about 3. At ff_hot with no load there is no
-  figure, see ``ff_hot_no_load.rst``.
+  After the first cut, with ``signoff sim`` of ``loop_x`` at tt (and at
+  ff_cold where given) on the schematic. Each later row keeps the ones
+  above it unless it says otherwise.
+
+  ===================================================  ========  ========  ====
+  change                                               0 mA      5 mA      kept
+  ===================================================  ========  ========  ====
+  shelf capacitor on VOUT, 3.7 kohm                    39.4      42.4      no
+  Cc 16 pF with the above                              44.6      39.8      no
+  rhigh floor on b1 and a nine-unit sink               40.7      39.6      no
+  100 pF of thick-oxide MOS on VOUT                    43.8      50.6      no
+  200 pF of thin-oxide MOS on VOUT, shelf 3.7 kohm     40.8      57.0      no
+  the same with no shelf                               40.9      19.2      no
+  400 pF thin oxide, M8 l=0.13u, shelf 18 kohm 9.6 pF  63.5      51.4      no
+  ff_cold of the above                                 59.2      48.7
+  shelf 5.8 kohm and 19.2 pF, Cc 24 pF                 59.6      62.2      yes
+  ff_cold of the above                                 57.6      59.6
+  ===================================================  ========  ========  ====
+
+  The thick-oxide capacitor raised the reading at X but made the closed loop
+  peak more (``zout_pm_deg`` of 20 degrees at 5 mA), because at l=1u it loses
+  half its capacitance by 1 GHz. The shelf alone trades the two ends: a
+  weaker shelf helps 5 mA and hurts no load, since the no-load crossover then
+  falls into the shelf's phase dip. The larger Cout lowers both crossovers
+  against poles that stay where they are, which the shelf could not.

@@ -17,6 +17,18 @@ Fix
   nodesets, and the DC, PSR and loop benches set ngspice's gmin factor
   themselves (2 for ``dc``, 5 for the others).
 
-Open
-  ``loop_fb`` at 5 mA still falls back at ss_cold and ss_hot, and prints no
-  margin there.
+  That held until the loop-1 change, after which the loop and PSR benches
+  fell back at ss_cold with 5 mA whatever the gmin factor. We tried gmin
+  factors of 1.5 to 10, ``gshunt`` of 1e-12 to 1e-10, ``rshunt``, more
+  Newton iterations and more gmin and source steps. Each setting mended one
+  bench and broke another, so none was kept.
+
+Fix
+  The loop and PSR benches sweep their load current from zero to its value
+  in a DC sweep, which continues from one point to the next and never
+  fails, then set nodesets on thirteen nodes from the sweep's last point
+  (``alterparam`` and ``reset``) and run the operating point. Newton
+  iteration converges from there, so the transient fallback is never used,
+  and the benches still refuse it. ``pm_loop_x``, ``pm_loop_rep``,
+  ``pm_loop_fb`` and ``psr`` give a figure at every corner and load
+  (``signoff sim``, schematic).

@@ -15,7 +15,7 @@ Cause
 
 Attempts
   Each with ``signoff sim signoff/gelroot.toml load_step --corner tt`` on the
-  schematic.
+  schematic, first cut.
 
   ===============================================  ===============  =========
   change                                           undershoot, mV   kept
@@ -26,9 +26,31 @@ Attempts
   K = 4 and M = 9, Cc 8 pF                         176.3            yes
   ===============================================  ===============  =========
 
-Open
-  176.5 mV at tt and 348.9 mV at ss_hot (``signoff run``, schematic). The
-  R-C sets both the gain of X above the loop-1 crossover and the clamp on
-  X's swing, so the next step is a shelf whose large-signal clamp does not
-  follow its small-signal level, or more standing current in b1 at light
-  load, paid for by the idle current.
+  After the first cut the first cut's 176.5 mV at tt and 348.9 mV at ss_hot
+  were worked on with the loop-1 change of ``doc/loop1_change.rst``. Each
+  row is one ``signoff sim`` run of ``load_step`` on the schematic.
+
+  ===================================================  ======  ======  ====
+  change                                               tt, mV  ss_hot  kept
+  ===================================================  ======  ======  ====
+  shelf removed                                        59.2            no
+  shelf capacitor 2.4 pF                               135.2           no
+  Miller capacitor of 2 pF from VOUT to VG             177.9           no
+  b1's source at VIN                                   92.1            no
+  shelf capacitor on VOUT, 3.7 kohm, Cc 16 pF          106.0   135.0   no
+  as above, nine-unit sink and an rhigh floor on b1    111.8   144.4   no
+  400 pF of thin-oxide NMOS on VOUT, shelf 18 kohm     30.2    41.4    yes
+  ===================================================  ======  ======  ====
+
+  The shelf removed, the 2.4 pF shelf and b1 at VIN each cost the loop-1
+  margin (1 to 24 degrees at 5 mA) or, for b1 at VIN, left VOUT at 1.06 V
+  at 1.32 V with no load, because X then follows VIN. The last row is the
+  design as built.
+
+Fix
+  The undershoot is set by the delay of the drive chain from X to VG over
+  the output capacitance. 400 pF of thin-oxide NMOS capacitance under the
+  MIM array raises Cout to about 500 pF, and the shelf capacitor now returns
+  to VOUT, so a falling VOUT pulls X down with it instead of holding it.
+  ``load_step`` gives 27 to 54 mV over the five corners (schematic,
+  ``signoff sim``), the worst at ff_hot.

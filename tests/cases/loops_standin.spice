@@ -42,4 +42,27 @@ Gw w half VREPEA one 1e-4
 Rw w half 10e3
 Cw w VSS 1e-12
 Gr one VREP w half 6.66666666667e-05
+
+* PROBED INNER NETS
+* The loop benches set nodesets on inner nets of the buffer, the FVF and the
+* amplifier, so the stand-in carries nets of those names, each on a resistor.
+xbuffer VSS standin_buffer
+xfvf VSS standin_fvf
+xea VSS standin_ea
 .ends gelroot_loops
+
+.subckt standin_buffer VSS
+Rprobe1 n1 VSS 1e3
+Rprobe2 s VSS 1e3
+.ends standin_buffer
+
+.subckt standin_fvf VSS
+Rprobe3 xrc VSS 1e3
+.ends standin_fvf
+
+.subckt standin_ea VSS
+Rprobe4 fa VSS 1e3
+Rprobe5 fb VSS 1e3
+Rprobe6 tail VSS 1e3
+Rprobe7 ma VSS 1e3
+.ends standin_ea
