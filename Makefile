@@ -1,11 +1,13 @@
 CONFIG := signoff/gelroot.toml
+DRAWN := signoff/gelroot_drawn.toml
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BENCH ?= dc
 CORNER ?= tt
 PYTHON ?= python3
 
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup signoff test unit bench blocks
+.PHONY: setup layout signoff test unit bench blocks crossings
 
 # SET-UP
 setup: build/.setup
@@ -14,25 +16,36 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "ngspice is missing" >&2; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing" >&2; exit 1; }
+	@command -v klayout >/dev/null || { echo "klayout is missing" >&2; exit 1; }
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "the IHP SG13G2 kit is missing under PDK_ROOT" >&2; exit 1; }
 	mkdir -p build && touch $@
 
+# LAYOUT
+layout: setup
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/gelroot_layout.py
+
 # MAIN JOB
-signoff: setup
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run $(DRAWN)
 
 # TESTS
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-test: unit
+test: unit layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+	signoff run $(DRAWN)
 
 # ONE BENCH AT ONE CORNER
-bench: setup
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-blocks: setup
+blocks: layout
 	signoff sim $(CONFIG) ea replica g1 --corner $(CORNER)
+
+# CROSSINGS, OUTSIDE CI
+crossings: layout
+	signoff sim crossings/crossings.toml dc ea replica g1 loop_x load_step --samples 0

@@ -1,6 +1,7 @@
 Gelroot fast loop gain, broken at X
 .param vdd=1.2
 .param iload=0
+.include $ROOT/ip/gelroot_loops.spice
 
 * Gmin stepping in finer steps than ngspice's default finds the first
 * point of the load sweep at ss_cold.

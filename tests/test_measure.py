@@ -475,6 +475,13 @@ def standin_responses(frequency):
     return {"loop_x": fast_loop(0), "loop_fb": accuracy, "loop_rep": replica, "zx": impedance, "zout": output}
 
 
+def without_loops(lines):
+    """The deck's lines less its include of the real gelroot_loops, which the stand-in replaces."""
+    kept = [line for line in lines if line.strip() != ".include $ROOT/ip/gelroot_loops.spice"]
+    assert len(kept) == len(lines) - 1, "the loop deck no longer includes ip/gelroot_loops.spice"
+    return kept
+
+
 def expected_figures(value, frequency):
     magnitude = np.abs(value)
     phase = np.degrees(np.unwrap(np.angle(value)))
@@ -488,7 +495,7 @@ def expected_figures(value, frequency):
 @pytest.mark.parametrize("bench", ["loop_x", "loop_rep", "loop_fb"])
 def test_loop_bench_on_standin(tmp_path, bench):
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    deck = "\n".join([lines[0], f".include {STANDIN}", *standin_cout(), *lines[1:]]) + "\n"
+    deck = "\n".join([lines[0], f".include {STANDIN}", *standin_cout(), *without_loops(lines[1:])]) + "\n"
     text = ngspice(deck, tmp_path)
     assert "vout_op" in text
     rc, figures, error = measure("loop", tmp_path)
@@ -513,6 +520,6 @@ def test_loop_bench_on_standin(tmp_path, bench):
 
 def test_opcheck_passes_on_standin(tmp_path):
     lines = (ROOT / "benches" / "loop_fb.sp").read_text().splitlines()
-    ngspice("\n".join([lines[0], f".include {STANDIN}", *lines[1:]]) + "\n", tmp_path)
+    ngspice("\n".join([lines[0], f".include {STANDIN}", *without_loops(lines[1:])]) + "\n", tmp_path)
     rc, figures, error = measure("opcheck", tmp_path)
     assert rc == 0 and not figures and not error

@@ -1,0 +1,1058 @@
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import draw
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "gds")
+
+# HELPERS
+def stack(top, low, high, x, y):
+    return draw.via_stack(top, low, high, x, y)
+
+
+def path(top, metal, points, width=0.3):
+    return draw.wire(top, metal, points, width)
+
+
+def centre(shape):
+    point = shape.center()
+    return point.x, point.y
+
+
+def via_row(top, via, x1, x2, y, pitch=0.5):
+    """Single cuts at a fixed pitch along y, centred between x1 and x2."""
+    size = draw.VIA_SIZE[via]
+    count = int((x2 - x1 - size) / pitch) + 1
+    if count < 1:
+        return
+    x0 = (x1 + x2) / 2 - (count - 1) * pitch / 2
+    for index in range(count):
+        cx = x0 + index * pitch
+        draw.rect(top, via, cx - size / 2, y - size / 2, cx + size / 2, y + size / 2)
+
+
+def via_field(top, via, area, pitch):
+    size = draw.VIA_SIZE[via]
+    margin = 0.1
+    columns = int((area.width() - 2 * margin - size) / pitch) + 1
+    rows = int((area.height() - 2 * margin - size) / pitch) + 1
+    cx0 = area.center().x - (columns - 1) * pitch / 2
+    cy0 = area.center().y - (rows - 1) * pitch / 2
+    for column in range(columns):
+        for row in range(rows):
+            cx = cx0 + column * pitch
+            cy = cy0 + row * pitch
+            draw.rect(top, via, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+
+def stub_port(top, name, metal, x, y1, y2, width=0.3):
+    """Vertical stub from y1 to a cell edge at y2, with the pin on its last 0.6 um."""
+    path(top, metal, [(x, y1), (x, y2)], width)
+    end = y2 - 0.6 if y2 > y1 else y2 + 0.6
+    draw.port(top, name, metal, draw.box(x - width / 2, end, x + width / 2, y2))
+
+
+# BIAS
+def draw_gelroot_bias(layout):
+    top = layout.create_cell("gelroot_bias")
+    pitch = 3.4
+    bottom = -3.8
+
+    # VBN GROUP
+    # Leg 1 sits at both ends and leg 2 inside it, so both legs share the unit's centroid.
+    order = ["MN1B", "MN2A", "MN0", "MN2B", "MN1A"]
+    nmos = {}
+    for index, name in enumerate(order):
+        nmos[name] = draw.mos(top, "nmos", index * pitch, 0.0, "2u", "1u", 1)
+
+    # VBN gate bus and input resistor
+    gate_y = -0.35
+    for name in order:
+        stack(top, "Metal1", "Metal2", centre(nmos[name]["gate"])[0], gate_y)
+    x_rin = -4.0
+    rin = draw.rppd(top, x_rin, 0.0, "1u", "2u")
+    rx = rin["minus"].center().x
+    stack(top, "Metal1", "Metal2", rx, gate_y)
+    draw.rect(top, "Metal1", rin["minus"].left, gate_y - 0.2, rin["minus"].right, rin["minus"].top)
+    path(top, "Metal2", [(rx, gate_y), (centre(nmos["MN1A"]["gate"])[0], gate_y)])
+
+    # VBN diode, carried on to the bottom edge
+    dx, dy = centre(nmos["MN0"]["drain"])
+    stack(top, "Metal1", "Metal2", dx, dy)
+    path(top, "Metal2", [(dx, dy), (dx, gate_y)])
+    stub_port(top, "VBN", "Metal2", dx, gate_y, bottom)
+
+    # VSS rail on ptaps
+    for name in ("MN1B", "MN0", "MN2B"):
+        source = nmos[name]["source"]
+        metal = draw.tap(top, "ptap", source.center().x - 0.39, -2.9, "0.78u", "0.78u")
+        draw.rect(top, "Metal1", source.left, metal.top - 0.05, source.right, source.bottom + 0.01)
+    draw.tap(top, "ptap", rx - 0.39, -2.9, "0.78u", "0.78u")
+    rail = draw.rect(top, "Metal1", rx - 0.3, -2.81, centre(nmos["MN2B"]["source"])[0] + 0.3, -2.21)
+    vss = draw.rect(top, "Metal2", rail.left, bottom, rx + 2.0, rail.top)
+    via_row(top, "Via1", vss.left, vss.right, rail.center().y)
+    draw.port(top, "VSS", "Metal2", draw.box(vss.left, bottom, vss.right, bottom + 0.6))
+
+    # STACKED LEGS
+    y_nc, y_np = 3.4, 4.2
+    ax, ay = centre(nmos["MN1B"]["drain"])
+    bx, by = nmos["MN1A"]["source"].center().x, -1.0
+    stack(top, "Metal1", "Metal3", ax, ay)
+    stack(top, "Metal1", "Metal3", bx, by)
+    path(top, "Metal3", [(ax, ay), (ax, y_np), (bx, y_np), (bx, by)])
+    ax, ay = centre(nmos["MN2B"]["drain"])
+    bx, by = nmos["MN2A"]["source"].center().x, -1.0
+    stack(top, "Metal1", "Metal3", ax, ay)
+    stack(top, "Metal1", "Metal3", bx, by)
+    path(top, "Metal3", [(bx, by), (bx, y_nc), (ax, y_nc), (ax, ay)])
+
+    # PMOS DIODES
+    # MP2 is turned on its side to keep the row as low as the NMOS group.
+    vcp_x, vcp_y = centre(nmos["MN2A"]["drain"])
+    vbp_x, vbp_y = centre(nmos["MN1A"]["drain"])
+    x1 = vbp_x + 3.37
+    mp1 = draw.mos(top, "pmos", x1, 0.0, "2u", "1u", 1)
+    mp2 = draw.mos(top, "pmos", x1 + 4.0, 1.8, "10u", "0.5u", 1, rotation=270)
+
+    # VBP
+    g1x, g1y = centre(mp1["gate"])
+    d1x, d1y = centre(mp1["drain"])
+    y_vbp = 3.3
+    for x, y in ((vbp_x, vbp_y), (g1x, g1y), (d1x, d1y)):
+        stack(top, "Metal1", "Metal2", x, y)
+    path(top, "Metal2", [(vbp_x, vbp_y), (vbp_x, y_vbp), (d1x, y_vbp), (d1x, d1y)])
+    path(top, "Metal2", [(g1x, g1y), (g1x, y_vbp)])
+    stub_port(top, "VBP", "Metal2", g1x, g1y, bottom)
+
+    # VCP
+    g2x, g2y = centre(mp2["gate"])
+    d2x, d2y = centre(mp2["drain"])
+    y_vcp = 5.0
+    for x, y in ((vcp_x, vcp_y), (g2x, g2y), (d2x, d2y)):
+        stack(top, "Metal1", "Metal2", x, y)
+    path(top, "Metal2", [(vcp_x, vcp_y), (vcp_x, y_vcp), (d2x, y_vcp), (d2x, d2y)])
+    path(top, "Metal2", [(g2x, g2y), (g2x, y_vcp)])
+    stub_port(top, "VCP", "Metal2", d2x, d2y, bottom)
+
+    # well on VIN
+    s1 = mp1["source"]
+    ntap = draw.tap(top, "ntap", s1.center().x - 0.5, -3.0, "1u", "1u")
+    draw.rect(top, "Metal1", s1.center().x - 0.2, ntap.top - 0.05, s1.center().x + 0.2, s1.bottom + 0.01)
+    well = mp2["outline"] + mp1["outline"] + ntap
+    draw.rect_box(top, "NWell", well.enlarged(0.6, 0.6))
+
+    # RCP RESISTOR
+    # Drawn straight over the whole cell, because a bent rppd extracts longer than its PCell's l.
+    ry = 6.2
+    rcp = draw.rppd(top, x_rin + 0.5, ry, "0.5u", "100u", rotation=270)
+    sx, sy = centre(mp2["source"])
+    ex, ey = centre(rcp["minus"])
+    stack(top, "Metal1", "Metal4", sx, sy)
+    stack(top, "Metal1", "Metal4", ex, ey)
+    path(top, "Metal4", [(sx, sy), (sx, ey), (ex, ey)])
+
+    # VIN along the top edge
+    tx, ty = centre(ntap)
+    fx, fy = centre(rcp["plus"])
+    stack(top, "Metal1", "Metal3", tx, ty)
+    stack(top, "Metal1", "Metal3", fx, fy)
+    y_vin = ry + 1.0
+    vin = path(top, "Metal3", [(tx, ty), (tx, y_vin), (fx, y_vin), (fx, fy)], 0.5)[1]
+    draw.port(top, "VIN", "Metal3", vin)
+
+    # IBIAS at the left edge
+    ix, iy = centre(rin["plus"])
+    stack(top, "Metal1", "Metal2", ix, iy)
+    left = ix - 0.7
+    draw.rect(top, "Metal2", left, iy - 0.2, ix, iy + 0.2)
+    draw.port(top, "IBIAS", "Metal2", draw.box(left, iy - 0.2, ix, iy + 0.2))
+    return top
+
+
+# REPLICA
+def draw_gelroot_replica(layout):
+    """M7 sits at the left edge at rotation 0, as draw.mos gives it, so that M8 can sit on its left."""
+    top = layout.create_cell("gelroot_replica")
+    m7 = draw.mos(top, "pmos", 0.0, 0.0, "8.4u", "0.13u", 3)
+    m10 = draw.mos(top, "pmos", 6.0, 0.0, "8u", "1u", 4)
+
+    # wells
+    # The VREP and VIN wells are 1.89 um apart (NW.b1).
+    s7 = m7["source"]
+    tap7 = draw.tap(top, "ntap", s7.center().x - 0.5, -3.0, "1u", "1u")
+    draw.rect(top, "Metal1", s7.center().x - 0.2, tap7.top - 0.05, s7.center().x + 0.2, s7.bottom + 0.01)
+    well7 = (m7["outline"] + tap7).enlarged(0.6, 0.6)
+    draw.rect_box(top, "NWell", well7)
+    s10 = m10["source"]
+    tap10 = draw.tap(top, "ntap", s10.center().x - 0.5, -3.0, "1u", "1u")
+    draw.rect(top, "Metal1", s10.center().x - 0.2, tap10.top - 0.05, s10.center().x + 0.2, s10.bottom + 0.01)
+    well10 = (m10["outline"] + tap10).enlarged(0.6, 0.6)
+    draw.rect_box(top, "NWell", well10)
+    bottom, top_edge = tap7.bottom - 0.95, well7.top
+
+    # VREP
+    dx, dy = centre(m10["drain"])
+    vx = s7.center().x
+    stack(top, "Metal1", "Metal2", dx, dy)
+    stack(top, "Metal1", "Metal2", vx, s7.center().y)
+    path(top, "Metal2", [(dx, dy), (vx, dy), (vx, s7.center().y)])
+    stub_port(top, "VREP", "Metal2", (well7.right + well10.left) / 2, dy, top_edge)
+
+    # X
+    xx, xy = centre(m7["drain"])
+    stack(top, "Metal1", "Metal2", xx, xy)
+    stub_port(top, "X", "Metal2", xx, xy, top_edge)
+
+    # gates and VIN to the bottom edge
+    g7x, g7y = centre(m7["gate"])
+    g10x, g10y = centre(m10["gate"])
+    stack(top, "Metal1", "Metal2", g7x, g7y)
+    stack(top, "Metal1", "Metal2", g10x, g10y)
+    stub_port(top, "VSET", "Metal2", g7x, g7y, bottom)
+    stub_port(top, "VBP", "Metal2", g10x, g10y, bottom)
+    tx, ty = centre(tap10)
+    stack(top, "Metal1", "Metal2", tx, ty)
+    stub_port(top, "VIN", "Metal2", tx, ty, bottom, 0.4)
+    return top
+
+
+# PASS
+PASS_UNITS = 4
+PASS_PITCH = 15.6
+
+
+def draw_gelroot_pass(layout):
+    """Four PCells of 26 fingers, each the size of d1, with a fifth slot left free on the right.
+
+    d1 goes into the slot at (PASS_UNITS * PASS_PITCH, 0), drawn and strapped as the units are,
+    its drain taken down to the VG line on Metal2. The NWell, the VIN rail and the VG line run
+    through the slot and the VOUT rail stops short of it.
+    """
+    top = layout.create_cell("gelroot_pass")
+    units = [draw.mos(top, "pmos", index * PASS_PITCH, 0.0, "208u", "0.13u", 26) for index in range(PASS_UNITS)]
+    slot = PASS_UNITS * PASS_PITCH
+    slot_end = slot + units[0]["active"].width()
+
+    # straps
+    # The 0.3 um buses of draw.mos are widened to 0.5 um so that Via1 and Via2 rows fit on them.
+    gate_y = centre(units[0]["gate"])[1]
+    source_y1, source_y2 = -1.35, -0.85
+    drain_y1, drain_y2 = 8.3, 8.8
+    for unit in units:
+        source, drain = unit["source"], unit["drain"]
+        for metal in ("Metal1", "Metal2"):
+            draw.rect(top, metal, source.left, source_y1, source.right, source_y2)
+            draw.rect(top, metal, drain.left, drain_y1, drain.right, drain_y2)
+        for via in ("Via1", "Via2"):
+            via_row(top, via, source.left, source.right, (source_y1 + source_y2) / 2)
+            via_row(top, via, drain.left, drain.right, (drain_y1 + drain_y2) / 2)
+        stack(top, "Metal1", "Metal2", centre(unit["gate"])[0], gate_y)
+        tap = draw.tap(top, "ntap", source.center().x - 0.5, -3.2, "1u", "1u")
+        draw.rect(top, "Metal1", tap.left, tap.top - 0.05, tap.right, source_y1 + 0.01)
+    slot_tap = draw.tap(top, "ntap", slot + 6.28, -3.2, "1u", "1u")
+    stack(top, "Metal1", "Metal3", slot_tap.center().x, slot_tap.center().y)
+
+    # well
+    well = draw.box(slot_end - 0.1, -3.2, slot_end, 8.6) + slot_tap
+    for unit in units:
+        well = well + unit["outline"]
+    well = well.enlarged(0.6, 0.6)
+    draw.rect_box(top, "NWell", well)
+
+    # VG line from edge to edge
+    vg = draw.rect(top, "Metal2", well.left, gate_y - 0.15, well.right, gate_y + 0.15)
+    draw.port(top, "VG", "Metal2", draw.box(vg.left, vg.bottom, vg.left + 0.6, vg.top))
+    draw.port(top, "VG", "Metal2", draw.box(vg.right - 0.6, vg.bottom, vg.right, vg.top))
+
+    # RAILS
+    vin = draw.box(units[0]["source"].left, source_y2, slot_end, source_y2 - 4.0)
+    vout = draw.box(units[0]["drain"].left, drain_y1, units[-1]["drain"].right, drain_y1 + 4.0)
+    for metal in ("Metal3", "Metal4"):
+        draw.rect_box(top, metal, vin)
+        draw.rect_box(top, metal, vout)
+    via_field(top, "Via3", vin, 0.6)
+    via_field(top, "Via3", vout, 0.6)
+    draw.port(top, "VIN", "Metal4", vin)
+    draw.port(top, "VOUT", "Metal4", vout)
+    return top
+
+
+# COUT
+COUT_SIDE = 10
+MIM_SIDE = 25.8
+MIM_SPACE = 0.6    # MIM.b
+SENSE_GAP = 4.92   # MIM to MIM beside the sense wire
+SENSE_WIDTH = 1.64
+TM1_SPACE = 1.64
+
+# MOS capacitor, two PCells per MIM tile
+MOSCAP_W, MOSCAP_L, MOSCAP_NG = "80u", "2u", 8
+MOSCAP_X = 3.59        # PCell origin from the tile's left MIM edge
+MOSCAP_Y = 11.16       # lower (mirrored) PCell origin from the tile's lower MIM edge
+MOSCAP_STEP = 3.48     # Activ to Activ across the shared ptap
+VSS_COLUMNS = (3.2, 7.7, 12.2, 16.2)
+TIE_X = 2.7            # VOUT tie stacks outside the Metal5 sheet
+
+
+def moscap_tile(top, x0, y0):
+    """Two 8-finger PCells back to back around one ptap; returns the gate stack and VSS straps."""
+    x = x0 + MOSCAP_X
+    a = y0 + MOSCAP_Y
+    b = a + MOSCAP_STEP
+    lower = draw.mos(top, "nmos", x, a, MOSCAP_W, MOSCAP_L, MOSCAP_NG, mirror=True)
+    upper = draw.mos(top, "nmos", x, b, MOSCAP_W, MOSCAP_L, MOSCAP_NG)
+
+    # drain straps, widened outwards for Via1
+    d1, d2 = lower["drain"], upper["drain"]
+    drains = [draw.box(d1.left, d1.bottom - 0.2, d1.right, d1.top),
+              draw.box(d2.left, d2.bottom, d2.right, d2.top + 0.2)]
+
+    # sources and ptap in one Metal1 block
+    middle = draw.box(lower["source"].left, lower["source"].bottom, upper["source"].right, upper["source"].top)
+    draw.tap(top, "ptap", x + 1.0, a + 1.35, "17.3u", "0.78u")
+
+    for strap in drains + [middle]:
+        draw.rect_box(top, "Metal1", strap)
+        draw.rect_box(top, "Metal2", strap)
+    for strap in drains:
+        via_row(top, "Via1", strap.left, strap.right, strap.center().y)
+    via_field(top, "Via1", middle, 0.6)
+
+    # gates joined on Metal1 and lifted to the VOUT line
+    g1, g2 = lower["gate"], upper["gate"]
+    draw.rect(top, "Metal1", g1.left, g1.bottom, g2.right, g2.top)
+    y_mid = middle.center().y
+    stack(top, "Metal1", "Metal4", g1.center().x, y_mid)
+    return {"x": x, "y_mid": y_mid, "drains": drains, "middle": middle}
+
+
+def draw_gelroot_cout(layout):
+    """Ten by ten cmim with the top plates in one TopMetal1 sheet and the bottom plates in one
+    Metal5 sheet, over 200 NMOS PCells that make the thin-oxide capacitor XMC. A sense wire
+    leaves the centre of the array through a notch in the sheet and reaches the bottom edge,
+    touching the sheet only at the centre."""
+    top = layout.create_cell("gelroot_cout")
+    pitch = MIM_SIDE + MIM_SPACE
+    half = COUT_SIDE // 2
+    columns = [index * pitch + (SENSE_GAP - MIM_SPACE if index >= half else 0.0) for index in range(COUT_SIDE)]
+    rows = [index * pitch for index in range(COUT_SIDE)]
+    for x in columns:
+        for y in rows:
+            draw.cmim(top, x, y, "25.8u", "25.8u")
+    width = columns[-1] + MIM_SIDE
+    height = rows[-1] + MIM_SIDE
+
+    # BOTTOM PLATES
+    plate = draw.rect(top, "Metal5", -0.6, -0.6, width + 0.6, height + 0.6)
+    draw.port(top, "VSS", "Metal5", draw.box(plate.left, plate.bottom, plate.right, plate.bottom + 0.6))
+
+    # MOS CAPACITOR
+    tiles = [[moscap_tile(top, x, y) for y in rows] for x in columns]
+
+    # VSS mesh
+    # Metal3 runs up every column over the drains, Metal4 along every drain strap, and Via4
+    # along Metal4 joins the mesh to the bottom-plate sheet.
+    y_low = tiles[0][0]["drains"][0].bottom
+    y_high = tiles[0][-1]["drains"][1].top
+    for column in tiles:
+        for offset in VSS_COLUMNS:
+            cx = column[0]["x"] + offset
+            line = draw.rect(top, "Metal3", cx - 0.25, y_low, cx + 0.25, y_high)
+            for tile in column:
+                for strap in tile["drains"] + [tile["middle"]]:
+                    via_field(top, "Via2", draw.box(line.left, strap.bottom, line.right, strap.top), 0.41)
+                for strap in tile["drains"]:
+                    via_field(top, "Via3", draw.box(line.left, strap.bottom, line.right, strap.top), 0.41)
+    for tile in tiles[0]:
+        for strap in tile["drains"]:
+            line = draw.rect(top, "Metal4", 0.0, strap.bottom, width, strap.top)
+            via_row(top, "Via4", line.left, line.right, line.center().y, 1.0)
+
+    # VOUT mesh
+    # Every tile row has a Metal4 gate line that leaves the Metal5 sheet at both sides, where a
+    # stack and a TopMetal1 strap take it to the top-plate sheet.
+    for tile in tiles[0]:
+        y = tile["y_mid"]
+        draw.rect(top, "Metal4", -TIE_X - 0.6, y - 0.4, width + TIE_X + 0.6, y + 0.4)
+        for x, edge in ((-TIE_X, 1.3), (width + TIE_X, width - 1.3)):
+            stack(top, "Metal4", "TopMetal1", x, y)
+            draw.rect(top, "TopMetal1", x, y - SENSE_WIDTH / 2, edge, y + SENSE_WIDTH / 2)
+
+    # TOP PLATES AND SENSE WIRE
+    # The notch is exactly the column gap, 1.64 um (TM1.b) either side of the wire. Its sides lie
+    # on the MIM edges and its end on the lower edge of row 5, because a TopMetal1 edge facing a
+    # MIM edge from outside must keep 0.6 um (MIM.e).
+    xc = columns[half] - SENSE_GAP / 2
+    yc = rows[half]
+    notch = SENSE_WIDTH / 2 + TM1_SPACE
+    sheet_bottom, sheet_top = 0.3, height - 0.3
+    draw.rect(top, "TopMetal1", 0.3, yc, width - 0.3, sheet_top)
+    draw.rect(top, "TopMetal1", 0.3, sheet_bottom, xc - notch, yc)
+    draw.rect(top, "TopMetal1", xc + notch, sheet_bottom, width - 0.3, yc)
+    draw.rect(top, "TopMetal1", xc - SENSE_WIDTH / 2, plate.bottom, xc + SENSE_WIDTH / 2, yc)
+
+    draw.port(top, "VOUT", "TopMetal1", draw.box(0.3, sheet_top - 2.0, width - 0.3, sheet_top))
+    draw.port(top, "VOUT", "TopMetal1", draw.box(xc - SENSE_WIDTH / 2, yc - SENSE_WIDTH,
+                                                 xc + SENSE_WIDTH / 2, yc))
+    draw.port(top, "VOUT", "TopMetal1", draw.box(xc - SENSE_WIDTH / 2, plate.bottom,
+                                                 xc + SENSE_WIDTH / 2, plate.bottom + 1.0))
+    return top
+
+
+TRACK_WIDTH = 0.4  # Metal2 tracks and Metal3 risers, as wide as a via pad
+TRACK_PITCH = 0.8
+TRACK_CLEAR = 0.55  # device bus edge to the centre of the first track
+
+
+# TRACK BANDS
+class Band:
+    """A row of strapped devices with Metal2 tracks under and over it.
+
+    Gates and sources reach the tracks under the row, drains the tracks over it,
+    each by a Metal1 stub and one Via1. Tracks run across the whole column.
+    """
+
+    def __init__(self, top, kind, y, below, above, left, right):
+        self.top = top
+        self.kind = kind
+        self.y = y
+        self.left = left
+        self.right = right
+        self.devices = []
+        self.below = list(below)
+        self.above = list(above)
+        self.tracks = {}
+
+    def place(self, x, w, l, gate=None, source=None, drain=None):
+        device = draw.mos(self.top, self.kind, x, self.y, w, l, 1)
+        device["nets"] = {"gate": gate, "source": source, "drain": drain}
+        self.devices.append(device)
+        return device
+
+    def finish(self):
+        bus_bottom = min(device["source"].bottom for device in self.devices)
+        bus_top = max(device["drain"].top for device in self.devices)
+        for index, net in enumerate(self.below):
+            self.tracks.setdefault(net, []).append(bus_bottom - TRACK_CLEAR - index * TRACK_PITCH)
+        for index, net in enumerate(self.above):
+            self.tracks.setdefault(net, []).append(bus_top + TRACK_CLEAR + index * TRACK_PITCH)
+        for net, levels in self.tracks.items():
+            for level in levels:
+                draw.rect(self.top, "Metal2", self.left, level - TRACK_WIDTH / 2,
+                          self.right, level + TRACK_WIDTH / 2)
+        for device in self.devices:
+            for terminal, net in device["nets"].items():
+                if net is not None:
+                    self.stub(device[terminal], net, terminal == "drain")
+
+    def track(self, net):
+        return self.tracks[net][0]
+
+    def stub(self, terminal, net, upward):
+        levels = [level for level in self.tracks[net]
+                  if (level > terminal.top) == upward]
+        level = min(levels, key=lambda value: abs(value - terminal.center().y))
+        x = terminal.center().x
+        if upward:
+            draw.rect(self.top, "Metal1", terminal.left, terminal.bottom, terminal.right, level)
+        else:
+            draw.rect(self.top, "Metal1", terminal.left, level, terminal.right, terminal.top)
+        draw.via_stack(self.top, "Metal1", "Metal2", x, level)
+
+    def bottom(self):
+        return min(min(levels) for levels in self.tracks.values()) - TRACK_WIDTH / 2
+
+    def ceiling(self):
+        return max(max(levels) for levels in self.tracks.values()) + TRACK_WIDTH / 2
+
+
+def riser(top, x, levels, bottom=None, ceiling=None):
+    """Metal3 riser at x through the given Metal2 track levels, with a Via2 at each."""
+    low = min(levels) if bottom is None else min(bottom, min(levels))
+    high = max(levels) if ceiling is None else max(ceiling, max(levels))
+    shape = draw.rect(top, "Metal3", x - TRACK_WIDTH / 2, low - TRACK_WIDTH / 2, x + TRACK_WIDTH / 2, high + TRACK_WIDTH / 2)
+    for level in levels:
+        draw.via_stack(top, "Metal2", "Metal3", x, level)
+    return shape
+
+
+def dummy_tie(top, device, ptap_side):
+    """Gate, source and drain of a dummy tied on Metal1 to a ptap at its outer side."""
+    gate, source, drain = device["gate"], device["source"], device["drain"]
+    active = device["active"]
+    if ptap_side < 0:
+        tap_x = active.left - 1.98
+    else:
+        tap_x = drain.right + 0.5
+    tap_y = source.bottom - 0.05
+    metal = draw.tap(top, "ptap", tap_x, tap_y, "0.78u", "0.78u")
+    left = min(metal.left, gate.left)
+    right = max(metal.right, drain.right)
+    draw.rect(top, "Metal1", left, source.bottom, right, source.top)
+    draw.rect(top, "Metal1", gate.left, source.top, gate.right, gate.bottom + 0.01)
+    draw.rect(top, "Metal1", drain.left, source.bottom, drain.right, drain.top)
+    return metal
+
+
+def ptap_on(top, x, level):
+    """ptap centred on a Metal2 track, joined to it by one Via1."""
+    metal = draw.tap(top, "ptap", x - 0.39, level - 0.39, "0.78u", "0.78u")
+    draw.via_stack(top, "Metal1", "Metal2", x, level)
+    return metal
+
+
+# ERROR AMPLIFIER
+INPUT_PITCH = 3.6
+INPUT_ROWS = ("RFRPFRFR", "RFRFPRFR")  # the second row is the first turned through 180 degrees
+INPUT_NETS = {"R": ("VREF", "FA"), "P": ("VREP", "FB"), "F": ("VFB", "FB")}
+
+MIRROR_ORDER = "ABBA"
+CC_ROWS = 2
+CC_COLUMNS = 3  # six 4 pF units of Cc
+
+RISERS = {  # Metal3 riser of every net, x in um
+    "VIN": 2.0, "VREF": 3.6, "VREP": 5.2, "VFB": 6.8, "VSET": 8.4,
+    "VBN": 10.0, "VBP": 11.6, "VCP": 13.2, "VSS": 14.8,
+    "TAIL": 18.4, "FA": 20.0, "FB": 21.6, "MA": 23.2, "MB": 24.8,
+    "SA": 26.4, "SB": 28.0,
+}
+PORTS = ["VIN", "VREF", "VREP", "VFB", "VSET", "VBN", "VBP", "VCP", "VSS"]
+
+
+def pair_band(top, kind, y, w, l, pitch, nets_a, nets_b, below, above, left, right):
+    """Interdigitated pair as four half-width devices in the order ABBA, centred in the column."""
+    band = Band(top, kind, y, below, above, left, right)
+    span = pitch * (len(MIRROR_ORDER) - 1)
+    start = (left + right) / 2 - span / 2 - 1.0
+    for index, name in enumerate(MIRROR_ORDER):
+        gate, source, drain = nets_a if name == "A" else nets_b
+        band.place(start + index * pitch, w, l, gate, source, drain)
+    return band
+
+
+def stacked(band, below, margin=0.0):
+    """Device origin of the next band up, whose lowest of `below` tracks clears this band's highest."""
+    return band.ceiling() + 0.3 + TRACK_WIDTH / 2 + (below - 1) * TRACK_PITCH + TRACK_CLEAR + 1.15 + margin
+
+
+def draw_gelroot_ea(layout):
+    top = layout.create_cell("gelroot_ea")
+    left, right = 0.0, 39.5
+    array_x = 2.6
+
+    # TAIL BAND
+    tail_y = 5.0
+    tail = Band(top, "nmos", tail_y, ["VBN", "VSS"], [], left, right)
+    tail_device = tail.place(array_x + 4 * INPUT_PITCH + 0.2, "2.1u", "1u", "VBN", "VSS", None)
+    tail.finish()
+    for x in (1.0, 8.0, 24.0, 31.0, 38.4):
+        ptap_on(top, x, tail.track("VSS"))
+
+    # INPUT ARRAY
+    rows = []
+    row_y = tail_device["drain"].top + 0.2 + TRACK_CLEAR + 3 * TRACK_PITCH + 1.15 + 0.3
+    for pattern in INPUT_ROWS:
+        row = Band(top, "nmos", row_y, ["TAIL", "VREF", "VREP", "VFB"], ["FA", "FB"], left, right)
+        ends = [row.place(array_x, "1u", "2u")]
+        for index, name in enumerate(pattern):
+            gate, drain = INPUT_NETS[name]
+            row.place(array_x + (index + 1) * INPUT_PITCH, "1u", "2u", gate, "TAIL", drain)
+        ends.append(row.place(array_x + (len(pattern) + 1) * INPUT_PITCH, "1u", "2u"))
+        row.finish()
+        dummy_tie(top, ends[0], -1)
+        dummy_tie(top, ends[1], 1)
+        rows.append(row)
+        row_y = stacked(row, 4)
+
+    # The tail drain rises to the TAIL track of the first row.
+    drain = tail_device["drain"]
+    level = rows[0].track("TAIL")
+    draw.rect(top, "Metal1", drain.left, drain.bottom, drain.right, level)
+    draw.via_stack(top, "Metal1", "Metal2", drain.center().x, level)
+
+    # MIRROR LOAD
+    y = stacked(rows[1], 2)
+    lower = pair_band(top, "nmos", y, "1.5u", "3.4u", 5.4, ("MB", "VSS", "SA"), ("MB", "VSS", "SB"),
+                      ["MB", "VSS"], ["SA", "SB"], left, right)
+    lower.finish()
+    for x in (1.0, 6.0, 33.5, 38.4):
+        ptap_on(top, x, lower.track("VSS"))
+
+    y = stacked(lower, 3)
+    upper = pair_band(top, "nmos", y, "2u", "0.5u", 2.6, ("MA", "SA", "MB"), ("MA", "SB", "VSET"),
+                      ["MA", "SA", "SB"], ["MB", "VSET"], left, right)
+    upper.finish()
+
+    # CASCODES
+    y = stacked(upper, 3, 1.2)
+    cascode = pair_band(top, "pmos", y, "4u", "0.5u", 2.6, ("VCP", "FA", "MA"), ("VCP", "FB", "VSET"),
+                        ["VCP", "FA", "FB"], ["MA", "VSET"], left, right)
+    cascode.finish()
+
+    # FOLDING SOURCES
+    y = stacked(cascode, 2)
+    folding = pair_band(top, "pmos", y, "4.4u", "2u", 4.0, ("VBP", "VIN", "FA"), ("VBP", "VIN", "FB"),
+                        ["VBP", "VIN"], ["FA", "FB"], left, right)
+    folding.finish()
+
+    # WELL ON VIN
+    taps = []
+    for x in (4.0, 35.5):
+        level = folding.track("VIN")
+        metal = draw.tap(top, "ntap", x - 0.5, level - 0.5, "1u", "1u")
+        draw.via_stack(top, "Metal1", "Metal2", x, level)
+        taps.append(metal)
+    well_bottom = min(device["outline"].bottom for device in cascode.devices) - 0.4
+    well_top = folding.ceiling() + 0.3
+    draw.rect(top, "NWell", left + 0.5, well_bottom, right - 0.5, well_top)
+
+    # RESISTOR
+    resistor_x = left - 2.6
+    resistor_y = tail.bottom() - 0.8
+    resistor = draw.rppd(top, resistor_x, resistor_y, "0.5u", "60u")
+    heads = {"MB": resistor["minus"], "MA": resistor["plus"]}
+    for net, head in heads.items():
+        x = head.center().x
+        level = head.center().y
+        draw.via_stack(top, "Metal1", "Metal2", x, level)
+        draw.rect(top, "Metal2", x, level - TRACK_WIDTH / 2, RISERS[net], level + TRACK_WIDTH / 2)
+    extra = {"MA": [heads["MA"].center().y], "MB": [heads["MB"].center().y]}
+
+    # RISERS
+    bands = [tail, rows[0], rows[1], lower, upper, cascode, folding]
+    levels = {}
+    for band in bands:
+        for net, values in band.tracks.items():
+            levels.setdefault(net, []).extend(values)
+    for net, values in extra.items():
+        levels[net].extend(values)
+    bottom = resistor["minus"].bottom - 2.4
+    cap_level = max(folding.ceiling(), resistor["plus"].top) + 4.0  # XCR lower edge
+    for net, x in RISERS.items():
+        low = bottom if net in PORTS else None
+        high = cap_level - 2.5 if net in ("VREF", "VSS") else None
+        riser(top, x, levels[net], low, high)
+
+    # REFERENCE CAPACITOR
+    reference = draw.cmim(top, 1.0, cap_level, "36.5u", "36.5u")
+    pads = draw.via_stack(top, "Metal3", "TopMetal1", RISERS["VREF"], cap_level - 2.5)
+    strap = pads["TopMetal1"]
+    draw.rect(top, "TopMetal1", strap.left, strap.bottom, strap.right, reference["plus"].bottom + 1.0)
+    draw.via_stack(top, "Metal3", "Metal5", RISERS["VSS"], cap_level - 2.5)
+    draw.rect(top, "Metal5", RISERS["VSS"] - 0.31, cap_level - 2.5, RISERS["VSS"] + 0.31,
+              reference["minus"].bottom + 0.5)
+
+    # COMPENSATION CAPACITOR
+    cap_x = right + 4.0
+    cap_y = bottom + 0.6
+    side = 51.6
+    gap = 3.0
+    plates = []
+    for row in range(CC_ROWS):
+        for column in range(CC_COLUMNS):
+            plates.append(draw.cmim(top, cap_x + column * (side + gap), cap_y + row * (side + gap),
+                                    "51.6u", "51.6u"))
+    middle = side / 2
+    for row in range(CC_ROWS):
+        y = cap_y + row * (side + gap) + middle
+        for column in range(CC_COLUMNS - 1):
+            x = cap_x + column * (side + gap) + side
+            draw.rect(top, "TopMetal1", x - 1.0, y - 2.0, x + gap + 1.0, y + 2.0)
+            draw.rect(top, "Metal5", x - 1.0, y + 8.0, x + gap + 1.0, y + 11.0)
+    for column in range(CC_COLUMNS):
+        x = cap_x + column * (side + gap) + middle
+        for row in range(CC_ROWS - 1):
+            y = cap_y + row * (side + gap) + side
+            draw.rect(top, "TopMetal1", x - 2.0, y - 1.0, x + 2.0, y + gap + 1.0)
+            draw.rect(top, "Metal5", x + 8.0, y - 1.0, x + 11.0, y + gap + 1.0)
+
+    # VSET and VSS over to the capacitor on Metal4
+    feed_x = cap_x - 2.5
+    vset_level = upper.track("VSET")
+    vss_level = lower.track("VSS")
+    for net, level, metal in (("VSET", vset_level, "TopMetal1"), ("VSS", vss_level, "Metal5")):
+        draw.via_stack(top, "Metal3", "Metal4", RISERS[net], level)
+        draw.rect(top, "Metal4", RISERS[net], level - TRACK_WIDTH / 2, feed_x, level + TRACK_WIDTH / 2)
+        pads = draw.via_stack(top, "Metal4", metal, feed_x, level)
+        landing = pads[metal]
+        draw.rect(top, metal, landing.left, landing.bottom, cap_x + 1.0, landing.top)
+
+    # PORTS
+    for net in PORTS:
+        x = RISERS[net]
+        draw.port(top, net, "Metal3", draw.box(x - TRACK_WIDTH / 2, bottom - TRACK_WIDTH / 2,
+                                               x + TRACK_WIDTH / 2, bottom + 0.6))
+
+    # ORIGIN AT THE LOWER LEFT CORNER
+    outline = top.dbbox()
+    top.transform(db.DTrans(-outline.left, -outline.bottom))
+    return top
+
+
+def via_grid(top, via, area, pitch, x0, y0):
+    """Vias at x0 + i * pitch, y0 + j * pitch wherever they fit in the area with 0.1 um to spare."""
+    size = draw.VIA_SIZE[via]
+    margin = 0.1 + size / 2
+    columns = range(math.ceil((area.left + margin - x0) / pitch - 1e-6),
+                    math.floor((area.right - margin - x0) / pitch + 1e-6) + 1)
+    rows = range(math.ceil((area.bottom + margin - y0) / pitch - 1e-6),
+                 math.floor((area.top - margin - y0) / pitch + 1e-6) + 1)
+    for column in columns:
+        for row in rows:
+            cx = x0 + column * pitch
+            cy = y0 + row * pitch
+            draw.rect(top, via, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+
+def edge_port(top, name, metal, shape, side, depth=0.6):
+    """Pin on the last `depth` um of a wire that ends on a cell edge."""
+    if side == "left":
+        pin = draw.box(shape.left, shape.bottom, shape.left + depth, shape.top)
+    elif side == "right":
+        pin = draw.box(shape.right - depth, shape.bottom, shape.right, shape.top)
+    elif side == "bottom":
+        pin = draw.box(shape.left, shape.bottom, shape.right, shape.bottom + depth)
+    else:
+        pin = draw.box(shape.left, shape.top - depth, shape.right, shape.top)
+    draw.port(top, name, metal, pin)
+
+
+def poly_resistor(top, kind, x, y, w, l, rotation=0):
+    """rppd or rhigh PCell, straight; returns its two Metal1 heads in top coordinates."""
+    params = {"w": w, "l": l, "b": "0"}
+    if kind == "rhigh":
+        params["ps"] = "0.18u"
+    cell, trans = draw.pcell(top, kind, params, x, y, rotation)
+    heads = sorted(draw._local_boxes(cell, "Metal1"), key=lambda item: item.bottom)
+    return {"minus": heads[0].transformed(trans), "plus": heads[-1].transformed(trans)}
+
+
+def well_tap(top, device, x, y):
+    """ntap under a PMOS, joined to its source bus on Metal1."""
+    metal = draw.tap(top, "ntap", x, y, "1u", "1u")
+    source = device["source"]
+    draw.rect(top, "Metal1", metal.left, metal.top - 0.05, metal.right, source.bottom + 0.01)
+    return metal
+
+
+# DEVICE ROWS
+class Row:
+    """Single-finger NMOS at a fixed pitch with Metal2 tracks under and over them.
+
+    Gates and sources drop to the tracks under the row and drains rise to the
+    tracks over it, each by a Metal1 stub and one Via1. A diode is closed on
+    Metal1 round the left side of its own finger instead.
+    """
+
+    def __init__(self, top, y, below, above, left, right):
+        self.top = top
+        self.y = y
+        self.left = left
+        self.right = right
+        self.below = list(below)
+        self.above = list(above)
+        self.devices = []
+        self.tracks = {}
+
+    def place(self, x, w, l, gate, source, drain, diode=False):
+        device = draw.mos(self.top, "nmos", x, self.y, w, l, 1)
+        device["nets"] = {"gate": gate, "source": source, "drain": None if diode else drain}
+        device["diode"] = diode
+        self.devices.append(device)
+        return device
+
+    def finish(self):
+        bus_bottom = min(device["source"].bottom for device in self.devices)
+        bus_top = max(device["drain"].top for device in self.devices)
+        for index, net in enumerate(self.below):
+            self.tracks.setdefault(net, []).append(bus_bottom - TRACK_CLEAR - index * TRACK_PITCH)
+        for index, net in enumerate(self.above):
+            self.tracks.setdefault(net, []).append(bus_top + TRACK_CLEAR + index * TRACK_PITCH)
+        half = TRACK_WIDTH / 2
+        for levels in self.tracks.values():
+            for level in levels:
+                draw.rect(self.top, "Metal2", self.left, level - half, self.right, level + half)
+        for device in self.devices:
+            for terminal, net in device["nets"].items():
+                if net is not None:
+                    self.stub(device[terminal], net, terminal == "drain")
+            if device["diode"]:
+                gate, drain = device["gate"], device["drain"]
+                draw.rect(self.top, "Metal1", gate.left, drain.bottom, drain.right, drain.top)
+                draw.rect(self.top, "Metal1", gate.left, gate.bottom, gate.right, drain.top)
+
+    def track(self, net, index=0):
+        return self.tracks[net][index]
+
+    def stub(self, terminal, net, upward):
+        levels = [level for level in self.tracks[net] if (level > terminal.top) == upward]
+        level = min(levels, key=lambda value: abs(value - terminal.center().y))
+        if upward:
+            draw.rect(self.top, "Metal1", terminal.left, terminal.bottom, terminal.right, level)
+        else:
+            draw.rect(self.top, "Metal1", terminal.left, level, terminal.right, terminal.top)
+        stack(self.top, "Metal1", "Metal2", terminal.center().x, level)
+
+    def ceiling(self):
+        return max(max(levels) for levels in self.tracks.values()) + TRACK_WIDTH / 2
+
+
+def row_origin(below_row, below_count, device_bottom=1.15):
+    """Device origin of the next row up, whose lowest track clears the row under it."""
+    return (below_row.ceiling() + 0.25 + TRACK_WIDTH / 2 + (below_count - 1) * TRACK_PITCH
+            + TRACK_CLEAR + device_bottom)
+
+
+# FVF
+SHELF_SIDE = 56.6
+SHELF_GAP = 3.0  # wide enough for a TopMetal1 strap between plates to keep MIM.e and TM1.b
+
+
+def draw_gelroot_fvf(layout):
+    """M8 sits at the right edge at rotation 0, so that the replica's M7 can sit on its right.
+
+    X and VSET leave on Metal2 at that edge. The shelf capacitors lie above the device strip,
+    and the shelf resistor runs along the strip with its X head over the gap between M9 and M8.
+    """
+    top = layout.create_cell("gelroot_fvf")
+    cap_y = 6.0
+    pitch = SHELF_SIDE + SHELF_GAP
+    for row in range(2):
+        for column in range(2):
+            draw.cmim(top, column * pitch, cap_y + row * pitch, "56.6u", "56.6u")
+    width = 2 * SHELF_SIDE + SHELF_GAP
+    plate = draw.rect(top, "Metal5", -0.6, cap_y - 0.6, width + 0.6, cap_y + width + 0.6)
+    for row in range(2):
+        middle = cap_y + row * pitch + SHELF_SIDE / 2
+        draw.rect(top, "TopMetal1", SHELF_SIDE - 1.0, middle - 2.0, pitch + 1.0, middle + 2.0)
+    for column in range(2):
+        middle = column * pitch + SHELF_SIDE / 2
+        draw.rect(top, "TopMetal1", middle - 2.0, cap_y + SHELF_SIDE - 1.0, middle + 2.0, cap_y + pitch + 1.0)
+    edge = plate.right
+
+    # DEVICES
+    x8 = edge - 0.6 - 6.42
+    x9 = x8 - 15.1
+    m8 = draw.mos(top, "pmos", x8, 0.0, "33.6u", "0.13u", 12)
+    m9 = draw.mos(top, "nmos", x9, 0.0, "18u", "1u", 9)
+
+    # well on VOUT
+    s8 = m8["source"]
+    tap8 = well_tap(top, m8, s8.center().x - 0.5, -3.0)
+    well = (m8["outline"] + tap8).enlarged(0.6, 0.6)
+    draw.rect_box(top, "NWell", well)
+
+    # NODE X
+    # M9, M8 and the resistor head meet on Metal1 over the gap between the two devices.
+    d8, d9 = m8["drain"], m9["drain"]
+    draw.rect(top, "Metal1", d9.right - 0.2, d9.bottom, d9.right, d8.top)
+    draw.rect(top, "Metal1", d9.right - 0.2, d8.bottom, d8.left, d8.top)
+    head_x = (m9["active"].right + m8["outline"].left) / 2
+    shelf = poly_resistor(top, "rppd", head_x - 0.25, 4.2, "0.5u", "11u", rotation=90)
+    near = shelf["minus"]
+    draw.rect(top, "Metal1", near.left, d8.bottom, near.right, near.top)
+    stack(top, "Metal1", "Metal2", d8.right - 0.2, d8.center().y)
+    x_wire = draw.rect(top, "Metal2", d8.right - 0.4, d8.center().y - 0.2, edge, d8.center().y + 0.2)
+    edge_port(top, "X", "Metal2", x_wire, "right")
+
+    # XRC up to the top plates
+    far = shelf["plus"]
+    fx, fy = centre(far)
+    pads = stack(top, "Metal1", "TopMetal1", fx, fy)
+    landing = pads["TopMetal1"]
+    draw.rect(top, "TopMetal1", landing.left, landing.bottom, landing.right, cap_y + 2.0)
+
+    # VSET along the bottom to the right edge
+    gx, gy = centre(m8["gate"])
+    stack(top, "Metal1", "Metal2", gx, gy)
+    vset_y = -1.8
+    vset = path(top, "Metal2", [(gx, gy), (gx, vset_y), (edge - 0.2, vset_y)], 0.4)[1]
+    edge_port(top, "VSET", "Metal2", vset, "right")
+
+    # VOUT from the well tap up to the bottom plates
+    tx, ty = centre(tap8)
+    stack(top, "Metal1", "Metal3", tx, ty)
+    rise_x = s8.right - 0.2
+    path(top, "Metal3", [(tx, ty), (rise_x, ty), (rise_x, cap_y - 0.3)], 0.4)
+    stack(top, "Metal3", "Metal5", rise_x, cap_y - 0.3)
+    draw.port(top, "VOUT", "Metal5", draw.box(edge - 2.0, cap_y, edge, cap_y + width))
+
+    # SINK
+    bottom = -3.8
+    s9 = m9["source"]
+    taps = []
+    for x in (s9.left + 1.5, s9.right - 2.0):
+        metal = draw.tap(top, "ptap", x - 0.39, -3.0, "0.78u", "0.78u")
+        draw.rect(top, "Metal1", x - 0.25, metal.top - 0.05, x + 0.25, s9.bottom + 0.01)
+        taps.append(metal)
+    rail = draw.rect(top, "Metal1", taps[0].left, -2.91, taps[1].right, -2.31)
+    vss = draw.rect(top, "Metal2", rail.left, bottom, rail.left + 3.0, rail.top)
+    via_row(top, "Via1", vss.left, vss.right, rail.center().y)
+    edge_port(top, "VSS", "Metal2", vss, "bottom")
+
+    g9x, g9y = centre(m9["gate"])
+    stack(top, "Metal1", "Metal2", g9x, g9y)
+    vbn = path(top, "Metal2", [(g9x, g9y), (g9x, -1.8), (g9x - 2.0, -1.8), (g9x - 2.0, bottom + 0.2)], 0.4)[-1]
+    edge_port(top, "VBN", "Metal2", vbn, "bottom")
+    return top
+
+
+# BUFFER
+PASS_PITCH = 15.6
+
+
+def draw_gelroot_buffer(layout):
+    """d1 sits at the left edge, drawn and strapped as a unit of gelroot_pass. With the buffer's
+    origin at (62.4, 0) in gelroot_pass, d1 fills the free slot at the end of that array.
+
+    The NMOS mirrors are two rows of single fingers over the PMOS row, joined by Metal3 risers,
+    and the floor resistor is five straight rhigh segments in series at the right edge.
+    """
+    top = layout.create_cell("gelroot_buffer")
+
+    # PMOS ROW
+    d1 = draw.mos(top, "pmos", 0.0, 0.0, "208u", "0.13u", 26)
+    b1s = draw.mos(top, "pmos", PASS_PITCH, 0.0, "1.2u", "0.13u", 1)
+    b1 = draw.mos(top, "pmos", 20.2, 0.0, "32u", "0.13u", 4)
+
+    # d1 straps as in the pass array
+    gate_y = centre(d1["gate"])[1]
+    source_y1, source_y2 = -1.35, -0.85
+    drain_y1, drain_y2 = 8.3, 8.8
+    source, drain = d1["source"], d1["drain"]
+    for metal in ("Metal1", "Metal2"):
+        draw.rect(top, metal, source.left, source_y1, source.right, source_y2)
+        draw.rect(top, metal, drain.left, drain_y1, drain.right, drain_y2)
+    for via in ("Via1", "Via2"):
+        via_row(top, via, source.left, source.right, (source_y1 + source_y2) / 2)
+    via_row(top, "Via1", drain.left, drain.right, (drain_y1 + drain_y2) / 2)
+    tap_d1 = draw.tap(top, "ntap", source.center().x - 0.5, -3.2, "1u", "1u")
+    draw.rect(top, "Metal1", tap_d1.left, tap_d1.top - 0.05, tap_d1.right, source_y1 + 0.01)
+
+    # VIN well, shared by d1 and b1s
+    vin_well = (d1["outline"] + b1s["outline"] + tap_d1).enlarged(0.6, 0.6)
+    draw.rect_box(top, "NWell", vin_well)
+
+    # VG line and diode
+    gx, gy = centre(d1["gate"])
+    stack(top, "Metal1", "Metal2", gx, gy)
+    vg = draw.rect(top, "Metal2", vin_well.left, gate_y - 0.15, d1["active"].right, gate_y + 0.15)
+    draw.rect(top, "Metal2", gx - 0.2, gate_y - 0.15, gx + 0.2, drain_y2)
+    draw.rect(top, "Metal2", gx - 0.2, drain_y1, drain.left, drain_y2)
+    edge_port(top, "VG", "Metal2", vg, "left")
+
+    # VIN rail
+    vin = draw.box(source.left, source_y2, b1s["outline"].right + 0.2, source_y2 - 4.0)
+    for metal in ("Metal3", "Metal4"):
+        draw.rect_box(top, metal, vin)
+    # Via3 sits on the grid of the pass array's VIN rail, so that both fields coincide
+    # where d1 fills the slot at the end of that array.
+    via_grid(top, "Via3", vin, 0.6, 0.515, -4.65)
+    edge_port(top, "VIN", "Metal4", vin, "bottom")
+    bottom = vin.bottom
+    sx, sy = centre(b1s["source"])
+    draw.rect(top, "Metal1", sx - 0.08, -1.8, sx + 0.08, sy)
+    stack(top, "Metal1", "Metal3", sx, -1.6)
+
+    # X to both gates
+    xs, ys = centre(b1s["gate"])
+    xb, yb = centre(b1["gate"])
+    stack(top, "Metal1", "Metal2", xs, ys)
+    stack(top, "Metal1", "Metal2", xb, yb)
+    draw.rect(top, "Metal2", xs - 0.2, ys - 0.2, xb + 0.2, ys + 0.2)
+    x_port = (vin_well.right + b1["outline"].left - 0.6) / 2
+    x_wire = draw.rect(top, "Metal2", x_port - 0.2, bottom, x_port + 0.2, ys)
+    edge_port(top, "X", "Metal2", x_wire, "bottom")
+
+    # VOUT well under b1
+    tap_b1 = well_tap(top, b1, b1["source"].center().x - 0.5, -3.0)
+    vout_well = (b1["outline"] + tap_b1).enlarged(0.6, 0.6)
+    draw.rect_box(top, "NWell", vout_well)
+
+    # NMOS ROWS
+    left, right = -1.0, 31.6
+    mirror_y = 13.0
+    # Nine output fingers cannot straddle the one diode finger evenly, so it sits half a
+    # pitch off the centre of the row.
+    mirror = Row(top, mirror_y, ["N1", "VSS"], ["VG"], left, right)
+    for index, name in enumerate("BBBBABBBBB"):
+        mirror.place(1.0 + 1.9 * index, "6u", "0.2u", "N1", "VSS", "VG", diode=(name == "A"))
+    mirror.finish()
+    start_y = row_origin(mirror, 3)
+    start = Row(top, start_y, ["S", "VOUT", "VSS"], ["VG", "S"], left, right)
+    for index, name in enumerate("BBBBBBBABBBBBBB"):
+        start.place(1.0 + 1.9 * index, "4u", "0.13u", "S", "VSS", "VG", diode=(name == "A"))
+    start.place(1.0 + 1.9 * 15, "0.65u", "0.13u", "VOUT", "VSS", "S")
+    start.finish()
+    ptap_on(top, left + 0.7, mirror.track("VSS"))
+    ptap_on(top, mirror.devices[-1]["active"].right + 1.0, mirror.track("VSS"))
+    ptap_on(top, left + 0.7, start.track("VSS"))
+    ptap_on(top, right - 0.7, start.track("VSS"))
+
+    # RISERS
+    vg_x = centre(drain)[0]
+    riser(top, vg_x, [drain_y1 + 0.25, mirror.track("VG"), start.track("VG")])
+
+    s_x = centre(b1s["drain"])[0]
+    draw.rect(top, "Metal1", b1s["drain"].left, b1s["drain"].bottom, b1s["drain"].right, 2.6)
+    stack(top, "Metal1", "Metal3", s_x, 2.4)
+    riser(top, s_x, start.tracks["S"], 2.4)
+
+    n1_x, n1_y = centre(b1["drain"])
+    stack(top, "Metal1", "Metal3", n1_x, n1_y)
+    riser(top, n1_x, [mirror.track("N1")], n1_y)
+
+    vout_x = vout_well.right + 0.5
+    tx, ty = centre(tap_b1)
+    stack(top, "Metal1", "Metal3", tx, ty)
+    path(top, "Metal3", [(tx, ty), (vout_x, ty)], 0.4)
+    vout = riser(top, vout_x, [start.track("VOUT")], bottom + 0.2)
+    edge_port(top, "VOUT", "Metal3", vout, "bottom")
+
+    vss_x = vout_x + 1.4
+    vss = riser(top, vss_x, [mirror.track("VSS"), start.track("VSS")], bottom + 0.2)
+    edge_port(top, "VSS", "Metal3", vss, "bottom")
+
+    # FLOOR RESISTOR
+    # Five segments of 22 um in series, which LVS merges into the one 110 um device. They run
+    # under the Metal2 tracks of the mirror row, to the right of its fingers.
+    segments = [poly_resistor(top, "rhigh", vss_x + 1.0 + 1.5 * index, -3.4, "0.5u", "22u") for index in range(5)]
+    for index in range(4):
+        end = "minus" if index % 2 == 0 else "plus"
+        a, b = segments[index][end], segments[index + 1][end]
+        draw.rect(top, "Metal1", a.left, a.bottom, b.right, a.top)
+    hx, hy = centre(segments[0]["plus"])
+    stack(top, "Metal1", "Metal2", hx, hy)
+    draw.rect(top, "Metal2", hx - 0.2, mirror.track("N1"), hx + 0.2, hy + 0.2)
+    ex, ey = centre(segments[-1]["minus"])
+    stack(top, "Metal1", "Metal2", ex, ey)
+    draw.rect(top, "Metal2", vss_x, ey - 0.2, ex + 0.2, ey + 0.2)
+    stack(top, "Metal2", "Metal3", vss_x, ey)
+    ptap_on(top, vss_x, ey)
+    return top
+
+
+CELLS = {
+    "gelroot_bias": draw_gelroot_bias,
+    "gelroot_ea": draw_gelroot_ea,
+    "gelroot_fvf": draw_gelroot_fvf,
+    "gelroot_replica": draw_gelroot_replica,
+    "gelroot_buffer": draw_gelroot_buffer,
+    "gelroot_pass": draw_gelroot_pass,
+    "gelroot_cout": draw_gelroot_cout,
+}
+
+if __name__ == "__main__":
+    os.makedirs(OUT, exist_ok=True)
+    chosen = globals().get("cells")
+    names = chosen.split(",") if chosen else list(CELLS)
+    for name in names:
+        layout = draw.new_layout()
+        cell = CELLS[name](layout)
+        draw.write(layout, cell, os.path.join(OUT, name + ".gds"))
+        box = cell.dbbox()
+        print("%s %.2f x %.2f um" % (name, box.width(), box.height()))
