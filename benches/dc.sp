@@ -16,7 +16,7 @@ Iload vout 0 0
 
 xdut vin vout vref ibias 0 gelroot_ldo
 
-.nodeset v(vout)=1.0 v(xdut.x)=0.72 v(xdut.xloops.vg)=0.86
+.nodeset v(vout)=1.0 v(xdut.x)=0.72 v(xdut.vg)=0.86
 
 * Each sweep point is an operating point started from the one before, and
 * 0, 50 uA, 0.5 mA and 5 mA all fall on the 50 uA grid. The sweep runs one

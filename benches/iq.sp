@@ -11,7 +11,7 @@ Rbias vin ibias 1meg
 
 xdut vin vout vref ibias 0 gelroot_ldo
 
-.nodeset v(vout)=1.0 v(xdut.x)=0.72 v(xdut.xloops.vg)=0.86
+.nodeset v(vout)=1.0 v(xdut.x)=0.72 v(xdut.vg)=0.86
 
 * The current is averaged over a settled stretch of a transient, because an
 * operating point can sit in a state the circuit never reaches by itself.

@@ -12,7 +12,7 @@ Iload vout 0 pwl(0 50u 2u 50u 2.001u 5m 4u 5m 4.001u 50u)
 
 xdut vin vout vref ibias 0 gelroot_ldo
 
-.nodeset v(vout)=1.0 v(xdut.x)=0.72 v(xdut.xloops.vg)=0.86
+.nodeset v(vout)=1.0 v(xdut.x)=0.72 v(xdut.vg)=0.86
 
 .tran 0.2n 6u 0 0.2n
 

@@ -23,7 +23,7 @@ Bload vout 0 i=v(load)*(1-exp(-max(v(vout),0)/0.1))
 * the sweep's last point sets the nodesets of the operating point.
 .dc Vload 0 5m 0.25m
 .param ns0=0 ns1=0 ns2=0 ns3=0 ns4=0 ns5=0 ns6=0 ns7=0 ns8=0 ns9=0 ns10=0 ns11=0
-.nodeset v(vout)={ns0} v(xdut.x)={ns1} v(xdut.vrep)={ns2} v(xdut.xloops.vg)={ns3} v(xdut.xloops.vset)={ns4} v(xdut.xloops.xbuffer.n1)={ns5} v(xdut.xloops.xbuffer.s)={ns6} v(xdut.xloops.xfvf.xrc)={ns7} v(xdut.xloops.xea.fa)={ns8} v(xdut.xloops.xea.fb)={ns9} v(xdut.xloops.xea.tail)={ns10} v(xdut.xloops.xea.ma)={ns11}
+.nodeset v(vout)={ns0} v(xdut.x)={ns1} v(xdut.vrep)={ns2} v(xdut.vg)={ns3} v(xdut.vset)={ns4} v(xdut.xbuffer.n1)={ns5} v(xdut.xbuffer.s)={ns6} v(xdut.xfvf.xrc)={ns7} v(xdut.xea.fa)={ns8} v(xdut.xea.fb)={ns9} v(xdut.xea.tail)={ns10} v(xdut.xea.ma)={ns11}
 
 xdut vin vout vref ibias 0 gelroot_ldo
 
@@ -31,7 +31,7 @@ xdut vin vout vref ibias 0 gelroot_ldo
 * NODESETS FROM THE SWEEP
 run
 let k = 0
-foreach net vout xdut.x xdut.vrep xdut.xloops.vg xdut.xloops.vset xdut.xloops.xbuffer.n1 xdut.xloops.xbuffer.s xdut.xloops.xfvf.xrc xdut.xloops.xea.fa xdut.xloops.xea.fb xdut.xloops.xea.tail xdut.xloops.xea.ma
+foreach net vout xdut.x xdut.vrep xdut.vg xdut.vset xdut.xbuffer.n1 xdut.xbuffer.s xdut.xfvf.xrc xdut.xea.fa xdut.xea.fb xdut.xea.tail xdut.xea.ma
   let last = v($net)[length(v($net)) - 1]
   alterparam ns$&k = $&last
   let k = k + 1

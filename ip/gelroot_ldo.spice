@@ -1,3 +1,11 @@
+* The regulator as drawn. gelroot_loops holds the same blocks with each break
+* node as a pair of ports and estimated wire loads, for the loop benches.
 .subckt gelroot_ldo VIN VOUT VREF IBIAS VSS
-xloops VIN VOUT VREF IBIAS VSS X X VREP VREP VOUT gelroot_loops
+xbias VIN IBIAS VBN VBP VCP VSS gelroot_bias
+xea VIN VREF VREP VOUT VSET VBN VBP VCP VSS gelroot_ea
+xreplica VIN VSET VREP X VBP gelroot_replica
+xfvf VOUT VSET X VBN VSS gelroot_fvf
+xbuffer VIN VOUT X VG VSS gelroot_buffer
+xpass VIN VG VOUT gelroot_pass
+xcout VOUT VSS gelroot_cout
 .ends gelroot_ldo
