@@ -48,4 +48,4 @@ blocks: layout
 
 # CROSSINGS, OUTSIDE CI
 crossings: layout
-	signoff sim crossings/crossings.toml dc ea replica g1 loop_x load_step --samples 0
+	signoff sim crossings/crossings.toml dc ea replica g1 loop_x load_step bias_block ea_block fvf_block replica_block buffer_block pass_block cout_block --samples 0

@@ -21,8 +21,9 @@ Changes
 -------
 
 - gelroot_cout gets a thin-oxide NMOS capacitor under the MIM array, gate on
-  VOUT and source, drain and bulk on VSS, 32,000 um^2 of gate (w=16000u,
-  l=2u, ng=1600), about 400 pF. Cout becomes about 500 pF. Both crossovers
+  VOUT and source, drain and bulk on VSS, 32,256 um^2 of gate (224 fingers
+  of 36 um by 4 um), about 400 pF. The long fingers keep the extracted device
+  count, and with it the time of every transient, low. Cout becomes about 500 pF. Both crossovers
   fall by five while the non-dominant poles stay where they are, and the
   undershoot, set by the delay of the drive chain over Cout, falls with it.
   A thick-oxide device was tried first and dropped: at l=1u its capacitance
@@ -132,7 +133,7 @@ Only the blocks that change. Every other device is as in the first cut.
 
   .subckt gelroot_cout VOUT VSS
   * 100 cap_cmim w=25.8u l=25.8u from VOUT to VSS, as before, and:
-  XMC VSS VOUT VSS VSS sg13_lv_nmos w=16000u l=2u ng=1600
+  XMC VSS VOUT VSS VSS sg13_lv_nmos w=8064u l=4u ng=224
   .ends gelroot_cout
 
   * gelroot_ea: Cc of six cap_cmim w=51.6u l=51.6u from VSET to VSS

@@ -102,6 +102,7 @@ XC99 VOUT VSS cap_cmim w=25.8u l=25.8u
 XC100 VOUT VSS cap_cmim w=25.8u l=25.8u
 * Thin-oxide NMOS under the MIM array, about 400 pF. Both loop-1 crossovers
 * fall by five against poles that stay put. Thick oxide loses half its
-* capacitance by 1 GHz at this length and made the closed loop peak more.
-XMC VSS VOUT VSS VSS sg13_lv_nmos w=16000u l=2u ng=1600
+* capacitance by 1 GHz at l=1u and made the closed loop peak more. Fingers of
+* 36u by 4u keep the extracted device count, and so the transient time, low.
+XMC VSS VOUT VSS VSS sg13_lv_nmos w=8064u l=4u ng=224
 .ends gelroot_cout

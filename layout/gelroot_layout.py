@@ -289,50 +289,69 @@ SENSE_GAP = 4.92   # MIM to MIM beside the sense wire
 SENSE_WIDTH = 1.64
 TM1_SPACE = 1.64
 
-# MOS capacitor, two PCells per MIM tile
-MOSCAP_W, MOSCAP_L, MOSCAP_NG = "80u", "2u", 8
-MOSCAP_X = 3.59        # PCell origin from the tile's left MIM edge
-MOSCAP_Y = 11.16       # lower (mirrored) PCell origin from the tile's lower MIM edge
-MOSCAP_STEP = 3.48     # Activ to Activ across the shared ptap
-VSS_COLUMNS = (3.2, 7.7, 12.2, 16.2)
+# MOS capacitor in six rows of PCells with 36 um fingers
+MOSCAP_W, MOSCAP_L, MOSCAP_NG = "72u", "4u", 2
+MOSCAP_ROWS = (18, 19, 19, 19, 19, 18)  # 112 PCells, 224 fingers
+MOSCAP_PITCH = 10.2
+MOSCAP_BODY = 9.06     # Activ width of one PCell
+GATE_OVERHANG = 0.72   # poly pad left of Activ
+SOURCE_STEP = 3.48     # Activ to Activ across a source-side ptap
+DRAIN_STEP = 2.38      # Activ to Activ across a drain-side ptap
+STRAP_BLOCK = 1.78     # Metal1 VSS block around every ptap
+GATE_BAND = 8.0        # VOUT band from the poly straps over Activ
+FINGER_PAD = (0.19, 0.65)  # Metal1 under the fingers, from the Activ edge
 TIE_X = 2.7            # VOUT tie stacks outside the Metal5 sheet
 
 
-def moscap_tile(top, x0, y0):
-    """Two 8-finger PCells back to back around one ptap; returns the gate stack and VSS straps."""
-    x = x0 + MOSCAP_X
-    a = y0 + MOSCAP_Y
-    b = a + MOSCAP_STEP
-    lower = draw.mos(top, "nmos", x, a, MOSCAP_W, MOSCAP_L, MOSCAP_NG, mirror=True)
-    upper = draw.mos(top, "nmos", x, b, MOSCAP_W, MOSCAP_L, MOSCAP_NG)
+def finger_gates(top, device, mirror):
+    """Contacts along the poly strap under both fingers, lifted to Metal2 by one Via1 row.
 
-    # drain straps, widened outwards for Via1
-    d1, d2 = lower["drain"], upper["drain"]
-    drains = [draw.box(d1.left, d1.bottom - 0.2, d1.right, d1.top),
-              draw.box(d2.left, d2.bottom, d2.right, d2.top + 0.2)]
+    The pad passes 0.19 um from the end of the drain strip and 0.2 um from the source bus, and
+    keeps 0.18 um (M1.b) from the two source strips at the Activ sides.
+    """
+    active = device["active"]
+    sign = -1 if mirror else 1
+    edge = active.top if mirror else active.bottom
+    near, far = (edge - sign * offset for offset in FINGER_PAD)
+    pad = draw.rect(top, "Metal1", active.left + 0.41, near, active.right - 0.41, far)
+    strap_y = device["gate"].center().y
+    count = int((pad.width() - 0.2) / 0.36) + 1
+    x0 = pad.center().x - (count - 1) * 0.36 / 2
+    for index in range(count):
+        cx = x0 + index * 0.36
+        draw.rect(top, "Cont", cx - 0.08, strap_y - 0.08, cx + 0.08, strap_y + 0.08)
+    via_row(top, "Via1", pad.left, pad.right, pad.center().y)
 
-    # sources and ptap in one Metal1 block
-    middle = draw.box(lower["source"].left, lower["source"].bottom, upper["source"].right, upper["source"].top)
-    draw.tap(top, "ptap", x + 1.0, a + 1.35, "17.3u", "0.78u")
 
-    for strap in drains + [middle]:
-        draw.rect_box(top, "Metal1", strap)
-        draw.rect_box(top, "Metal2", strap)
-    for strap in drains:
-        via_row(top, "Via1", strap.left, strap.right, strap.center().y)
-    via_field(top, "Via1", middle, 0.6)
+def moscap_row(top, x0, y, count, mirror):
+    """One row of PCells with their Activ edge on the strap side at y; returns the row's boxes."""
+    devices = []
+    for index in range(count):
+        x = x0 + index * MOSCAP_PITCH
+        device = draw.mos(top, "nmos", x, y, MOSCAP_W, MOSCAP_L, MOSCAP_NG, mirror=mirror)
+        finger_gates(top, device, mirror)
+        devices.append(device)
+    left = devices[0]["outline"].left
+    right = devices[-1]["outline"].right
+    sign = -1 if mirror else 1
+    band = draw.box(left, y - sign * 0.6, right, y - sign * 0.6 + sign * GATE_BAND)
+    return {"gate": band, "active": devices[0]["active"], "left": left, "right": right}
 
-    # gates joined on Metal1 and lifted to the VOUT line
-    g1, g2 = lower["gate"], upper["gate"]
-    draw.rect(top, "Metal1", g1.left, g1.bottom, g2.right, g2.top)
-    y_mid = middle.center().y
-    stack(top, "Metal1", "Metal4", g1.center().x, y_mid)
-    return {"x": x, "y_mid": y_mid, "drains": drains, "middle": middle}
+
+def vss_block(top, left, right, bottom):
+    """Ptap in a Metal1 block, stacked on Metal2 to Metal4 and joined to the Metal5 sheet."""
+    block = draw.box(left, bottom, right, bottom + STRAP_BLOCK)
+    draw.tap(top, "ptap", left, block.center().y - 0.39, "%.2fu" % (right - left), "0.78u")
+    for metal in ("Metal1", "Metal2", "Metal3", "Metal4"):
+        draw.rect_box(top, metal, block)
+    for via in ("Via1", "Via2", "Via3"):
+        via_field(top, via, block, 0.6)
+    via_field(top, "Via4", block, 1.0)
 
 
 def draw_gelroot_cout(layout):
     """Ten by ten cmim with the top plates in one TopMetal1 sheet and the bottom plates in one
-    Metal5 sheet, over 200 NMOS PCells that make the thin-oxide capacitor XMC. A sense wire
+    Metal5 sheet, over 112 NMOS PCells that make the thin-oxide capacitor XMC. A sense wire
     leaves the centre of the array through a notch in the sheet and reaches the bottom edge,
     touching the sheet only at the centre."""
     top = layout.create_cell("gelroot_cout")
@@ -351,33 +370,41 @@ def draw_gelroot_cout(layout):
     draw.port(top, "VSS", "Metal5", draw.box(plate.left, plate.bottom, plate.right, plate.bottom + 0.6))
 
     # MOS CAPACITOR
-    tiles = [[moscap_tile(top, x, y) for y in rows] for x in columns]
+    # Rows come in mirrored pairs that share the source-side ptap, and the pairs meet across a
+    # drain-side ptap, so every finger has a tap at both ends.
+    finger = float(MOSCAP_W[:-1]) / MOSCAP_NG
+    span = len(MOSCAP_ROWS) * finger + 3 * SOURCE_STEP + 2 * DRAIN_STEP
+    bottom = round((height - span) / 2, 2)
+    moscap = []
+    for index, count in enumerate(MOSCAP_ROWS):
+        mirror = index % 2 == 0
+        row_width = (count - 1) * MOSCAP_PITCH + MOSCAP_BODY + GATE_OVERHANG
+        x0 = round((width - row_width) / 2 + GATE_OVERHANG, 2)
+        y = bottom + finger if mirror else bottom
+        moscap.append(moscap_row(top, x0, y, count, mirror))
+        bottom += finger + (SOURCE_STEP if mirror else DRAIN_STEP)
 
     # VSS mesh
-    # Metal3 runs up every column over the drains, Metal4 along every drain strap, and Via4
-    # along Metal4 joins the mesh to the bottom-plate sheet.
-    y_low = tiles[0][0]["drains"][0].bottom
-    y_high = tiles[0][-1]["drains"][1].top
-    for column in tiles:
-        for offset in VSS_COLUMNS:
-            cx = column[0]["x"] + offset
-            line = draw.rect(top, "Metal3", cx - 0.25, y_low, cx + 0.25, y_high)
-            for tile in column:
-                for strap in tile["drains"] + [tile["middle"]]:
-                    via_field(top, "Via2", draw.box(line.left, strap.bottom, line.right, strap.top), 0.41)
-                for strap in tile["drains"]:
-                    via_field(top, "Via3", draw.box(line.left, strap.bottom, line.right, strap.top), 0.41)
-    for tile in tiles[0]:
-        for strap in tile["drains"]:
-            line = draw.rect(top, "Metal4", 0.0, strap.bottom, width, strap.top)
-            via_row(top, "Via4", line.left, line.right, line.center().y, 1.0)
+    left = min(row["left"] for row in moscap) - 1.0
+    right = max(row["right"] for row in moscap) + 1.0
+    edge_gap = (DRAIN_STEP - STRAP_BLOCK) / 2
+    vss_block(top, left, right, moscap[0]["active"].bottom - edge_gap - STRAP_BLOCK)
+    for index, row in enumerate(moscap):
+        step = SOURCE_STEP if index % 2 == 0 else DRAIN_STEP
+        vss_block(top, left, right, row["active"].top + (step - STRAP_BLOCK) / 2)
 
     # VOUT mesh
-    # Every tile row has a Metal4 gate line that leaves the Metal5 sheet at both sides, where a
-    # stack and a TopMetal1 strap take it to the top-plate sheet.
-    for tile in tiles[0]:
-        y = tile["y_mid"]
-        draw.rect(top, "Metal4", -TIE_X - 0.6, y - 0.4, width + TIE_X + 0.6, y + 0.4)
+    # Each row's band leaves the Metal5 sheet at both sides, where a stack and a TopMetal1 strap
+    # take it to the top-plate sheet. Each strap stays 2.6 um or more from the gaps between MIM
+    # plates, because a TopMetal1 edge facing a MIM edge from outside must keep 0.6 um (MIM.e).
+    for row in moscap:
+        band = row["gate"]
+        draw.rect_box(top, "Metal2", band)
+        draw.rect_box(top, "Metal3", band)
+        via_field(top, "Via2", band, 1.0)
+        via_field(top, "Via3", band, 1.0)
+        draw.rect(top, "Metal4", -TIE_X - 0.6, band.bottom, width + TIE_X + 0.6, band.top)
+        y = band.center().y
         for x, edge in ((-TIE_X, 1.3), (width + TIE_X, width - 1.3)):
             stack(top, "Metal4", "TopMetal1", x, y)
             draw.rect(top, "TopMetal1", x, y - SENSE_WIDTH / 2, edge, y + SENSE_WIDTH / 2)
