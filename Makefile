@@ -1,5 +1,6 @@
 CONFIG := signoff/gelroot.toml
 DRAWN := signoff/gelroot_drawn.toml
+TOP := signoff/gelroot_ldo_drawn.toml
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BENCH ?= dc
 CORNER ?= tt
@@ -7,7 +8,7 @@ PYTHON ?= python3
 
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup layout signoff test unit bench blocks crossings
+.PHONY: setup layout png signoff test unit bench blocks crossings
 
 # SET-UP
 setup: build/.setup
@@ -24,10 +25,14 @@ build/.setup: requirements.txt
 layout: setup
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/gelroot_layout.py
 
+png: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/gelroot_png.py
+
 # MAIN JOB
 signoff: layout
 	signoff run $(CONFIG)
 	signoff run $(DRAWN)
+	signoff run $(TOP)
 
 # TESTS
 unit: setup
@@ -38,6 +43,7 @@ test: unit layout
 	@cat signoff/pending
 	signoff run $(CONFIG)
 	signoff run $(DRAWN)
+	signoff run $(TOP)
 
 # ONE BENCH AT ONE CORNER
 bench: layout

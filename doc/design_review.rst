@@ -33,8 +33,9 @@ of ``signoff/gelroot.limits.toml``.
        benches void their figures when the log shows the transient fallback
        (``benches/measure.py opcheck``), and AC benches print nothing with VOUT
        more than 100 mV from 1.00 V. Nodesets on VOUT, X and VG.
-     - ``startup_vout``; ``tests/test_measure.py``. The planted fault that
-       removes b1s is not built yet (listed in ``signoff/pending``).
+     - ``startup_vout``; ``tests/test_measure.py``; the planted fault
+       ``tests/faults/start_path_gate_on_vin.patch``, which turns b1s off
+       and must fail ``startup_vout``
    * - 3
      - Loop 2 (break at VREP) has a gain of 1/3 at DC with loops 1 and 3 closed,
        so it never crosses unity and has no phase margin.
@@ -247,3 +248,17 @@ of ``signoff/gelroot.limits.toml``.
      - Figures restated. The idle current at tt is 191.5 uA, and start-up
        settles at every corner.
      - ``quiescent_current``, ``startup_settling``
+   * - 30
+     - ``loop_x`` at ss_cold with 5 mA on the extracted output capacitor: the
+       first drawing had 1600 fingers, and the run took 648 s.
+     - medium
+     - 224 fingers of 36 um by 4 um (``doc/notes/extracted_runtime.rst``).
+       The same run takes 38 s.
+     - The CI time recorded in the README
+   * - 31
+     - DRC of the leaf blocks and gelroot_ldo checked together: MIM.gR counts
+       the leaf blocks' MIM twice and fails every cell.
+     - low
+     - gelroot_ldo has its own analog configuration
+       (``doc/notes/mim_density.rst``).
+     - ``signoff/gelroot_ldo_drawn.toml``

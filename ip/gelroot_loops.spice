@@ -1,5 +1,6 @@
 * Each loop's break node comes out as a pair of ports, so the loop benches can
-* open one loop with the other two closed. gelroot_ldo ties the pairs.
+* open one loop with the other two closed. gelroot_ldo holds the same blocks
+* with each pair tied and no wire loads, as drawn.
 .subckt gelroot_loops VIN VOUT VREF IBIAS VSS X XBUF VREP VREPEA VFB
 xbias VIN IBIAS VBN VBP VCP VSS gelroot_bias
 xea VIN VREF VREPEA VFB VSET VBN VBP VCP VSS gelroot_ea
@@ -10,16 +11,19 @@ xpass VIN VG VOUT gelroot_pass
 xcout VOUT VSS gelroot_cout
 
 * WIRE LOADS
-* Estimates until the layout is extracted. The sense line runs from the
-* centre of the cap array back to the amplifier.
-xcw_vout VOUT VSS cparasitic c=40f
-xcw_vfb VFB VSS cparasitic c=20f
-xcw_x X VSS cparasitic c=5f
-xcw_xbuf XBUF VSS cparasitic c=5f
-xcw_vg VG VSS cparasitic c=30f
-xcw_vset VSET VSS cparasitic c=10f
-xcw_vrep VREP VSS cparasitic c=3f
-xcw_vrepea VREPEA VSS cparasitic c=5f
-xcw_vbn VBN VSS cparasitic c=10f
-xcw_vbp VBP VSS cparasitic c=10f
+* Top-level wiring of the drawn regulator, taken from its flat extraction less
+* that of the blocks (the larger of the drawn and extracted figures). The
+* blocks bring their own wiring when they are extracted. VG is abutted.
+xcw_vout VOUT VSS cparasitic c=29f
+xcw_vfb VFB VSS cparasitic c=2f
+xcw_x X VSS cparasitic c=0.5f
+xcw_xbuf XBUF VSS cparasitic c=1f
+xcw_vg VG VSS cparasitic c=1f
+xcw_vset VSET VSS cparasitic c=8f
+xcw_vrep VREP VSS cparasitic c=5f
+xcw_vrepea VREPEA VSS cparasitic c=8f
+xcw_vbn VBN VSS cparasitic c=53f
+xcw_vbp VBP VSS cparasitic c=46f
+xcw_vcp VCP VSS cparasitic c=29f
+xcw_vref VREF VSS cparasitic c=29f
 .ends gelroot_loops
