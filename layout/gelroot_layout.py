@@ -454,9 +454,10 @@ class Band:
         self.above = list(above)
         self.tracks = {}
 
-    def place(self, x, w, l, gate=None, source=None, drain=None):
+    def place(self, x, w, l, gate=None, source=None, drain=None, diode=False):
         device = draw.mos(self.top, self.kind, x, self.y, w, l, 1)
-        device["nets"] = {"gate": gate, "source": source, "drain": drain}
+        device["nets"] = {"gate": gate, "source": source, "drain": None if diode else drain}
+        device["diode"] = diode
         self.devices.append(device)
         return device
 
@@ -475,9 +476,13 @@ class Band:
             for terminal, net in device["nets"].items():
                 if net is not None:
                     self.stub(device[terminal], net, terminal == "drain")
+            if device["diode"]:
+                gate, drain = device["gate"], device["drain"]
+                draw.rect(self.top, "Metal1", gate.left, drain.bottom, drain.right, drain.top)
+                draw.rect(self.top, "Metal1", gate.left, gate.bottom, gate.right, drain.top)
 
-    def track(self, net):
-        return self.tracks[net][0]
+    def track(self, net, index=0):
+        return self.tracks[net][index]
 
     def stub(self, terminal, net, upward):
         levels = [level for level in self.tracks[net]
@@ -767,7 +772,7 @@ def well_tap(top, device, x, y):
 
 
 # DEVICE ROWS
-class Row:
+class Row(Band):
     """Single-finger NMOS at a fixed pitch with Metal2 tracks under and over them.
 
     Gates and sources drop to the tracks under the row and drains rise to the
@@ -776,56 +781,7 @@ class Row:
     """
 
     def __init__(self, top, y, below, above, left, right):
-        self.top = top
-        self.y = y
-        self.left = left
-        self.right = right
-        self.below = list(below)
-        self.above = list(above)
-        self.devices = []
-        self.tracks = {}
-
-    def place(self, x, w, l, gate, source, drain, diode=False):
-        device = draw.mos(self.top, "nmos", x, self.y, w, l, 1)
-        device["nets"] = {"gate": gate, "source": source, "drain": None if diode else drain}
-        device["diode"] = diode
-        self.devices.append(device)
-        return device
-
-    def finish(self):
-        bus_bottom = min(device["source"].bottom for device in self.devices)
-        bus_top = max(device["drain"].top for device in self.devices)
-        for index, net in enumerate(self.below):
-            self.tracks.setdefault(net, []).append(bus_bottom - TRACK_CLEAR - index * TRACK_PITCH)
-        for index, net in enumerate(self.above):
-            self.tracks.setdefault(net, []).append(bus_top + TRACK_CLEAR + index * TRACK_PITCH)
-        half = TRACK_WIDTH / 2
-        for levels in self.tracks.values():
-            for level in levels:
-                draw.rect(self.top, "Metal2", self.left, level - half, self.right, level + half)
-        for device in self.devices:
-            for terminal, net in device["nets"].items():
-                if net is not None:
-                    self.stub(device[terminal], net, terminal == "drain")
-            if device["diode"]:
-                gate, drain = device["gate"], device["drain"]
-                draw.rect(self.top, "Metal1", gate.left, drain.bottom, drain.right, drain.top)
-                draw.rect(self.top, "Metal1", gate.left, gate.bottom, gate.right, drain.top)
-
-    def track(self, net, index=0):
-        return self.tracks[net][index]
-
-    def stub(self, terminal, net, upward):
-        levels = [level for level in self.tracks[net] if (level > terminal.top) == upward]
-        level = min(levels, key=lambda value: abs(value - terminal.center().y))
-        if upward:
-            draw.rect(self.top, "Metal1", terminal.left, terminal.bottom, terminal.right, level)
-        else:
-            draw.rect(self.top, "Metal1", terminal.left, level, terminal.right, terminal.top)
-        stack(self.top, "Metal1", "Metal2", terminal.center().x, level)
-
-    def ceiling(self):
-        return max(max(levels) for levels in self.tracks.values()) + TRACK_WIDTH / 2
+        super().__init__(top, "nmos", y, below, above, left, right)
 
 
 def row_origin(below_row, below_count, device_bottom=1.15):
