@@ -26,42 +26,51 @@ ff_wcs_hot     ff       1.32 V  125 C  wcs
 Results
 -------
 
-Each line gives the worst figure over the nine crossings and where it falls.
-"met" means that the row of that figure holds at every crossing, "works" that
-the bench ran everywhere and has no row of its own.
+Each block's shortest bench at each crossing. The rows of
+``crossings/crossings.toml`` hold each figure to its limit, except the
+amplifier's gain, the replica error and A_x, which have no row and are given
+as the bench printed them.
 
-===============  ================================  ==============================  ========
-bench            figure                            worst (crossing)                result
-===============  ================================  ==============================  ========
-bias_block       one VBP unit copy, 4 to 6 uA      5.42 uA (ff_wcs_hot)            met
-ea_block         Cc at VSET, 21.0 to 27.5 pF       21.6 pF (ss_bcs_cold)           met
-ea               open-loop gain                    43.2 dB (ss_bcs_hot)            works
-ea               offset at VSET 0.575 V            -0.90 mV (ff_hot_lv)            works
-fvf_block        shelf, 17.2 to 21.5 pF            21.3 pF (ff_wcs_hot)            met
-replica_block    source current, 15 to 25 uA       16.9 uA (ss_bcs_cold)           met
-replica          VREP - VOUT                       -15.3 mV (ff_hot_lv)            works
-buffer_block     current gain, 15 to 50            19.7 (ss_bcs_cold)              met
-g1               A_x at no load                    2.4 (ff_wcs_hot)                works
-g1               pole at X at no load              639 MHz (ss_hot_hv)             works
-pass_block       full drive, 20 mA or more         40.4 mA (ss_bcs_hot)            met
-cout_block       Cout, 450 to 550 pF               467 pF (ss_bcs_hot)             met
-dc               VOUT, 0.975 to 1.025 V            0.9978 to 1.0033 V              met
-dc               load regulation, 12 mV or less    1.43 mV (ss_hot_hv)             met
-load_step        undershoot, 150 mV or less        84.6 mV (ff_hot_lv)             met
-loop_x           margin at X, 45 degrees or more   50.9 deg (ff_wcs_hot, 0 mA)     see below
-loop_x           zout margin at 5 mA               45.6 deg (ss_cold_hv)           printed
-===============  ================================  ==============================  ========
+===========  =======  ========  ==========  ========  ==========  ==================  ===========  ========  =======  =======
+crossing     bias uA  ea Cc pF  ea gain dB  shelf pF  replica uA  VREP-VOUT mV        buffer gain  A_x 0 mA  pass mA  Cout pF
+===========  =======  ========  ==========  ========  ==========  ==================  ===========  ========  =======  =======
+ss_cold_hv   4.99     26.4      55.8        21.3      19.2        2.62 to 7.03        27.6         13.4      59.4     502
+ss_hot_hv    5.15     26.4      49.3        21.3      19.7        -0.566 to 5.26      32.7         11.4      48.8     491
+ff_hot_lv    5.24     21.6      45.9        17.4      19.7        -15.255 to -13.239  29.0         3.4       60.8     501
+tt_cold      4.98     24.0      54.6        19.4      19.0        -2.326 to 1.99      24.8         13.0      59.7     507
+tt_hot       5.15     24.0      47.5        19.4      19.6        -8.753 to -3.883    30.0         7.8       50.9     496
+ss_bcs_cold  4.76     21.6      52.1        17.4      16.9        -2.85 to 1.29       19.7         13.4      47.2     482
+ss_bcs_hot   4.96     21.6      43.2        17.4      18.6        -13.495 to -8.779   23.3         11.7      40.4     471
+ff_wcs_cold  5.30     26.4      56.3        21.3      19.8        -2.517 to 1.59      34.0         12.4      84.1     532
+ff_wcs_hot   5.42     26.4      51.1        21.3      20.1        -4.378 to -0.504    41.1         2.4       71.3     521
+===========  =======  ========  ==========  ========  ==========  ==================  ===========  ========  =======  =======
 
-One case misses:
+The regulator's own short benches at the same crossings. VOUT is taken at 0,
+50 uA, 0.5 mA and 5 mA.
+
+===========  ==================  ============  ==============  ================  ================
+crossing     VOUT, V             load reg, mV  undershoot, mV  loop_x 0 mA, deg  loop_x 5 mA, deg
+===========  ==================  ============  ==============  ================  ================
+ss_cold_hv   0.99835 to 0.99951  1.09          35.6            64.1              59.1
+ss_hot_hv    0.99801 to 0.99954  1.43          64.8            58.3              62.6
+ff_hot_lv    1.0017 to 1.0024    0.77          84.7            no figure         67.7
+tt_cold      0.99955 to 1.0006   1.02          41.8            62.0              62.4
+tt_hot       1.0001 to 1.0013    1.17          75.0            56.1              64.8
+ss_bcs_cold  1.0004 to 1.0014    0.99          45.5            61.7              65.5
+ss_bcs_hot   1.0021 to 1.0033    1.15          78.5            55.8              68.9
+ff_wcs_cold  0.9987 to 0.99974   0.98          38.2            61.7              59.9
+ff_wcs_hot   0.9978 to 0.99917   1.28          79.6            50.8              62.6
+===========  ==================  ============  ==============  ================  ================
+
+Every row is met at every crossing but one:
 
 - ff_hot_lv with no load. X sits at 0.90 V, 0.1 V under VOUT, so M8 is at
-  the edge of saturation and the impedance of X never turns capacitive up
-  to 10 GHz. ``loop_x`` therefore prints no figure there, and the row
-  ``pm_loop_x`` of ``crossings/crossings.toml`` has 17 of its 18 values. At
-  the same crossing with 5 mA the margin is 66.8 degrees, and the load step
-  and the DC rows are met. The cause and the attempts are in
-  ``doc/notes/ff_hot_no_load.rst``, and the case stands in
-  ``signoff/pending``.
+  the edge of saturation, A_x is 3.4 and the impedance of X never turns
+  capacitive up to 10 GHz. ``loop_x`` therefore prints no figure there, and
+  the row ``pm_loop_x`` has 17 of its 18 values. At the same crossing with
+  5 mA the margin is 67.7 degrees, and the load step and the DC rows are met.
+  The cause and the attempts are in ``doc/notes/ff_hot_no_load.rst``, and the
+  case stands in ``signoff/pending``.
 
-A gain of 43.2 dB in the amplifier at ss_bcs_hot is the lowest of all, and
-the accuracy rows at that crossing still hold (VOUT 1.0021 to 1.0033 V).
+The amplifier's lowest gain, 43.2 dB at ss_bcs_hot, still leaves VOUT within
+1.0021 to 1.0033 V there.

@@ -76,6 +76,11 @@ ff_cold    42.0         57.6 / 51.6      59.6 / 49.0      32.2    103
 ff_hot     84.7         50.5 / 55.3      62.0 / 50.8      29.8    93.6
 =========  ===========  ===============  ===============  ======  =========
 
+These runs had the MOS capacitor as 1600 fingers of 10 um by 2 um, the same
+gate area, before it was redrawn in 224 longer fingers
+(``doc/notes/extracted_runtime.rst``). The sign-off run on the extracted
+layout is in the README.
+
 Quiescent current at tt is 191.5 uA. X at ss_cold with 5 mA is 0.326 V.
 VOUT stays within 0.9958 to 1.0051 V over load, supply and 30 mismatch
 samples, load regulation is 1.43 mV at worst, and start-up settles at every
