@@ -61,7 +61,7 @@ Each drawn block also has a row of its own in `signoff/gelroot_drawn.toml` (gelr
 
 Every block has zero errors in the kit's KLayout deck and matches its schematic through Magic and netgen. The crossings of the ranges that the five corners leave out were run once outside CI (`make crossings`, schematic). One case misses there: at ff with 1.15 V and 125 C with no load `loop_x` gives no figure (`doc/crossings.rst`, and `signoff/pending`).
 
-On 8 cores `.ci/run` took 5 min 0 s in all on a clean clone, unit tests, layout, the three sign-off runs and the two planted faults included.
+On 8 cores `.ci/run` took 4 min 55 s in all on a clean clone, unit tests, layout, the three sign-off runs and the two planted faults included.
 
 ## Layout
 
