@@ -56,6 +56,16 @@ def stub_port(top, name, metal, x, y1, y2, width=0.3):
     draw.port(top, name, metal, draw.box(x - width / 2, end, x + width / 2, y2))
 
 
+def diode_leg(top, leg, device, level):
+    """Diode-connected PMOS on a leg's drain: leg, gate and drain joined on Metal2 at level."""
+    (lx, ly), gate, drain = leg, centre(device["gate"]), centre(device["drain"])
+    for x, y in (leg, gate, drain):
+        stack(top, "Metal1", "Metal2", x, y)
+    path(top, "Metal2", [(lx, ly), (lx, level), (drain[0], level), drain])
+    path(top, "Metal2", [gate, (gate[0], level)])
+    return gate, drain
+
+
 # BIAS
 def draw_gelroot_bias(layout):
     top = layout.create_cell("gelroot_bias")
@@ -119,23 +129,11 @@ def draw_gelroot_bias(layout):
     mp2 = draw.mos(top, "pmos", x1 + 4.0, 1.8, "10u", "0.5u", 1, rotation=270)
 
     # VBP
-    g1x, g1y = centre(mp1["gate"])
-    d1x, d1y = centre(mp1["drain"])
-    y_vbp = 3.3
-    for x, y in ((vbp_x, vbp_y), (g1x, g1y), (d1x, d1y)):
-        stack(top, "Metal1", "Metal2", x, y)
-    path(top, "Metal2", [(vbp_x, vbp_y), (vbp_x, y_vbp), (d1x, y_vbp), (d1x, d1y)])
-    path(top, "Metal2", [(g1x, g1y), (g1x, y_vbp)])
+    (g1x, g1y), _ = diode_leg(top, (vbp_x, vbp_y), mp1, 3.3)
     stub_port(top, "VBP", "Metal2", g1x, g1y, bottom)
 
     # VCP
-    g2x, g2y = centre(mp2["gate"])
-    d2x, d2y = centre(mp2["drain"])
-    y_vcp = 5.0
-    for x, y in ((vcp_x, vcp_y), (g2x, g2y), (d2x, d2y)):
-        stack(top, "Metal1", "Metal2", x, y)
-    path(top, "Metal2", [(vcp_x, vcp_y), (vcp_x, y_vcp), (d2x, y_vcp), (d2x, d2y)])
-    path(top, "Metal2", [(g2x, g2y), (g2x, y_vcp)])
+    _, (d2x, d2y) = diode_leg(top, (vcp_x, vcp_y), mp2, 5.0)
     stub_port(top, "VCP", "Metal2", d2x, d2y, bottom)
 
     # well on VIN
