@@ -1,0 +1,73 @@
+Gelroot model block: fast loop with VSET held
+.param vdd=1.2
+.param iload=0 vset=0.5 vout_guess=1.0 vx_guess=0.6 vg_guess=0.8
+
+* SOURCES
+Vsup vsup 0 dc {vdd} ac 0
+Rsup vsup vin 0.5
+Ibias vin ibias 10u
+Rbias vin ibias 1meg
+Iload vout 0 dc {iload} ac 0
+Vset vset 0 dc {vset} ac 0
+
+xbias vin ibias vbn vbp vcp 0 gelroot_bias
+xfvf vout vset x vbn 0 gelroot_fvf
+xreplica vin vset vrep x vbp gelroot_replica
+xbuffer vin vout x vg 0 gelroot_buffer
+xpass vin vg vout gelroot_pass
+xcout vout 0 gelroot_cout
+
+* NEXT STAGE
+* The amplifier loads VREP and VOUT with its input units. Its own output
+* works into the held VSET.
+Vref vrefs 0 1.0
+Rref vrefs vref 10k
+xea vin vref vrep vout vset vbn vbp vcp 0 gelroot_ea
+
+* WIRE LOADS
+* The top level's own wiring, from the drawn regulator, written by the bench.
+.include wiring.spice
+
+* The DC model's point starts Newton's iteration.
+.nodeset v(vout)={vout_guess} v(x)={vx_guess} v(vg)={vg_guess}
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vout = v(vout)
+let vx = v(x)
+wrdata loop_op.dat vout vx
+* DEVICE PROBES
+
+* TRANSFERS TO VOUT AND VREP
+alter Vsup ac = 1
+ac dec 20 1 10G
+let hin = v(vout)
+let rin = v(vrep)
+alter Vsup ac = 0
+alter Vset ac = 1
+ac dec 20 1 10G
+let hset = v(vout)
+let rset = v(vrep)
+alter Vset ac = 0
+
+* OUTPUT IMPEDANCE
+* Iload draws its AC current out of VOUT.
+alter Iload ac = 1
+ac dec 20 1 10G
+let zloop = -v(vout)
+wrdata loop_ac.dat ac1.hin ac1.rin ac2.hset ac2.rset zloop
+alter Iload ac = 0
+
+* NOISE AT VOUT AND VREP
+noise v(vout) Vset dec 20 1 10G
+setplot previous
+let density = onoise_spectrum
+wrdata loop_noise_vout.dat density
+noise v(vrep) Vset dec 20 1 10G
+setplot previous
+let density = onoise_spectrum
+wrdata loop_noise_vrep.dat density
+.endc
+.end

@@ -1,0 +1,258 @@
+"""Block simulations of the model bench: deck assembly, ngspice runs and their data files."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+DECKS = Path(__file__).resolve().parent / "decks"
+TIMEOUT_S = 900
+
+# Wording of ngspice 45, as in benches/measure.py
+OP_FAILED = re.compile(r"DC solution failed|operating point failed|operating point could not be simulated|"
+                       r"Transient op failed|Transient solution failed|simulation\(s\) aborted|"
+                       r"dc sweep failed|Timestep too small|iteration limit reached", re.I)
+OP_FALLBACK = re.compile(r"Transient op (started|finished)|Transient operation point")
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|no such command|is not a valid .* line|"
+                   r"^Undefined parameter|Unable to open input file|could not find a valid modelname|"
+                   r"^Too (few|many) parameters for subcircuit", re.M)
+FAILED_MEASURE = re.compile(r"^\s*(\w+)\s*=\s*failed\s*$|meas\w*\s+\w+\s+(\w+).*failed", re.M | re.I)
+
+
+class SimulationError(Exception):
+    pass
+
+
+class Corner:
+    """The corner that signoff set for this run, and the files that it wrote."""
+
+    def __init__(self, environ=os.environ):
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
+                                     "SIGNOFF_VDD", "SIGNOFF_TEMP") if not environ.get(name)]
+        if missing:
+            raise SimulationError(f"not started by signoff: {', '.join(missing)} unset")
+        self.name = environ["SIGNOFF_CORNER"]
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+
+
+PROBE_LINE = "* DEVICE PROBES"
+
+
+def run(corner, deck, params=None, files=None, probes=None):
+    """Run one deck of model/decks at the corner, in a folder of its own. Returns the folder.
+
+    files are written beside the deck. probes, a list of device quantities, go
+    to DECK_devices.dat at the deck's PROBE_LINE.
+    """
+    source = DECKS / f"{deck}.sp"
+    lines = source.read_text().splitlines()
+    folder = corner.folder / deck
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*.dat"):
+        stale.unlink()
+
+    # The title line stays first. The corner's header and the cells come next,
+    # and the deck's own .param lines after them without vdd, so vdd is the
+    # corner's. Parameters passed in replace the deck's values.
+    body = [lines[0], f'.include "{corner.header}"', f'.include "{corner.netlist}"']
+    params = dict(params or {})
+    known = set()
+    for line in lines[1:]:
+        if line.startswith(".param "):
+            pairs = PARAM.findall(line)
+            known.update(name for name, _ in pairs)
+            pairs = [(name, params.get(name, value)) for name, value in pairs if name != "vdd"]
+            if not pairs:
+                continue
+            line = ".param " + " ".join(f"{name}={value}" for name, value in pairs)
+        if line.strip() == PROBE_LINE and probes:
+            line = f"wrdata {deck}_devices.dat " + " ".join(probes)
+        body.append(line)
+    if probes and PROBE_LINE not in (line.strip() for line in lines):
+        raise SimulationError(f"{deck}.sp has no line '{PROBE_LINE}'")
+    unknown = set(params) - known
+    if unknown:
+        raise SimulationError(f"{deck}.sp has no parameter {', '.join(sorted(unknown))}")
+    for name, text in (files or {}).items():
+        (folder / name).write_text(text)
+    path = folder / "run.sp"
+    path.write_text("\n".join(body) + "\n")
+
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=TIMEOUT_S)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck}: ngspice ran past {TIMEOUT_S} s") from None
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    check_log(deck, log, done.returncode)
+    return folder
+
+
+def check_log(deck, log, returncode=0):
+    if returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited with {returncode}")
+    for pattern, what in ((ERROR, "an error"), (OP_FAILED, "a failed operating point"),
+                          (OP_FALLBACK, "the transient fallback of an operating point")):
+        found = pattern.search(log)
+        if found:
+            raise SimulationError(f"{deck}: run.log shows {what}: '{found[0].strip()}'")
+    failed = FAILED_MEASURE.search(log)
+    if failed:
+        raise SimulationError(f"{deck}: a measure failed: '{failed[0].strip()}'")
+
+
+PARAM = re.compile(r"(\w+)\s*=\s*(\S+)")
+PLOT_PREFIX = re.compile(r"^(ac|dc|op|noise|tran)\d+\.")
+
+
+def read_table(path, columns):
+    """A wrdata file written with wr_singlescale and wr_vecnames, as a dict of arrays.
+
+    A complex vector fills two columns and is named twice in the header; it
+    comes back as one complex array. Names lose their plot prefix (ac1.).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    text = path.read_text(errors="replace").splitlines()
+    if not text:
+        raise SimulationError(f"{path} is empty")
+    names = [PLOT_PREFIX.sub("", name) for name in text[0].split()]
+    rows = []
+    for number, line in enumerate(text[1:], 2):
+        if not line.strip():
+            continue
+        try:
+            rows.append([float(field) for field in line.split()])
+        except ValueError:
+            raise SimulationError(f"{path.name} line {number} is not numeric: {line.strip()[:60]}") from None
+    if not rows:
+        raise SimulationError(f"{path.name} holds no data")
+    if len({len(row) for row in rows}) != 1:
+        raise SimulationError(f"{path.name} has rows of unequal length")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path.name} holds a value that is not finite")
+    if len(names) != data.shape[1]:
+        raise SimulationError(f"{path.name}: header '{text[0].strip()}' does not fit {data.shape[1]} columns")
+
+    table, column = {}, 0
+    while column < len(names):
+        name = names[column]
+        if name in table:
+            raise SimulationError(f"{path.name} names {name} twice apart")
+        if column + 1 < len(names) and names[column + 1] == name:
+            table[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            table[name] = data[:, column]
+            column += 1
+    missing = [name for name in columns if name not in table]
+    if missing:
+        raise SimulationError(f"{path.name} lacks {', '.join(missing)}")
+    return table
+
+
+# WIRING OF THE DRAWN REGULATOR
+
+SUBCKT = re.compile(r"(?ms)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends")
+GROUND_NETS = {"0", "vss", "untied_substrate"}
+
+
+def _capacitors(body, rename):
+    """Capacitance between each pair of nets, named through rename; nets it leaves out are dropped."""
+    pairs = {}
+    for line in body.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("C"):
+            continue
+        if len(fields) < 4:
+            raise SimulationError(f"capacitor line not understood: {line.strip()[:60]}")
+        a, b = rename(fields[1]), rename(fields[2])
+        if a is None or b is None or a == b:
+            continue
+        try:
+            value = float(fields[3])
+        except ValueError:
+            raise SimulationError(f"capacitor value not understood: {line.strip()[:60]}") from None
+        key = tuple(sorted((a, b)))
+        pairs[key] = pairs.get(key, 0.0) + value
+    return pairs
+
+
+def top_wiring(netlist, top_schematic, top="gelroot_ldo"):
+    """Capacitance of the top level's own wiring: the flat extraction of `top` less its blocks' own.
+
+    Nets are named as in the top-level schematic, in lower case, with VSS as 0.
+    """
+    cells = {name: (ports.split(), body) for name, ports, body in SUBCKT.findall(Path(netlist).read_text())}
+    instances = [line.split() for line in Path(top_schematic).read_text().splitlines()
+                 if line[:1] in "xX" and len(line.split()) > 2]
+    missing = {top} | {fields[-1] for fields in instances}
+    missing -= set(cells)
+    if missing or not instances:
+        raise SimulationError(f"the netlist lacks {', '.join(sorted(missing)) or 'instances of ' + top}")
+
+    def net(name):
+        name = name.lower()
+        return "0" if name in GROUND_NETS else name
+
+    nets = {net(name) for fields in instances for name in fields[1:-1]}
+    flat = _capacitors(cells[top][1], lambda name: net(name) if net(name) in nets else None)
+    blocks = {}
+    for fields in instances:
+        ports, body = cells[fields[-1]]
+        if len(ports) != len(fields) - 2:
+            raise SimulationError(f"{fields[0]} has {len(fields) - 2} nets for the {len(ports)} ports of {fields[-1]}")
+        mapping = {port.lower(): net(name) for port, name in zip(ports, fields[1:-1])}
+        mapping.update({name: "0" for name in GROUND_NETS})
+        for key, value in _capacitors(body, lambda name: mapping.get(name.lower())).items():
+            blocks[key] = blocks.get(key, 0.0) + value
+    return {key: flat.get(key, 0.0) - blocks.get(key, 0.0) for key in set(flat) | set(blocks)}
+
+
+def wiring_deck(wiring, nets, floor=1e-17):
+    """Capacitor lines for the pairs of wiring whose nets a fixture holds."""
+    lines = []
+    for (a, b), value in sorted(wiring.items()):
+        if a in nets and b in nets and value > floor:
+            lines.append(f"Cwire{len(lines)} {a} {b} {value:.4g}")
+    return "\n".join(lines) + "\n"
+
+
+# DEVICES OF A DRAWN BLOCK
+
+MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$", re.I | re.M)
+SIZE = re.compile(r"\b([wl])\s*=\s*([\d.eE+-]+)(u?)", re.I)
+
+
+def block_devices(netlist, cell):
+    """The MOS devices of one cell: name, kind (n or p), drain, gate, source, w and l in m."""
+    cells = {name: body for name, _, body in SUBCKT.findall(Path(netlist).read_text())}
+    if cell not in cells:
+        raise SimulationError(f"the netlist lacks {cell}")
+    devices = []
+    for name, drain, gate, source, _, model, rest in MOS.findall(cells[cell]):
+        size = {key.lower(): float(value) * (1e-6 if unit else 1.0) for key, value, unit in SIZE.findall(rest)}
+        if set(size) != {"w", "l"}:
+            raise SimulationError(f"{cell}: {name} has no w and l")
+        devices.append({"name": name.lower(), "kind": model[8], "drain": drain.lower(), "gate": gate.lower(),
+                        "source": source.lower(), "w": size["w"], "l": size["l"]})
+    if not devices:
+        raise SimulationError(f"{cell} holds no MOS device")
+    return devices
+
+
+def probe(instance, device, quantity="gm"):
+    return f"@n.{instance}.{device['name']}.nsg13_lv_{device['kind']}mos[{quantity}]"
