@@ -178,6 +178,16 @@ def operating_point(blocks, load):
     return Point(load, vout, vset, vx + vout - VOUT_HELD, terms)
 
 
+def largest_difference(model_vout, regulator_vout):
+    """Largest |model - transistors| over load."""
+    model_vout, regulator_vout = np.asarray(model_vout, float), np.asarray(regulator_vout, float)
+    if model_vout.shape != regulator_vout.shape or model_vout.size == 0:
+        raise ModelError("the model and the transistors are not compared over the same loads")
+    if not (np.all(np.isfinite(model_vout)) and np.all(np.isfinite(regulator_vout))):
+        raise ModelError("a VOUT to compare is not finite")
+    return float(np.max(np.abs(model_vout - regulator_vout)))
+
+
 def output_error(blocks, loads=LOADS):
     """VOUT - VREF_SOURCE over load."""
     return np.array([operating_point(blocks, load).vout - VREF_SOURCE for load in loads])

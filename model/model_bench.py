@@ -162,7 +162,6 @@ def main():
 
     points = [model.operating_point(blocks, load) for load in model.LOADS]
     vout_model = np.array([point.vout for point in points])
-    difference = vout_model - vout_regulator
 
     # DC ERROR TERMS
     names = list(points[0].terms)
@@ -232,7 +231,7 @@ def main():
     print(f"regulator_noise_1mhz_nv = {np.interp(1e6, frequency, regulator_density) * 1e9:.3f}")
     print(f"noise_uv = {model.integrated_noise(frequency, density) * 1e6:.3f}")
     print(f"regulator_noise_uv = {model.integrated_noise(frequency, regulator_density) * 1e6:.3f}")
-    print(f"dc_error_delta_mv = {np.max(np.abs(difference)) * 1e3:.4f}")
+    print(f"dc_error_delta_mv = {model.largest_difference(vout_model, vout_regulator) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

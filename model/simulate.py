@@ -46,23 +46,16 @@ class Corner:
 PROBE_LINE = "* DEVICE PROBES"
 
 
-def run(corner, deck, params=None, files=None, probes=None):
-    """Run one deck of model/decks at the corner, in a folder of its own. Returns the folder.
+def assemble(deck, text, header, netlist, params=None, probes=None):
+    """A deck of model/decks made ready to run with the corner's header and cells.
 
-    files are written beside the deck. probes, a list of device quantities, go
-    to DECK_devices.dat at the deck's PROBE_LINE.
+    The title line stays first. The header and the cells come next, and the
+    deck's own .param lines after them without vdd, so vdd is the corner's.
+    params replace the deck's values, and probes, a list of device quantities,
+    go to DECK_devices.dat at the deck's PROBE_LINE.
     """
-    source = DECKS / f"{deck}.sp"
-    lines = source.read_text().splitlines()
-    folder = corner.folder / deck
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("*.dat"):
-        stale.unlink()
-
-    # The title line stays first. The corner's header and the cells come next,
-    # and the deck's own .param lines after them without vdd, so vdd is the
-    # corner's. Parameters passed in replace the deck's values.
-    body = [lines[0], f'.include "{corner.header}"', f'.include "{corner.netlist}"']
+    lines = text.splitlines()
+    body = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
     params = dict(params or {})
     known = set()
     for line in lines[1:]:
@@ -81,10 +74,23 @@ def run(corner, deck, params=None, files=None, probes=None):
     unknown = set(params) - known
     if unknown:
         raise SimulationError(f"{deck}.sp has no parameter {', '.join(sorted(unknown))}")
-    for name, text in (files or {}).items():
-        (folder / name).write_text(text)
+    return "\n".join(body) + "\n"
+
+
+def run(corner, deck, params=None, files=None, probes=None):
+    """Run one deck of model/decks at the corner, in a folder of its own, with files written beside it.
+
+    Returns the folder.
+    """
+    text = assemble(deck, (DECKS / f"{deck}.sp").read_text(), corner.header, corner.netlist, params, probes)
+    folder = corner.folder / deck
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*.dat"):
+        stale.unlink()
+    for name, content in (files or {}).items():
+        (folder / name).write_text(content)
     path = folder / "run.sp"
-    path.write_text("\n".join(body) + "\n")
+    path.write_text(text)
 
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
