@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup layout png signoff test unit bench blocks crossings
+.PHONY: setup layout png signoff test unit bench blocks crossings grid
 
 # SET-UP
 setup: build/.setup
@@ -55,3 +55,9 @@ blocks: layout
 # CROSSINGS, OUTSIDE CI
 crossings: layout
 	signoff sim crossings/crossings.toml dc ea replica g1 loop_x load_step bias_block ea_block fvf_block replica_block buffer_block pass_block cout_block --samples 0
+
+# MODEL GRID, OUTSIDE CI
+# The model bench at every supply and temperature of the datasheet's grid, at
+# the typical, slow and fast process, against the extracted regulator.
+grid: layout
+	signoff sim model/grid.toml model --samples 0

@@ -160,8 +160,9 @@ def operating_point(blocks, load):
         return vout - (amplifier.vref_pin + amplifier.offset(vset) - amplifier.replica_weight(vset) * delta)
 
     # VOUT is sought where VSET stays inside the amplifier's table.
-    low = max(VOUT_HELD - 0.2, amplifier.vset[0] + source_gate, amplifier.vset_raised[0] + source_gate)
-    high = min(VOUT_HELD + 0.2, amplifier.vset[-1] + source_gate, amplifier.vset_raised[-1] + source_gate)
+    edge = 1e-6   # keeps VSET off the tables' end points, which rounding could step over
+    low = max(VOUT_HELD - 0.2, amplifier.vset[0] + source_gate, amplifier.vset_raised[0] + source_gate) + edge
+    high = min(VOUT_HELD + 0.2, amplifier.vset[-1] + source_gate, amplifier.vset_raised[-1] + source_gate) - edge
     if not (low < high and balance(low) < 0 < balance(high)):
         raise ModelError(f"no VOUT between {low:.4f} and {high:.4f} V balances the amplifier at {load * 1e3:.3f} mA")
     vout = brentq(balance, low, high, xtol=1e-9)

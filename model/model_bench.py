@@ -11,7 +11,8 @@ import simulate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 VREP_STEP = 10e-3     # V, as in decks/amplifier.sp
-PRINTED_LOADS = (0.0, 50e-6, 500e-6, 5e-3)
+X_TOPS = (0.98, 0.95, 0.92, 0.89, 0.86, 0.83, 0.80)
+PRINTED_LOADS = (0.0, 50e-6, 500e-6, 1e-3, 2e-3, 5e-3)  # the datasheet's grid
 
 
 # BLOCK RESULTS
@@ -42,15 +43,25 @@ def read_core(folder):
 
 
 def read_drive(folder):
-    up = simulate.read_table(folder / "drive_up.dat", ("vx", "inet", "vg", "ileak"))
-    down = simulate.read_table(folder / "drive_down.dat", ("vx", "inet", "vg", "ileak"))
-    below = down["vx"] < up["vx"].min()  # both sweeps hold their common first point
+    table = simulate.read_table(folder / "drive.dat", ("control", "vx", "inet", "vg", "ileak"))
+    down = table["control"] > 2 - 1e-9   # the last part of the sweep, X up to its top
+    if down.sum() < 100:
+        raise model.ModelError("drive: the sweep of X holds fewer than 100 points")
     # ngspice counts a source's current from its + node through it, so the
     # capacitor's leakage, drawn from the source, comes out negative.
-    return model.Drive(vx=np.concatenate((down["vx"][below], up["vx"])),
-                       current=np.concatenate((down["inet"][below], up["inet"])),
-                       vg=np.concatenate((down["vg"][below], up["vg"])),
-                       leakage=-float(np.mean(up["ileak"])))
+    return model.Drive(vx=table["vx"][down], current=table["inet"][down], vg=table["vg"][down],
+                       leakage=-float(np.mean(table["ileak"][down])))
+
+
+def run_drive(corner):
+    """The drive block, its sweep of X lowered from 0.98 V in 30 mV steps until it runs clean."""
+    for top in X_TOPS:
+        try:
+            return simulate.run(corner, "drive", {"x_top": f"{top:.2f}"}), top
+        except simulate.SimulationError as error:
+            if "transient fallback" not in str(error):
+                raise
+    raise model.ModelError(f"drive: every sweep of X, up to {X_TOPS[-1]:.2f} V, fell back to a transient")
 
 
 def read_amplifier_ac(folder):
@@ -153,9 +164,10 @@ def write_csv(path, header, columns):
 
 def main():
     corner = simulate.Corner()
+    drive_folder, x_top = run_drive(corner)
     blocks = model.Blocks(amplifier=read_amplifier(simulate.run(corner, "amplifier")),
                           core=read_core(simulate.run(corner, "core")),
-                          drive=read_drive(simulate.run(corner, "drive")))
+                          drive=read_drive(drive_folder))
     loads, vout_regulator = read_regulator(simulate.run(corner, "regulator"))
     if loads.size != model.LOADS.size or np.max(np.abs(loads - model.LOADS)) > 1e-9:
         raise model.ModelError("the regulator's sweep does not run over the model's loads")
@@ -169,9 +181,10 @@ def main():
               [model.LOADS, vout_model, vout_regulator])
     write_csv(corner.folder / "model_terms.csv", ["load_a", *(f"{name}_v" for name in names)],
               [model.LOADS, *([point.terms[name] for point in points] for name in names)])
-    for point in points:
-        if point.load in PRINTED_LOADS:
+    for point, regulator in zip(points, vout_regulator):
+        if any(abs(point.load - load) < 1e-9 for load in PRINTED_LOADS):
             print(f"vout = {point.vout:.7f}")
+            print(f"regulator_vout = {regulator:.7f}")
     for name in names:
         worst = max((point.terms[name] for point in points), key=abs)
         print(f"{name}_mv = {worst * 1e3:.4f}")
@@ -179,6 +192,7 @@ def main():
     print(f"replica_weight = {blocks.amplifier.replica_weight(light.vset):.4f}")
     print(f"ax_light = {blocks.core.gain_x(light.vx - light.vout + model.VOUT_HELD):.3f}")
     print(f"ax_5ma = {blocks.core.gain_x(points[-1].vx - points[-1].vout + model.VOUT_HELD):.3f}")
+    print(f"drive_x_top = {x_top:.2f}")
     print(f"leakage_ua = {blocks.drive.leakage * 1e6:.4f}")
     # SUPPLY REJECTION AND NOISE AT 5 MA
     heavy = points[-1]
