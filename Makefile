@@ -5,10 +5,11 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BENCH ?= dc
 CORNER ?= tt
 PYTHON ?= python3
+CURVES_OPTIONS ?=
 
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup layout png signoff test unit bench blocks crossings
+.PHONY: setup layout png signoff test unit bench blocks crossings curves
 
 # SET-UP
 setup: build/.setup
@@ -55,3 +56,9 @@ blocks: layout
 # CROSSINGS, OUTSIDE CI
 crossings: layout
 	signoff sim crossings/crossings.toml dc ea replica g1 loop_x load_step bias_block ea_block fvf_block replica_block buffer_block pass_block cout_block --samples 0
+
+# CURVES FROM THE LAST SIGN-OFF RUN
+# Runs no simulation. The model curves need the model bench, so until it exists
+# the target stops unless CURVES_OPTIONS holds --no-model.
+curves:
+	$(PYTHON) doc/curves.py $(CURVES_OPTIONS)

@@ -32,6 +32,14 @@ meas dc vout_5m find v(vout) at=5m
 meas dc vout_high max v(vout) from=50u to=5m
 meas dc vout_low min v(vout) from=50u to=5m
 meas dc vx_5ma find v(xdut.x) at=5m
+
+* CURVE
+* Written ahead of the printed figures, since the vector vout set below for
+* printing replaces the node voltage of the sweep.
+set wr_singlescale
+set wr_vecnames
+wrdata dc_vout.dat v(vout) v(xdut.x)
+
 let vout = vout_0
 print vout
 let vout = vout_50u

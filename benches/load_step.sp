@@ -17,6 +17,8 @@ xdut vin vout vref ibias 0 gelroot_ldo
 .tran 0.2n 6u 0 0.2n
 
 .control
+* A current source's own current is kept only when saved by name.
+save all @iload[current]
 run
 meas tran vout_before avg v(vout) from=1.5u to=2u
 meas tran vout_low min v(vout) from=2u to=4u
@@ -26,5 +28,23 @@ let undershoot_mv = (vout_before - vout_low) * 1000
 let overshoot_mv = (vout_high - vout_loaded) * 1000
 print undershoot_mv
 print overshoot_mv
+
+* CURVE FROM 1.5 US
+* wrdata writes whole vectors, so the window is copied into a plot of its
+* own, whose scale is the window's time.
+let first = length(time) * mean(time lt 1.5u)
+let last = length(time) - 1
+let step_time = time[first,last]
+let step_vout = v(vout)[first,last]
+let step_iload = @iload[current][first,last]
+set step_plot = $curplot
+setplot new
+let time = {$step_plot}.step_time
+setscale time
+let vout = {$step_plot}.step_vout
+let iload = {$step_plot}.step_iload
+set wr_singlescale
+set wr_vecnames
+wrdata load_step.dat vout iload
 .endc
 .end

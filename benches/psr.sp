@@ -50,6 +50,9 @@ if abs(vout_op - 1.0) le 0.1
   let psr_db = db(v(vin)) - db(v(vout))
   meas ac psr_min_db min psr_db from=1 to=2e9
   meas ac psr_10ghz_db find psr_db at=10e9
+  set wr_singlescale
+  set wr_vecnames
+  wrdata psr.dat psr_db
 end
 .endc
 .end

@@ -22,5 +22,10 @@ meas tran vout_30us find v(vout) at=30u
 meas tran vout_final avg v(vout) from=48u to=50u
 let settle_error_pct = abs(vout_30us - vout_final) / vout_final * 100
 print settle_error_pct
+
+* CURVE
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(vin) v(vout)
 .endc
 .end
