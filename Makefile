@@ -5,10 +5,11 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BENCH ?= dc
 CORNER ?= tt
 PYTHON ?= python3
+CURVES_OPTIONS ?=
 
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup layout png signoff test unit bench blocks crossings grid
+.PHONY: setup layout png signoff test unit bench blocks crossings grid curves
 
 # SET-UP
 setup: build/.setup
@@ -61,3 +62,8 @@ crossings: layout
 # the typical, slow and fast process, against the extracted regulator.
 grid: layout
 	signoff sim model/grid.toml model --samples 0
+
+# CURVES FROM THE LAST SIGN-OFF RUN
+# Runs no simulation.
+curves:
+	$(PYTHON) doc/curves.py $(CURVES_OPTIONS)
