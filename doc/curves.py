@@ -235,9 +235,10 @@ def load_model_curves(runs):
     for corner in CORNERS:
         folder = runs / "model" / corner
         path = folder / "model_noise.csv"
-        table = read_csv(path, ("frequency_hz", "density_v_per_rthz"))
+        table = read_csv(path, ("frequency_hz", "density_v_per_rthz", "density_regulator_v_per_rthz"))
         check_rising(path, table["frequency_hz"], "frequency")
-        if np.any(table["frequency_hz"] <= 0) or np.any(table["density_v_per_rthz"] <= 0):
+        if (np.any(table["frequency_hz"] <= 0) or np.any(table["density_v_per_rthz"] <= 0)
+                or np.any(table["density_regulator_v_per_rthz"] <= 0)):
             raise CurveError(f"{path} holds a frequency or a density that is not positive")
         curves["noise"][corner] = table
         path = folder / "model_dc.csv"
@@ -348,10 +349,12 @@ def plot_startup(curves, note, path):
 def plot_model_noise(curves, note, path):
     figure, (ax,) = new_figure()
     for corner, table in curves.items():
-        ax.loglog(table["frequency_hz"], table["density_v_per_rthz"], color=COLOURS[corner], label=corner)
+        ax.loglog(table["frequency_hz"], table["density_v_per_rthz"], color=COLOURS[corner], label=f"{corner}, model")
+        ax.loglog(table["frequency_hz"], table["density_regulator_v_per_rthz"], color=COLOURS[corner],
+                  linestyle="--", label=f"{corner}, transistors")
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("output noise (V/rtHz)")
-    finish(figure, [ax], "Output noise density", note, path)
+    finish(figure, [ax], "Output noise density at 5 mA, model beside the transistors", note, path, legend_columns=2)
 
 
 def plot_model_dc(curves, vout_limits, note, path):
@@ -402,7 +405,7 @@ def main(argv=None):
     ]
     if model is not None:
         plots += [
-            ("model_noise.png", plot_model_noise, (model["noise"], f"{run}, model")),
+            ("model_noise.png", plot_model_noise, (model["noise"], f"{run}, model and extracted layout")),
             ("model_dc.png", plot_model_dc, (model["dc"], vout_limits, f"{run}, model and extracted layout")),
         ]
 

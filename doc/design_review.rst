@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before any circuit existed, by hand calculation from the
 kit's model cards, and each finding was folded into the architecture. A second
 reading of the plan added case 10, and the first transistor-level circuit
-showed case 11. The table keeps the failing case, how bad it was, what was
-done, and the row, bench or test that now covers it. Rows named here are those
-of ``signoff/gelroot.limits.toml``.
+showed case 11. Rows 12 to 31 come from the first cut, the change to loop 1
+and the layout, and row 32 from the model. The table keeps the failing case,
+how bad it was, what was done, and the row, bench or test that now covers
+it. Rows named here are those of ``signoff/gelroot.limits.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -262,3 +263,13 @@ of ``signoff/gelroot.limits.toml``.
      - gelroot_ldo has its own analog configuration
        (``doc/notes/mim_density.rst``).
      - ``signoff/gelroot_ldo_drawn.toml``
+   * - 32
+     - PSR at 5 mA on the extracted regulator against the same blocks
+       extracted one by one: the minimum falls from 30.4 to 26.0 dB at tt, near
+       50 to 100 MHz. VIN ripple reaches VBN, and through it the sink at X,
+       over the top level's wiring (VBN to VBP 22 fF, VBP to VCP 18 fF).
+     - low
+     - None. The psr row holds with 7.3 dB to spare at ss_hot. The model reads
+       the top level's wiring capacitance from the extracted regulator, so its
+       PSR agrees with the transistors (``doc/notes/model.rst``).
+     - ``psr``; bench ``model`` prints both figures

@@ -11,6 +11,7 @@ import simulate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 VREP_STEP = 10e-3     # V, as in decks/amplifier.sp
+HOLD_LIMIT = 1e-3    # V
 X_TOPS = (0.98, 0.95, 0.92, 0.89, 0.86, 0.83, 0.80)
 PRINTED_LOADS = (0.0, 50e-6, 500e-6, 1e-3, 2e-3, 5e-3)  # the datasheet's grid
 
@@ -70,6 +71,16 @@ def read_amplifier_ac(folder):
     check_grid(table["frequency"], noise["frequency"], "amplifier")
     return model.AmplifierAC(frequency=table["frequency"], from_vfb=table["afb"], from_vrep=table["arep"],
                              from_vin=table["ain"], noise=noise["density"])
+
+
+def read_hold(folder, loop_ac):
+    """How far loop 1 alone would take VOUT from the DC model's point: the hold current times Z_loop at DC."""
+    current = float(simulate.read_table(folder / "loop_op.dat", ("ihold",))["ihold"][0])
+    offset = current * abs(loop_ac.impedance[0])
+    if abs(offset) > HOLD_LIMIT:
+        raise model.ModelError(f"loop_ac: loop 1 alone would hold VOUT {offset * 1e3:.2f} mV from the DC model's "
+                               "point, so the two do not agree")
+    return offset
 
 
 def read_loop_ac(folder):
@@ -162,7 +173,10 @@ def write_csv(path, header, columns):
     path.write_text(",".join(header) + "\n" + "\n".join(rows) + "\n")
 
 
-def main():
+def main(argv):
+    dc_only = argv == ["--dc-only"]
+    if argv and not dc_only:
+        raise model.ModelError(f"unknown arguments {' '.join(argv)}; the only option is --dc-only")
     corner = simulate.Corner()
     drive_folder, x_top = run_drive(corner)
     blocks = model.Blocks(amplifier=read_amplifier(simulate.run(corner, "amplifier")),
@@ -194,6 +208,10 @@ def main():
     print(f"ax_5ma = {blocks.core.gain_x(points[-1].vx - points[-1].vout + model.VOUT_HELD):.3f}")
     print(f"drive_x_top = {x_top:.2f}")
     print(f"leakage_ua = {blocks.drive.leakage * 1e6:.4f}")
+    if dc_only:
+        print(f"dc_error_delta_mv = {model.largest_difference(vout_model, vout_regulator) * 1e3:.4f}")
+        return
+
     # SUPPLY REJECTION AND NOISE AT 5 MA
     heavy = points[-1]
     wiring = simulate.top_wiring(corner.netlist, ROOT / "ip" / "gelroot_ldo.spice")
@@ -211,10 +229,11 @@ def main():
     core_devices = core_groups(corner.netlist)
     core_instances = {"m8": "xfvf", "m9": "xfvf", "m7": "xreplica", "m10": "xreplica"}
     folder = simulate.run(corner, "loop_ac", {
-        "iload": f"{heavy.load:g}", "vset": f"{heavy.vset:.6f}", "vout_guess": f"{heavy.vout:.6f}",
+        "iload": f"{heavy.load:g}", "vset": f"{heavy.vset:.6f}", "vout_hold": f"{heavy.vout:.6f}",
         "vx_guess": f"{heavy.vx:.6f}", "vg_guess": f"{blocks.drive.gate(vx_held) + heavy.vout - model.VOUT_HELD:.6f}"},
         {"wiring.spice": simulate.wiring_deck(wiring, loop_nets)}, probes(core_devices, core_instances))
     loop_ac = read_loop_ac(folder)
+    print(f"loop_hold_mv = {read_hold(folder, loop_ac) * 1e3:.4f}")
     core_devices = measured(core_devices, core_instances, simulate.read_table(folder / "loop_ac_devices.dat", ()))
 
     # RANDOM OFFSET AT 5 MA
@@ -250,7 +269,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (model.ModelError, simulate.SimulationError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,6 @@
 Gelroot model block: fast loop with VSET held
 .param vdd=1.2
-.param iload=0 vset=0.5 vout_guess=1.0 vx_guess=0.6 vg_guess=0.8
+.param iload=0 vset=0.5 vout_hold=1.0 vx_guess=0.6 vg_guess=0.8
 
 * SOURCES
 Vsup vsup 0 dc {vdd} ac 0
@@ -28,8 +28,13 @@ xea vin vref vrep vout vset vbn vbp vcp 0 gelroot_ea
 * The top level's own wiring, from the drawn regulator, written by the bench.
 .include wiring.spice
 
-* The DC model's point starts Newton's iteration.
-.nodeset v(vout)={vout_guess} v(x)={vx_guess} v(vg)={vg_guess}
+* HELD VOUT
+* The inductor holds VOUT at the DC model's point for the operating point and
+* leaves it free at every AC frequency. With VOUT free Newton's iteration fell
+* back to a transient at ss, -40 C and 1.20 V.
+Vhold vhold 0 {vout_hold}
+Lhold vhold vout 1e9
+.nodeset v(x)={vx_guess} v(vg)={vg_guess}
 
 .control
 set wr_singlescale
@@ -37,7 +42,8 @@ set wr_vecnames
 op
 let vout = v(vout)
 let vx = v(x)
-wrdata loop_op.dat vout vx
+let ihold = i(Vhold)
+wrdata loop_op.dat vout vx ihold
 * DEVICE PROBES
 
 * TRANSFERS TO VOUT AND VREP
