@@ -23,11 +23,15 @@ build/.setup: requirements.txt
 	mkdir -p build && touch $@
 
 # LAYOUT
+# The kit's PCell library writes its preprocessed modules under TMPDIR and
+# removes them, so two layout builds at once (the planted faults) need their
+# own folders.
 layout: setup
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/gelroot_layout.py
+	mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/gelroot_layout.py
 
 png: layout
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/gelroot_png.py
+	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/gelroot_png.py
 
 # MAIN JOB
 signoff: layout

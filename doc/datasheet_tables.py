@@ -70,7 +70,7 @@ def span(entries, unit_scale=1.0, digits=4):
     high = max(entries, key=lambda entry: entry[1])
     typical = [value for where, value in entries if corner_of(where) == "tt"]
     typ = f"{min(typical):.{digits}g} to {max(typical):.{digits}g}" if len(set(typical)) > 1 else (
-        f"{typical[0]:.{digits}g}" if typical else "")
+        f"{typical[0]:.{digits}g}" if typical else "not run at tt")
     return (f"{low[1]:.{digits}g} ({low[0]})", typ, f"{high[1]:.{digits}g} ({high[0]})")
 
 
@@ -83,7 +83,7 @@ def characteristics(runs):
         lines.append(f"| {name} | {conditions} | {low} | {typ} | {high} | {unit} |")
 
     def loads(row, load):
-        return [(where, value) for where, value in values[row] if f"iload={load}" in where]
+        return [(where, value) for where, value in values[row] if f"iload={load}" in where.split()]
 
     add("VOUT", "0 to 5 mA, VIN 1.15 to 1.32 V", values["vout_accuracy"] + values["regulation_typical"], "V", digits=5)
     add("VOUT, 30 mismatch samples", "tt, 0 to 5 mA, VIN 1.15 and 1.32 V", values["vout_mismatch"], "V", digits=5)

@@ -11,7 +11,10 @@ import simulate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 VREP_STEP = 10e-3     # V, as in decks/amplifier.sp
-HOLD_LIMIT = 1e-3    # V
+# V. The blocks run with VOUT at 1.00 V, so the DC model drifts from loop 1 as
+# VOUT leaves it: 0.2 mV at ss_hot, 1.5 mV with VOUT 45 mV low. The small-signal
+# figures barely move over a few mV of VOUT.
+HOLD_LIMIT = 5e-3
 X_TOPS = (0.98, 0.95, 0.92, 0.89, 0.86, 0.83, 0.80)
 PRINTED_LOADS = (0.0, 50e-6, 500e-6, 1e-3, 2e-3, 5e-3)  # the datasheet's grid
 

@@ -63,6 +63,16 @@ Simulation traps met
 - The core run's VSET servo, an unbounded current-controlled source, found a
   false balance at ss_cold with VSET at tens of volts. It is bounded to
   0.05 to 0.95 V with a tanh.
-- The drive run fell back to a transient operating point at ff_cold from
-  every starting X. The supply is ramped first and the last point of the ramp
-  sets the nodesets, as in the psr bench.
+- The drive run fell back to a transient operating point at ff_cold, and
+  in the grid at -40 C with 1.26 V, from nodesets and from either end of X.
+  It is now one DC sweep of a control source that ramps the supply with X at
+  0.55 V, takes X down to 0.02 V and then up to 0.98 V. Where b1 turns off
+  near the top VG is left to d1's leakage, so the bench lowers the top in
+  30 mV steps until the sweep runs clean (0.98 V at every corner so far).
+- The loop run, with VOUT free and VSET held, fell back to a transient at ss,
+  -40 C and 1.20 V. VOUT is now held at the DC model's point through a 1e9 H
+  inductor, which leaves it free at every AC frequency. The current in the
+  inductor times loop 1's output impedance says how far loop 1 alone would
+  move VOUT. It was 0.03 to 0.22 mV at the five corners and 1.5 mV under the
+  planted amplifier fault, where VOUT sits 45 mV low and the blocks' tables,
+  taken at 1.00 V, drift. The bench refuses more than 5 mV.

@@ -20,11 +20,11 @@ Gelroot is a capless low-dropout regulator for IHP SG13G2. It takes 1.15 to 1.32
    +---- VOUT sensed at the array centre -- gelroot_cout, 100 pF MIM over 400 pF MOS
 ```
 
-Loop 1 (VOUT, M8, X, buffer, VG, pass device) is the fast loop, with its dominant pole at VOUT. Loop 2 (VSET, M7, VREP, amplifier) and loop 3 (VSET, M8, VOUT, amplifier) share the pole at VSET and set the DC level. The changes to loop 1 since the first cut, and the two reviews of them, are in `doc/loop1_change.rst`.
+Loop 1 (VOUT, M8, X, buffer, VG, pass device) is the fast loop, with its dominant pole at VOUT. Loop 2 (VSET, M7, VREP, amplifier) and loop 3 (VSET, M8, VOUT, amplifier) share the pole at VSET and set the DC level. The changes to loop 1 since the first cut, and the two reviews of them, are in `doc/loop1_change.rst`. The datasheet, with min, typ and max over the corners, the model's grid of supply, temperature and load, and the curves, is `doc/datasheet.md`.
 
 ## Results
 
-Every figure below comes from `make signoff` (`signoff run` on each configuration in `signoff/`) over the five corners of the lock: tt (1.20 V, 27 C), ss_cold (1.15 V, -40 C), ss_hot (1.15 V, 125 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 125 C). The rows that name gelroot_ldo are simulated on the whole regulator extracted flat from its layout ("extracted"). The loop rows are simulated on the extracted blocks under the schematic top level `gelroot_loops`, whose wire loads come from the drawn floorplan ("extracted blocks"). The last run ended in SIGNOFF OPEN for `signoff/gelroot.toml`, with model_agreement the one open row, and in SIGNOFF PASS for the two analog configurations.
+Every figure below comes from `make signoff` (`signoff run` on each configuration in `signoff/`) over the five corners of the lock: tt (1.20 V, 27 C), ss_cold (1.15 V, -40 C), ss_hot (1.15 V, 125 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 125 C). The rows that name gelroot_ldo are simulated on the whole regulator extracted flat from its layout ("extracted"). The loop rows are simulated on the extracted blocks under the schematic top level `gelroot_loops`, whose wire loads come from the drawn floorplan ("extracted blocks"). The last run ended in SIGNOFF PASS for `signoff/gelroot.toml` and for the two analog configurations.
 
 | row | limit | tt | worst corner, figure and margin | from |
 |---|---|---|---|---|
@@ -42,7 +42,8 @@ Every figure below comes from `make signoff` (`signoff run` on each configuratio
 | startup_settling | 2 % or less | 0.00 % | 0.00 % everywhere | extracted |
 | startup_vout | 0.975 to 1.025 V | 0.9998 V (0 mA), 1.0010 V (5 mA) | ss_hot, 0 mA: 1.0037 V, 21.3 mV | extracted |
 | quiescent_current | 200 uA or less | 191.8 uA | tt only, 8.2 uA | extracted |
-| model_agreement | 3 mV or less | no model yet | | pending |
+| model_agreement | 3 mV or less | 0.079 mV | ss_hot: 0.173 mV, 2.83 mV | model and extracted |
+| model_vout (the project's own) | 0.975 to 1.025 V | 0.9997 to 1.0010 V | ss_hot: 1.0038 V, 21.2 mV | model |
 
 `loop_x` also prints the margin implied by the peak of the closed-loop output impedance over the line of Cout. It reads 50.2 to 55.2 degrees over the ten runs, lower than the margin at X wherever the phase keeps falling past the crossover (`doc/notes/loop_x.rst`). Loop 2 never crosses unity, since its gain is 1/3 at DC with the other loops closed, so its bench prints 180 degrees with the peak gain beside it. The PSR at 10 GHz leaves out the inductance of the wiring, which the extraction does not give, and is optimistic.
 
@@ -81,27 +82,53 @@ The output capacitor fills the lower half, with the MOS capacitor under its MIM 
 
 ## Set-up and commands
 
-The project needs a machine with ngspice 45, KLayout, Magic, netgen, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` and `signoff`, the sign-off tool of the project (`signoff help` describes it). Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off; `SIGNOFF OPEN` means that everything that fails is listed in `signoff/pending`. Both commands below install the Python packages of `requirements.txt` (numpy and pytest) first and draw the layout.
+The project needs a machine with ngspice 45, KLayout, Magic, netgen, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` and `signoff`, the sign-off tool of the project (`signoff help` describes it). Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off; `SIGNOFF OPEN` means that everything that fails is listed in `signoff/pending`. Both commands below install the Python packages of `requirements.txt` (numpy, scipy, matplotlib and pytest) first and draw the layout.
 
 ```
 make signoff     # the main job: the layout, then signoff run on each configuration
 make test        # the unit tests, the open list, the layout, then signoff run on each configuration
 ```
 
-While designing, one bench runs at one corner with `make bench BENCH=dc CORNER=tt`, and the block benches with `make blocks CORNER=tt`. `make crossings` runs the block benches at the crossings, outside CI. CI runs `.ci/run`, which installs what it uses and calls `make test`.
+While designing, one bench runs at one corner with `make bench BENCH=dc CORNER=tt`, and the block benches with `make blocks CORNER=tt`. Outside CI, `make crossings` runs the block benches at the crossings, `make grid` runs the model bench over the datasheet's grid of supply and temperature at the three process corners (`model/grid.toml`), and `make curves` draws the datasheet's curves from the last sign-off run. `python3 doc/datasheet_tables.py` refills the datasheet's tables from the last sign-off run and the last grid run. CI runs `.ci/run`, which installs what it uses and calls `make test`.
+
+The regulator has no logic, so the project has no RTL, no Icarus reset test and no OpenROAD flow.
 
 ## Files
 
 | path | contents |
 |---|---|
 | `ip/` | one subcircuit a block: `gelroot_bias`, `gelroot_ea`, `gelroot_fvf`, `gelroot_replica`, `gelroot_buffer`, `gelroot_pass`, `gelroot_cout`, the regulator as drawn `gelroot_ldo`, and `gelroot_loops` (break pairs as ports, wire loads of the floorplan) for the loop benches |
+| `model/` | `gelroot_model.py`, the model's equations, `simulate.py`, which assembles and runs the block decks of `model/decks/` on the corner's netlists, `model_bench.py`, the bench `model`, and `grid.toml`, the configuration of `make grid` |
 | `benches/` | ngspice decks `dc`, `load_step`, `psr`, `loop_x`, `loop_rep`, `loop_fb`, `startup`, `iq`, the block benches `ea`, `replica`, `g1` and `gelroot_*_block`, and `measure.py`, which checks each operating point and reads the loop gains and the output impedance |
 | `layout/` | `gelroot_layout.py`, which draws every block and the regulator with klayout.db and the kit's PCells, its primitives `draw.py`, and `gelroot_png.py` for the picture |
 | `signoff/` | `gelroot.toml` (kind models), `gelroot_drawn.toml` and `gelroot_ldo_drawn.toml` (kind analog), the locked limits and the open list `pending` |
 | `crossings/` | the configuration of the crossings run |
-| `tests/` | unit tests of `measure.py` with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | `design_review.rst`, `loop1_change.rst`, `crossings.rst`, the layout picture and a note for each design failure under `doc/notes/` |
+| `tests/` | unit tests of `measure.py` and of the model with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | `datasheet.md` with its table generator `datasheet_tables.py`, the curves under `curves/` with their generator `curves.py`, `design_review.rst`, `loop1_change.rst`, `crossings.rst`, the layout picture and a note for each design failure under `doc/notes/` |
 
 The benches feed VIN from the corner's supply through 0.5 ohm, VREF from 1.00 V through 10 kohm and IBIAS from a 10 uA source with 1 Mohm beside it. Every DC and AC bench voids its figures when ngspice reached an operating point only by its transient fallback, and the AC benches print nothing when VOUT sits more than 100 mV from 1.00 V. The loop and PSR benches reach their operating point by a sweep of the load from zero.
 
-Two planted faults are checked in every run: `tests/faults/start_path_gate_on_vin.patch` turns b1s off and must fail startup_vout, and `tests/faults/input_array_typo.patch` mistypes one half of the amplifier's input array and must fail LVS of gelroot_ea. The Python model and its bench, the fault that must move a figure of the model, and the datasheet are not built yet, and stand in `signoff/pending`.
+## Model
+
+`model/gelroot_model.py` states the regulator's DC error as the balance of the tri-input amplifier, VOUT = VREF + Vos(VSET) - w delta(X), with one line for each term of the error budget, and composes the supply rejection and output noise from the blocks' AC and `.noise` runs with loop 1 closed inside and loops 2 and 3 around it. The bench `model` simulates the blocks on their extracted netlists at the corner, feeds the results to the model, and runs the extracted regulator's own DC sweep, PSR and noise beside it. Nothing is fitted to the regulator's answer. `doc/notes/model.rst` describes the block runs.
+
+| figure | tt | over the five corners | from |
+|---|---|---|---|
+| largest difference from the extracted regulator, DC error over 0 to 5 mA | 0.079 mV | 0.022 to 0.173 mV |  model and extracted |
+| amplifier offset and finite gain, worst over load | -0.12 mV | -0.96 to +0.18 mV | model |
+| replica systematic, at no load | +1.10 mV | -0.16 to +3.80 mV | model |
+| FVF load term, worst over load | -1.27 mV | -1.42 to -1.05 mV | model |
+| amplifier random offset, 3 sigma | 5.33 mV | 5.32 to 5.35 mV | model |
+| replica random, 3 sigma on VOUT | 1.93 mV | 1.88 to 1.96 mV | model |
+| PSR worst to 2 GHz at 5 mA | 26.0 dB (26.0) | 22.1 to 26.6 dB (22.3 to 26.6) | model (extracted) |
+| output noise 10 Hz to 100 MHz at 5 mA | 96 uV (95) | 80 to 112 uV (80 to 112) | model (extracted) |
+
+Over the datasheet's grid (`make grid`: VIN 1.15, 1.20, 1.26 and 1.32 V, -40, 27, 85 and 125 C, tt, ss and ff, six loads from 0 to 5 mA) all 48 points ran, VOUT stays within 0.9977 to 1.0038 V, and the model and the extracted regulator differ by 0.17 mV at most.
+
+## Planted faults
+
+Three planted faults are checked in every run of `make test`:
+
+- `tests/faults/start_path_gate_on_vin.patch` ties the gate of b1s to VIN and must fail startup_vout.
+- `tests/faults/input_array_typo.patch` mistypes one half of the amplifier's input array in the layout and must fail LVS of gelroot_ea.
+- `tests/faults/reference_unit_on_wrong_drain.patch` puts the drain of one VREF unit on FB, in the schematic and the layout. The model's amplifier offset moves by 30 to 60 mV, and model_vout must fail.
