@@ -61,6 +61,26 @@ def check_rising(path, scale, quantity):
         raise CurveError(f"{path} does not run over a rising {quantity}")
 
 
+def numeric_rows(path, lines, width):
+    """The data lines of a file, each split into fields, as an array of width numbers a row."""
+    rows = []
+    for number, fields in enumerate(lines, 2):
+        if not "".join(fields).strip():
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            values = []
+        if len(values) != width:
+            raise CurveError(f"{path} line {number} does not hold {width} numbers: {' '.join(fields)[:60]}")
+        rows.append(values)
+    if len(rows) < MIN_ROWS:
+        raise CurveError(f"{path} holds {len(rows)} data rows")
+    data = np.array(rows)
+    check_finite(path, data)
+    return data
+
+
 def read_wrdata(path, names, is_complex=False):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
@@ -80,22 +100,7 @@ def read_wrdata(path, names, is_complex=False):
     if header != expected:
         raise CurveError(f"{path} has the header '{' '.join(header)}', not '{' '.join(expected)}'")
 
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        if not line.strip():
-            continue
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != len(expected):
-            raise CurveError(f"{path} line {number} does not hold {len(expected)} numbers: {line.strip()[:60]}")
-        rows.append(values)
-    if len(rows) < MIN_ROWS:
-        raise CurveError(f"{path} holds {len(rows)} data rows")
-    data = np.array(rows)
-    check_finite(path, data)
-
+    data = numeric_rows(path, [line.split() for line in lines[1:]], len(expected))
     columns = {names[0]: data[:, 0]}
     for index, name in enumerate(names[1:]):
         if is_complex:
@@ -118,21 +123,7 @@ def read_csv(path, names):
         found = ",".join(table[0]) if table else "nothing"
         raise CurveError(f"{path} has the header '{found}', not '{','.join(names)}'")
 
-    rows = []
-    for number, fields in enumerate(table[1:], 2):
-        if not fields or not "".join(fields).strip():
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            values = []
-        if len(values) != len(names):
-            raise CurveError(f"{path} line {number} does not hold {len(names)} numbers: {','.join(fields)[:60]}")
-        rows.append(values)
-    if len(rows) < MIN_ROWS:
-        raise CurveError(f"{path} holds {len(rows)} data rows")
-    data = np.array(rows)
-    check_finite(path, data)
+    data = numeric_rows(path, table[1:], len(names))
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
