@@ -1,4 +1,3 @@
-"""DC error, supply rejection and output noise of the Gelroot regulator, from its blocks."""
 from dataclasses import dataclass
 
 import numpy as np

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""The model bench: block simulations, the model, and the regulator's own DC sweep at one corner."""
 import sys
 from pathlib import Path
 

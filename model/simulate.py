@@ -1,4 +1,3 @@
-"""Block simulations of the model bench: deck assembly, ngspice runs and their data files."""
 import os
 import re
 import subprocess
