@@ -32,3 +32,13 @@ Fix
   and the benches still refuse it. ``pm_loop_x``, ``pm_loop_rep``,
   ``pm_loop_fb`` and ``psr`` give a figure at every corner and load
   (``signoff sim``, schematic).
+
+Buffer block and the model's drive block
+  The buffer block bench swept X from 0 V, where the pass device carries far
+  more than 5 mA, and at ss_cold reached its first point only by the
+  transient fallback, which signoff noted in the release run of
+  ``signoff/gelroot_drawn.toml``. The model's drive block met the same at
+  ff_cold and in the grid. Both now run one DC sweep of a control source that
+  ramps the supply with X at 0.55 V and then moves X, so every point starts
+  from the one before. The buffer gain is unchanged (19.77 at ss_cold to
+  40.86 at ff_hot, extracted), and neither run falls back.
