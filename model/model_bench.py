@@ -61,9 +61,8 @@ def run_drive(corner):
     for top in X_TOPS:
         try:
             return simulate.run(corner, "drive", {"x_top": f"{top:.2f}"}), top
-        except simulate.SimulationError as error:
-            if "transient fallback" not in str(error):
-                raise
+        except simulate.FallbackError:
+            pass
     raise model.ModelError(f"drive: every sweep of X, up to {X_TOPS[-1]:.2f} V, fell back to a transient")
 
 
@@ -161,7 +160,7 @@ def measured(found, instances, table):
     for name, members in found.items():
         result[name] = []
         for device in members:
-            key = simulate.PLOT_PREFIX.sub("", simulate.probe(instances[name], device))
+            key = simulate.probe(instances[name], device)
             if key not in table:
                 raise model.ModelError(f"the operating point lacks {key}")
             result[name].append(model.Device(device["kind"], device["w"], device["l"], float(table[key][0])))
@@ -210,8 +209,8 @@ def main(argv):
     print(f"ax_5ma = {blocks.core.gain_x(points[-1].vx - points[-1].vout + model.VOUT_HELD):.3f}")
     print(f"drive_x_top = {x_top:.2f}")
     print(f"leakage_ua = {blocks.drive.leakage * 1e6:.4f}")
+    print(f"dc_error_delta_mv = {model.largest_difference(vout_model, vout_regulator) * 1e3:.4f}")
     if dc_only:
-        print(f"dc_error_delta_mv = {model.largest_difference(vout_model, vout_regulator) * 1e3:.4f}")
         return
 
     # SUPPLY REJECTION AND NOISE AT 5 MA
@@ -266,7 +265,6 @@ def main(argv):
     print(f"regulator_noise_1mhz_nv = {np.interp(1e6, frequency, regulator_density) * 1e9:.3f}")
     print(f"noise_uv = {model.integrated_noise(frequency, density) * 1e6:.3f}")
     print(f"regulator_noise_uv = {model.integrated_noise(frequency, regulator_density) * 1e6:.3f}")
-    print(f"dc_error_delta_mv = {model.largest_difference(vout_model, vout_regulator) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

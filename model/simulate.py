@@ -1,18 +1,22 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+
 DECKS = Path(__file__).resolve().parent / "decks"
 TIMEOUT_S = 900
 
-# Wording of ngspice 45, as in benches/measure.py
-OP_FAILED = re.compile(r"DC solution failed|operating point failed|operating point could not be simulated|"
-                       r"Transient op failed|Transient solution failed|simulation\(s\) aborted|"
-                       r"dc sweep failed|Timestep too small|iteration limit reached", re.I)
-OP_FALLBACK = re.compile(r"Transient op (started|finished)|Transient operation point")
+# The benches' wording of a failed or fallen-back operating point, and what a
+# DC sweep prints when a point fails
+OP_FAILED = re.compile(measure.OP_FAILED.pattern + r"|dc sweep failed|Timestep too small|iteration limit reached",
+                       re.I)
+OP_FALLBACK = measure.OP_FALLBACK
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|no such command|is not a valid .* line|"
                    r"^Undefined parameter|Unable to open input file|could not find a valid modelname|"
                    r"^Too (few|many) parameters for subcircuit", re.M)
@@ -21,6 +25,10 @@ FAILED_MEASURE = re.compile(r"^\s*(\w+)\s*=\s*failed\s*$|meas\w*\s+\w+\s+(\w+).*
 
 class SimulationError(Exception):
     pass
+
+
+class FallbackError(SimulationError):
+    """An operating point reached only by ngspice's transient fallback."""
 
 
 class Corner:
@@ -107,11 +115,12 @@ def run(corner, deck, params=None, files=None, probes=None):
 def check_log(deck, log, returncode=0):
     if returncode != 0:
         raise SimulationError(f"{deck}: ngspice exited with {returncode}")
-    for pattern, what in ((ERROR, "an error"), (OP_FAILED, "a failed operating point"),
-                          (OP_FALLBACK, "the transient fallback of an operating point")):
+    for pattern, what, error in ((ERROR, "an error", SimulationError),
+                                 (OP_FAILED, "a failed operating point", SimulationError),
+                                 (OP_FALLBACK, "the transient fallback of an operating point", FallbackError)):
         found = pattern.search(log)
         if found:
-            raise SimulationError(f"{deck}: run.log shows {what}: '{found[0].strip()}'")
+            raise error(f"{deck}: run.log shows {what}: '{found[0].strip()}'")
     failed = FAILED_MEASURE.search(log)
     if failed:
         raise SimulationError(f"{deck}: a measure failed: '{failed[0].strip()}'")
