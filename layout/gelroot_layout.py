@@ -223,6 +223,28 @@ PASS_UNITS = 4
 PASS_PITCH = 15.6
 
 
+STRAP_SOURCE = (-1.35, -0.85)  # um, y of the source strap of a pass-array unit
+STRAP_DRAIN = (8.3, 8.8)       # um, and of its drain strap
+
+
+def strap_pass_unit(top, unit, drain_vias):
+    """Source and drain straps of a unit of the pass array, and the n-tap below it, which is returned.
+
+    The 0.3 um buses of draw.mos are widened to 0.5 um so that Via1 and Via2 rows fit on them.
+    """
+    source, drain = unit["source"], unit["drain"]
+    for metal in ("Metal1", "Metal2"):
+        draw.rect(top, metal, source.left, STRAP_SOURCE[0], source.right, STRAP_SOURCE[1])
+        draw.rect(top, metal, drain.left, STRAP_DRAIN[0], drain.right, STRAP_DRAIN[1])
+    for via in ("Via1", "Via2"):
+        via_row(top, via, source.left, source.right, sum(STRAP_SOURCE) / 2)
+    for via in drain_vias:
+        via_row(top, via, drain.left, drain.right, sum(STRAP_DRAIN) / 2)
+    tap = draw.tap(top, "ntap", source.center().x - 0.5, -3.2, "1u", "1u")
+    draw.rect(top, "Metal1", tap.left, tap.top - 0.05, tap.right, STRAP_SOURCE[0] + 0.01)
+    return tap
+
+
 def draw_gelroot_pass(layout):
     """Four PCells of 26 fingers, each the size of d1, with a fifth slot left free on the right.
 
@@ -236,21 +258,10 @@ def draw_gelroot_pass(layout):
     slot_end = slot + units[0]["active"].width()
 
     # straps
-    # The 0.3 um buses of draw.mos are widened to 0.5 um so that Via1 and Via2 rows fit on them.
     gate_y = centre(units[0]["gate"])[1]
-    source_y1, source_y2 = -1.35, -0.85
-    drain_y1, drain_y2 = 8.3, 8.8
     for unit in units:
-        source, drain = unit["source"], unit["drain"]
-        for metal in ("Metal1", "Metal2"):
-            draw.rect(top, metal, source.left, source_y1, source.right, source_y2)
-            draw.rect(top, metal, drain.left, drain_y1, drain.right, drain_y2)
-        for via in ("Via1", "Via2"):
-            via_row(top, via, source.left, source.right, (source_y1 + source_y2) / 2)
-            via_row(top, via, drain.left, drain.right, (drain_y1 + drain_y2) / 2)
+        strap_pass_unit(top, unit, ("Via1", "Via2"))
         stack(top, "Metal1", "Metal2", centre(unit["gate"])[0], gate_y)
-        tap = draw.tap(top, "ntap", source.center().x - 0.5, -3.2, "1u", "1u")
-        draw.rect(top, "Metal1", tap.left, tap.top - 0.05, tap.right, source_y1 + 0.01)
     slot_tap = draw.tap(top, "ntap", slot + 6.28, -3.2, "1u", "1u")
     stack(top, "Metal1", "Metal3", slot_tap.center().x, slot_tap.center().y)
 
@@ -267,8 +278,8 @@ def draw_gelroot_pass(layout):
     draw.port(top, "VG", "Metal2", draw.box(vg.right - 0.6, vg.bottom, vg.right, vg.top))
 
     # RAILS
-    vin = draw.box(units[0]["source"].left, source_y2, slot_end, source_y2 - 4.0)
-    vout = draw.box(units[0]["drain"].left, drain_y1, units[-1]["drain"].right, drain_y1 + 4.0)
+    vin = draw.box(units[0]["source"].left, STRAP_SOURCE[1], slot_end, STRAP_SOURCE[1] - 4.0)
+    vout = draw.box(units[0]["drain"].left, STRAP_DRAIN[0], units[-1]["drain"].right, STRAP_DRAIN[0] + 4.0)
     for metal in ("Metal3", "Metal4"):
         draw.rect_box(top, metal, vin)
         draw.rect_box(top, metal, vout)
@@ -902,17 +913,10 @@ def draw_gelroot_buffer(layout):
 
     # d1 straps as in the pass array
     gate_y = centre(d1["gate"])[1]
-    source_y1, source_y2 = -1.35, -0.85
-    drain_y1, drain_y2 = 8.3, 8.8
+    source_y2 = STRAP_SOURCE[1]
+    drain_y1, drain_y2 = STRAP_DRAIN
     source, drain = d1["source"], d1["drain"]
-    for metal in ("Metal1", "Metal2"):
-        draw.rect(top, metal, source.left, source_y1, source.right, source_y2)
-        draw.rect(top, metal, drain.left, drain_y1, drain.right, drain_y2)
-    for via in ("Via1", "Via2"):
-        via_row(top, via, source.left, source.right, (source_y1 + source_y2) / 2)
-    via_row(top, "Via1", drain.left, drain.right, (drain_y1 + drain_y2) / 2)
-    tap_d1 = draw.tap(top, "ntap", source.center().x - 0.5, -3.2, "1u", "1u")
-    draw.rect(top, "Metal1", tap_d1.left, tap_d1.top - 0.05, tap_d1.right, source_y1 + 0.01)
+    tap_d1 = strap_pass_unit(top, d1, ("Via1",))
 
     # VIN well, shared by d1 and b1s
     vin_well = (d1["outline"] + b1s["outline"] + tap_d1).enlarged(0.6, 0.6)
