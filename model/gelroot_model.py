@@ -188,11 +188,6 @@ def largest_difference(model_vout, regulator_vout):
     return float(np.max(np.abs(model_vout - regulator_vout)))
 
 
-def output_error(blocks, loads=LOADS):
-    """VOUT - VREF_SOURCE over load."""
-    return np.array([operating_point(blocks, load).vout - VREF_SOURCE for load in loads])
-
-
 # SMALL SIGNAL
 
 PSR_TOP = 2e9              # Hz, top of the band of the PSR row
@@ -245,14 +240,14 @@ class LoopAC:
             self.impedance, self.noise_out, self.noise_rep, what="loop AC")
 
 
-def _same_grid(amplifier, loop):
-    if amplifier.frequency.shape != loop.frequency.shape or not np.allclose(amplifier.frequency, loop.frequency):
-        raise ModelError("the amplifier and loop AC runs do not share one frequency grid")
+def same_grid(frequency, other, what):
+    if frequency.shape != other.shape or not np.allclose(frequency, other):
+        raise ModelError(f"{what}: the runs do not share one frequency grid")
 
 
 def outer_loop_gain(amplifier, loop):
     """Gain around loops 2 and 3 together, loop 1 closed, sign as for negative feedback."""
-    _same_grid(amplifier, loop)
+    same_grid(amplifier.frequency, loop.frequency, "amplifier and loop AC")
     return -(amplifier.from_vfb * loop.out_from_vset + amplifier.from_vrep * loop.rep_from_vset)
 
 

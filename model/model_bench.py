@@ -69,7 +69,7 @@ def run_drive(corner):
 def read_amplifier_ac(folder):
     table = simulate.read_table(folder / "amplifier_ac.dat", ("frequency", "afb", "arep", "ain"))
     noise = simulate.read_table(folder / "amplifier_noise.dat", ("frequency", "density"))
-    check_grid(table["frequency"], noise["frequency"], "amplifier")
+    model.same_grid(table["frequency"], noise["frequency"], "amplifier")
     return model.AmplifierAC(frequency=table["frequency"], from_vfb=table["afb"], from_vrep=table["arep"],
                              from_vin=table["ain"], noise=noise["density"])
 
@@ -89,23 +89,18 @@ def read_loop_ac(folder):
     table = simulate.read_table(folder / "loop_ac.dat", names)
     out = simulate.read_table(folder / "loop_noise_vout.dat", ("frequency", "density"))
     rep = simulate.read_table(folder / "loop_noise_vrep.dat", ("frequency", "density"))
-    check_grid(table["frequency"], out["frequency"], "loop")
-    check_grid(table["frequency"], rep["frequency"], "loop")
+    model.same_grid(table["frequency"], out["frequency"], "loop")
+    model.same_grid(table["frequency"], rep["frequency"], "loop")
     return model.LoopAC(frequency=table["frequency"], out_from_vin=table["hin"], rep_from_vin=table["rin"],
                         out_from_vset=table["hset"], rep_from_vset=table["rset"], impedance=table["zloop"],
                         noise_out=out["density"], noise_rep=rep["density"])
 
 
-def check_grid(frequency, other, what):
-    if frequency.shape != other.shape or not np.allclose(frequency, other):
-        raise model.ModelError(f"{what}: the AC and noise runs do not share one frequency grid")
-
-
 def read_regulator_ac(folder, frequency):
     psr = simulate.read_table(folder / "regulator_psr.dat", ("frequency", "transfer"))
     noise = simulate.read_table(folder / "regulator_noise.dat", ("frequency", "density"))
-    check_grid(frequency, psr["frequency"], "regulator")
-    check_grid(frequency, noise["frequency"], "regulator")
+    model.same_grid(frequency, psr["frequency"], "regulator")
+    model.same_grid(frequency, noise["frequency"], "regulator")
     return -20 * np.log10(np.abs(psr["transfer"])), noise["density"]
 
 
