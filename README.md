@@ -64,7 +64,7 @@ Every block has zero errors in the kit's KLayout deck and matches its schematic 
 
 `signoff run --release` was run on each of the three configurations at the end of this work, and each ended in SIGNOFF PASS, with nothing open on signoff's side. What it leaves out, by its own notes, is the antenna rules, the density rules (no block is a finished tile), mismatch on the drawn blocks' own rows, and wiring resistance, since the extraction is of capacitance only. The project's own open list, `signoff/pending`, keeps one item, the crossing of ff, 1.15 V and 125 C with no load, where `loop_x` gives no figure. That crossing lies outside the five locked corners, so no locked row covers it.
 
-On 8 cores `.ci/run` took 6 min 18 s in all on a clean clone, unit tests, layout, the three sign-off runs and the three planted faults included.
+On 8 cores `.ci/run` took 4 min 59 s in all on a clean clone, unit tests, layout, the three sign-off runs and the three planted faults included.
 
 ## Layout
 
