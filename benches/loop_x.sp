@@ -86,6 +86,8 @@ alter chold = 1
 ac dec 20 1 10G
 let zx = v(x)
 wrdata loop_x_zx.dat zx
+let shelf = v(xdut.xfvf.xrc)/v(x)
+wrdata loop_x_shelf.dat shelf
 
 * CLOSED-LOOP KICK
 * The X break leaves the local loop through b1's source closed, so the opened

@@ -13,6 +13,7 @@ VOUT_WINDOW = 0.1          # beyond this the regulator is in a wrong state
 MIN_POINTS = 21            # one decade at 20 points a decade
 LOOP_FILES = ("loop_x.dat", "loop_rep.dat", "loop_fb.dat")
 IMPEDANCE_FILE = "loop_x_zx.dat"
+SHELF_FILE = "loop_x_shelf.dat"  # v(xrc)/v(x) of the shelf's R-C divider, VOUT held
 ZOUT_FILE = "loop_x_zout.dat"
 COUT_FILE = "loop_x_cout.dat"  # admittance of the copy of the output capacitor
 ZOUT_FROM = 1e6            # Hz, Cout is read here and the Zout peak is sought above it
@@ -192,6 +193,23 @@ def pole_frequency(frequency, impedance):
     return 10 ** interpolate(log_frequency, k, fraction)
 
 
+def shelf_corner(frequency, divider):
+    """Corner of the shelf at X, 1/(2 pi R C), where its divider falls through -45 deg.
+
+    The divider is the voltage at the node between the shelf's resistor and
+    capacitor over that at X, with the capacitor's far end held, so it is
+    1/(1 + s R C) whatever else loads X.
+    """
+    phase = np.degrees(np.unwrap(np.angle(divider)))
+    falls = np.flatnonzero((phase[:-1] > -45) & (phase[1:] <= -45))
+    if falls.size == 0:
+        raise MeasureError(f"the shelf divider never falls through -45 deg between {frequency[0]:g} and "
+                           f"{frequency[-1]:g} Hz")
+    k = falls[0]
+    fraction = (phase[k] + 45) / (phase[k] - phase[k + 1])
+    return 10 ** interpolate(np.log10(frequency), k, fraction)
+
+
 # OUTPUT IMPEDANCE
 
 def output_capacitance(frequency, admittance):
@@ -247,7 +265,17 @@ def loop(folder):
     ring = ring_swing(text) if present[0] == "loop_x.dat" else None
     figures = loop_figures(*read_complex(folder / present[0]), ring=ring)
     if present[0] == "loop_x.dat":
-        figures["fx_mhz"] = pole_frequency(*read_complex(folder / IMPEDANCE_FILE)) / 1e6
+        # The margin stands without the pole figure: at light load the
+        # impedance at X can stay resistive over the whole sweep.
+        impedance = read_complex(folder / IMPEDANCE_FILE)
+        try:
+            figures["fx_mhz"] = pole_frequency(*impedance) / 1e6
+        except MeasureError as error:
+            print(f"measure.py: no fx_mhz figure, because {error}", file=sys.stderr)
+        shelf_mhz = shelf_corner(*read_complex(folder / SHELF_FILE)) / 1e6
+        figures["shelf_mhz"] = shelf_mhz
+        if "ugf_mhz" in figures:
+            figures["ugf_shelf_ratio"] = figures["ugf_mhz"] / shelf_mhz
         capacitance = output_capacitance(*read_complex(folder / COUT_FILE))
         figures.update(zout_figures(*read_complex(folder / ZOUT_FILE), capacitance))
     return figures

@@ -53,7 +53,7 @@ crossing     VOUT, V             load reg, mV  undershoot, mV  loop_x 0 mA, deg 
 ===========  ==================  ============  ==============  ================  ================
 ss_cold_hv   0.99835 to 0.99951  1.09          35.6            64.1              59.1
 ss_hot_hv    0.99801 to 0.99954  1.43          64.8            58.3              62.6
-ff_hot_lv    1.0017 to 1.0024    0.77          84.7            no figure         67.7
+ff_hot_lv    1.0017 to 1.0024    0.77          84.7            53.9              67.7
 tt_cold      0.99955 to 1.0006   1.02          41.8            62.0              62.4
 tt_hot       1.0001 to 1.0013    1.17          75.0            56.1              64.8
 ss_bcs_cold  1.0004 to 1.0014    0.99          45.5            61.7              65.5
@@ -62,15 +62,14 @@ ff_wcs_cold  0.9987 to 0.99974   0.98          38.2            61.7             
 ff_wcs_hot   0.9978 to 0.99917   1.28          79.6            50.8              62.6
 ===========  ==================  ============  ==============  ================  ================
 
-Every row is met at every crossing but one:
-
-- ff_hot_lv with no load. X sits at 0.90 V, 0.1 V under VOUT, so M8 is at
-  the edge of saturation, A_x is 3.4 and the impedance of X never turns
-  capacitive up to 10 GHz. ``loop_x`` therefore prints no figure there, and
-  the row ``pm_loop_x`` has 17 of its 18 values. At the same crossing with
-  5 mA the margin is 67.7 degrees, and the load step and the DC rows are met.
-  The cause and the attempts are in ``doc/notes/ff_hot_no_load.rst``, and the
-  case stands in ``signoff/pending``.
+Every row is met at every crossing. At ff_hot_lv with no load X sits at
+0.90 V, 0.1 V under VOUT, so M8 is at the edge of saturation, A_x is 3.4 and
+the impedance of X never turns capacitive up to 10 GHz. ``loop_x`` then has
+no pole figure at X, and an earlier version of ``benches/measure.py`` printed
+no margin either. It now prints the margin without the pole figure: 53.9
+degrees at X and 56.3 degrees from the closed-loop output impedance
+(``signoff sim crossings/crossings.toml loop_x --corner ff_hot_lv``,
+schematic). The attempts made before are in ``doc/notes/ff_hot_no_load.rst``.
 
 The amplifier's lowest gain, 43.2 dB at ss_bcs_hot, still leaves VOUT within
 1.0021 to 1.0033 V there.

@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -46,6 +47,12 @@ def write_output_impedance(folder, frequency, gain, capacitance=COUT):
     s = 2j * np.pi * frequency
     write_wrdata(folder / "loop_x_zout.dat", frequency, 1 / (s * capacitance * (1 + gain)), name="zout")
     write_wrdata(folder / "loop_x_cout.dat", frequency, s * capacitance, name="ycout")
+
+
+def write_shelf(folder, frequency, resistor=5.8e3, capacitor=19.2e-12):
+    """v(xrc)/v(x) of the shelf's R-C divider with its far end held."""
+    write_wrdata(folder / "loop_x_shelf.dat", frequency, 1 / (1 + 2j * np.pi * frequency * resistor * capacitor),
+                 name="shelf")
 
 
 def measure(command, folder):
@@ -141,6 +148,7 @@ def test_right_half_plane_pole_at_x_settled(tmp_path):
     s = 1j * f
     make_run(tmp_path, gain / ((s / a - 1) * (1 + s / p)), log=GOOD_LOG + SETTLED, name="loop_x.dat")
     write_wrdata(tmp_path / "loop_x_zx.dat", f, poles(f, 20e3, 150e6), name="zx")
+    write_shelf(tmp_path, f)
     write_output_impedance(tmp_path, f, gain / ((s / a - 1) * (1 + s / p)))
     rc, figures, error = measure("loop", tmp_path)
     assert rc == 0, error
@@ -178,6 +186,18 @@ def test_peak_of_one_third_never_crosses(tmp_path):
     assert figures == {"pm_deg": 180, "peak_db": pytest.approx(-9.542, abs=0.01)}
 
 
+def test_peak_of_minus_3_db_breaks_the_peak_row(tmp_path):
+    # A loop 2 that comes within 3 dB of unity still reads 180 deg, so only
+    # the loop_rep_peak row can catch it.
+    make_run(tmp_path, poles(sweep(), 10 ** (-3 / 20), 1e5, 1e7))
+    rc, figures, _ = measure("loop", tmp_path)
+    assert rc == 0
+    assert figures == {"pm_deg": 180, "peak_db": pytest.approx(-3.0, abs=0.01)}
+    rows = tomllib.loads((ROOT / "signoff" / "gelroot.toml").read_text())["spec"]
+    limit = next(row["max"] for row in rows if row["figure"] == "loop_rep.peak_db")
+    assert figures["peak_db"] > limit
+
+
 @pytest.mark.parametrize("first_phase, last_phase, gain_margin", [(-150, -110, 42.5), (-110, -150, 31.5)])
 def test_last_of_two_crossings(tmp_path, first_phase, last_phase, gain_margin):
     # |T| falls through unity at 100 kHz, rises above it again and falls
@@ -208,6 +228,7 @@ def test_x_pole_single(tmp_path):
     fx = 150e6
     make_run(tmp_path, poles(f, 1000.0, 1e3, 20e6), log=GOOD_LOG + SETTLED, name="loop_x.dat")
     write_wrdata(tmp_path / "loop_x_zx.dat", f, poles(f, 20e3, fx), name="zx")
+    write_shelf(tmp_path, f)
     write_output_impedance(tmp_path, f, poles(f, 1000.0, 1e3, 20e6))
     rc, figures, _ = measure("loop", tmp_path)
     assert rc == 0
@@ -223,6 +244,7 @@ def test_x_pole_behind_rc_shelf(tmp_path):
     admittance = 1 / 20e3 + s * 50e-15 + 1 / (2e3 + 1 / (s * 2e-12))
     make_run(tmp_path, poles(f, 1000.0, 1e3, 20e6), log=GOOD_LOG + SETTLED, name="loop_x.dat")
     write_wrdata(tmp_path / "loop_x_zx.dat", f, 1 / admittance, name="zx")
+    write_shelf(tmp_path, f)
     write_output_impedance(tmp_path, f, poles(f, 1000.0, 1e3, 20e6))
     rc, figures, _ = measure("loop", tmp_path)
     assert rc == 0
@@ -237,12 +259,65 @@ def test_x_impedance_is_required(tmp_path):
     assert "loop_x_zx.dat" in error
 
 
+def test_margin_without_x_pole(tmp_path):
+    # Z_X stays resistive over the whole sweep, so there is no pole figure,
+    # while the margin and the output-impedance margin still print.
+    make_x_run(tmp_path)
+    write_wrdata(tmp_path / "loop_x_zx.dat", sweep(), 20e3 * np.ones(sweep().size, complex), name="zx")
+    rc, figures, error = measure("loop", tmp_path)
+    assert rc == 0, error
+    assert "fx_mhz" not in figures and "no fx_mhz figure" in error
+    dense = np.logspace(5, 8, 30001)
+    gain = poles(dense, 1000.0, 1e3, 20e6)
+    crossing = np.argmin(np.abs(np.abs(gain) - 1))
+    assert figures["pm_deg"] == pytest.approx(180 + np.degrees(np.angle(gain[crossing])), abs=0.1)
+    assert {"zout_peak", "zout_pm_deg", "shelf_mhz"} <= set(figures)
+
+
+def test_garbled_x_impedance_fails(tmp_path):
+    make_x_run(tmp_path)
+    garble_line(tmp_path, "loop_x_zx.dat")
+    rc, figures, error = measure("loop", tmp_path)
+    assert rc != 0 and not figures
+    assert "loop_x_zx.dat" in error
+
+
+# SHELF CORNER
+
+@pytest.mark.parametrize("resistor, capacitor", [(5.8e3, 19.2e-12), (11.6e3, 19.2e-12)])
+def test_shelf_corner(tmp_path, resistor, capacitor):
+    make_x_run(tmp_path)
+    write_shelf(tmp_path, sweep(), resistor, capacitor)
+    rc, figures, error = measure("loop", tmp_path)
+    assert rc == 0, error
+    corner = 1 / (2 * math.pi * resistor * capacitor)
+    assert figures["shelf_mhz"] == pytest.approx(corner / 1e6, rel=0.01)
+    assert figures["ugf_shelf_ratio"] == pytest.approx(figures["ugf_mhz"] * 1e6 / corner, rel=0.01)
+
+
+def test_shelf_that_never_turns_fails(tmp_path):
+    make_x_run(tmp_path)
+    write_wrdata(tmp_path / "loop_x_shelf.dat", sweep(), np.ones(sweep().size, complex), name="shelf")
+    rc, figures, error = measure("loop", tmp_path)
+    assert rc != 0 and not figures
+    assert "shelf divider" in error
+
+
+def test_shelf_file_is_required(tmp_path):
+    make_x_run(tmp_path)
+    (tmp_path / "loop_x_shelf.dat").unlink()
+    rc, figures, error = measure("loop", tmp_path)
+    assert rc != 0 and not figures
+    assert "loop_x_shelf.dat" in error
+
+
 # CLOSED-LOOP OUTPUT IMPEDANCE
 
 def make_x_run(folder):
     f = sweep()
     make_run(folder, poles(f, 1000.0, 1e3, 20e6), log=GOOD_LOG + SETTLED, name="loop_x.dat")
     write_wrdata(folder / "loop_x_zx.dat", f, poles(f, 20e3, 150e6), name="zx")
+    write_shelf(folder, f)
     write_output_impedance(folder, f, poles(f, 1000.0, 1e3, 20e6))
     return folder
 
@@ -513,6 +588,9 @@ def test_loop_bench_on_standin(tmp_path, bench):
         phase = np.degrees(np.unwrap(np.angle(responses["zx"])))
         fx = dense[np.flatnonzero((phase[:-1] > -45) & (phase[1:] <= -45))[-1]]
         assert figures["fx_mhz"] == pytest.approx(fx / 1e6, rel=0.03)
+        shelf = 1 / (2 * math.pi * standin_values()["rshelf"] * standin_values()["cshelf"])
+        assert figures["shelf_mhz"] == pytest.approx(shelf / 1e6, rel=0.01)
+        assert figures["ugf_shelf_ratio"] == pytest.approx(figures["ugf_mhz"] / figures["shelf_mhz"], rel=1e-4)
         above = dense > 1e6
         normalized = np.abs(responses["zout"][above]) * 2 * np.pi * dense[above] * standin_values()["co"]
         assert figures["zout_peak"] == pytest.approx(normalized.max(), rel=0.02)

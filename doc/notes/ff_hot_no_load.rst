@@ -34,7 +34,10 @@ Attempts
 
 Open
   X stays at 0.91 V, so M8 keeps about 90 mV across it and A_x is lower there.
-  The loop keeps its margin at ff_hot (51 degrees at no load). At ff with
+  The loop keeps its margin at ff_hot (49.7 degrees at no load). At ff with
   1.15 V and 125 C, a crossing outside the five corners, X sits so close to
-  VOUT that the impedance of X never turns capacitive and ``loop_x`` gives no
-  figure (``doc/crossings.rst``).
+  VOUT that the impedance of X never turns capacitive. ``loop_x`` first gave
+  no figure there, because ``benches/measure.py`` dropped the margin with the
+  pole figure. The margin now prints on its own: 53.9 degrees at X and 56.3
+  degrees from the output impedance (``doc/crossings.rst``). The case is
+  closed.

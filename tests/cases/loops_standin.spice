@@ -47,7 +47,7 @@ Gr one VREP w half 6.66666666667e-05
 * The loop benches set nodesets on inner nets of the buffer, the FVF and the
 * amplifier, so the stand-in carries nets of those names, each on a resistor.
 xbuffer VSS standin_buffer
-xfvf VSS standin_fvf
+xfvf X VSS standin_fvf
 xea VSS standin_ea
 .ends gelroot_loops
 
@@ -56,8 +56,12 @@ Rprobe1 n1 VSS 1e3
 Rprobe2 s VSS 1e3
 .ends standin_buffer
 
-.subckt standin_fvf VSS
-Rprobe3 xrc VSS 1e3
+.subckt standin_fvf X VSS
+* A copy of X drives the shelf's R-C, so that the shelf does not load the
+* loops and v(xrc)/v(x) is exactly 1/(1 + s Rshelf Cshelf).
+Ecopy xcopy VSS X VSS 1
+Rshelf xcopy xrc 10e3
+Cshelf xrc VSS 10e-12
 .ends standin_fvf
 
 .subckt standin_ea VSS
