@@ -1,9 +1,11 @@
-Gelroot start-up on a 10 us supply ramp
+Gelroot start-up on a 10 us supply ramp, then a brown-out
 .param vdd=1.2
 .param iload=0
 
 * SOURCES
-Vsup vsup 0 pwl(0 0 10u {vdd})
+* The brown-out takes VIN to 0.9 V in 100 ns at 50 us, holds it for 1 us and
+* brings it back in 100 ns, after the start-up figures are taken.
+Vsup vsup 0 pwl(0 0 10u {vdd} 50u {vdd} 50.1u 0.9 51.1u 0.9 51.2u {vdd})
 Rsup vsup vin 0.5
 Vref vrefs 0 1.0
 Rref vrefs vref 10k
@@ -14,7 +16,7 @@ Rload vout 0 {1 / max(iload, 1e-9)}
 
 xdut vin vout vref ibias 0 gelroot_ldo
 
-.tran 10n 50u 0 20n
+.tran 10n 60u 0 20n
 
 .control
 run
@@ -22,6 +24,10 @@ meas tran vout_30us find v(vout) at=30u
 meas tran vout_final avg v(vout) from=48u to=50u
 let settle_error_pct = abs(vout_30us - vout_final) / vout_final * 100
 print settle_error_pct
+
+* PEAKS
+meas tran vout_peak max v(vout) from=0 to=48u
+meas tran vout_peak_brownout max v(vout) from=50u to=60u
 
 * CURVE
 set wr_singlescale
