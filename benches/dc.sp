@@ -1,5 +1,6 @@
 Gelroot DC operating points over load
 .param vdd=1.2
+.param channel=1
 
 * Gmin stepping in finer steps than ngspice's default finds the operating
 * point at ss_cold, where the default falls back to a transient.
@@ -14,7 +15,13 @@ Ibias vin ibias 10u
 Rbias vin ibias 1meg
 Iload vout 0 0
 
+* CHANNEL
+* channel 2 is VOUT2's, with its MOS output capacitor
+.if (channel == 2)
+xdut vin vout vref ibias 0 gelroot_ldo_la
+.else
 xdut vin vout vref ibias 0 gelroot_ldo
+.endif
 
 .nodeset v(vout)=1.0 v(xdut.x)=0.72 v(xdut.vg)=0.86
 

@@ -1,5 +1,6 @@
 Gelroot quiescent current at no load
 .param vdd=1.2
+.param channel=1
 
 * SOURCES
 Vsup vsup 0 {vdd}
@@ -9,7 +10,13 @@ Rref vrefs vref 10k
 Ibias vin ibias 10u
 Rbias vin ibias 1meg
 
+* CHANNEL
+* channel 2 is VOUT2's, with its MOS output capacitor
+.if (channel == 2)
+xdut vin vout vref ibias 0 gelroot_ldo_la
+.else
 xdut vin vout vref ibias 0 gelroot_ldo
+.endif
 
 .nodeset v(vout)=1.0 v(xdut.x)=0.72 v(xdut.vg)=0.86
 

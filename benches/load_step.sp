@@ -1,5 +1,6 @@
 Gelroot load step, 50 uA to 5 mA and back
 .param vdd=1.2
+.param channel=1
 
 * SOURCES
 Vsup vsup 0 {vdd}
@@ -10,7 +11,13 @@ Ibias vin ibias 10u
 Rbias vin ibias 1meg
 Iload vout 0 pwl(0 50u 2u 50u 2.001u 5m 4u 5m 4.001u 50u)
 
+* CHANNEL
+* channel 2 is VOUT2's, with its MOS output capacitor
+.if (channel == 2)
+xdut vin vout vref ibias 0 gelroot_ldo_la
+.else
 xdut vin vout vref ibias 0 gelroot_ldo
+.endif
 
 .nodeset v(vout)=1.0 v(xdut.x)=0.72 v(xdut.vg)=0.86
 

@@ -1,7 +1,9 @@
 Gelroot accuracy loop gain, broken at the VOUT sense input
 .param vdd=1.2
+.param channel=1
 .param iload=0
 .include $ROOT/ip/gelroot_loops.spice
+.include $ROOT/ip/gelroot_loops_la.spice
 
 * Gmin stepping in finer steps than ngspice's default finds the first
 * point of the load sweep at ss_cold.
@@ -33,7 +35,13 @@ Bload vout 0 i=v(load)*(1-exp(-max(v(vout),0)/0.1))
 Vbreak vfb vout dc 0 ac 1
 Ibreak 0 vout dc 0 ac 0
 
+* CHANNEL
+* channel 2 is VOUT2's, with its MOS output capacitor
+.if (channel == 2)
+xdut vin vout vref ibias 0 x x vrep vrep vfb gelroot_loops_la
+.else
 xdut vin vout vref ibias 0 x x vrep vrep vfb gelroot_loops
+.endif
 
 .control
 save v(vout) v(vfb) i(vbreak) v(x) v(vrep) v(xdut.vg) v(xdut.vset) v(xdut.xbuffer.n1) v(xdut.xbuffer.s) v(xdut.xfvf.xrc) v(xdut.xea.fa) v(xdut.xea.fb) v(xdut.xea.tail) v(xdut.xea.ma)

@@ -1,7 +1,9 @@
 Gelroot fast loop gain, broken at X
 .param vdd=1.2
+.param channel=1
 .param iload=0
 .include $ROOT/ip/gelroot_loops.spice
+.include $ROOT/ip/gelroot_loops_la.spice
 
 * Gmin stepping in finer steps than ngspice's default finds the first
 * point of the load sweep at ss_cold.
@@ -45,9 +47,19 @@ Chold vout 0 0
 Iout 0 vout dc 0 ac 0
 Ecout cout_copy 0 vout 0 1
 Vcout cout_copy cout_sense dc 0
+.if (channel == 2)
+xcout_copy cout_sense 0 gelroot_cout_la
+.else
 xcout_copy cout_sense 0 gelroot_cout
+.endif
 
+* CHANNEL
+* channel 2 is VOUT2's, with its MOS output capacitor
+.if (channel == 2)
+xdut vin vout vref ibias 0 x xbuf vrep vrep vout gelroot_loops_la
+.else
 xdut vin vout vref ibias 0 x xbuf vrep vrep vout gelroot_loops
+.endif
 
 .control
 save v(vout) v(x) v(xbuf) i(vbreak) i(vcout) v(vrep) v(xdut.vg) v(xdut.vset) v(xdut.xbuffer.n1) v(xdut.xbuffer.s) v(xdut.xfvf.xrc) v(xdut.xea.fa) v(xdut.xea.fb) v(xdut.xea.tail) v(xdut.xea.ma)

@@ -1,5 +1,6 @@
 Gelroot supply rejection at 5 mA
 .param vdd=1.2
+.param channel=1
 
 * Gmin stepping in finer steps than ngspice's default finds the first
 * point of the load sweep at ss_cold.
@@ -25,7 +26,13 @@ Bload vout 0 i=v(load)*(1-exp(-max(v(vout),0)/0.1))
 .param ns0=0 ns1=0 ns2=0 ns3=0 ns4=0 ns5=0 ns6=0 ns7=0 ns8=0 ns9=0 ns10=0 ns11=0
 .nodeset v(vout)={ns0} v(xdut.x)={ns1} v(xdut.vrep)={ns2} v(xdut.vg)={ns3} v(xdut.vset)={ns4} v(xdut.xbuffer.n1)={ns5} v(xdut.xbuffer.s)={ns6} v(xdut.xfvf.xrc)={ns7} v(xdut.xea.fa)={ns8} v(xdut.xea.fb)={ns9} v(xdut.xea.tail)={ns10} v(xdut.xea.ma)={ns11}
 
+* CHANNEL
+* channel 2 is VOUT2's, with its MOS output capacitor
+.if (channel == 2)
+xdut vin vout vref ibias 0 gelroot_ldo_la
+.else
 xdut vin vout vref ibias 0 gelroot_ldo
+.endif
 
 .control
 * NODESETS FROM THE SWEEP

@@ -1,5 +1,6 @@
 Gelroot start-up on a 10 us supply ramp, then a brown-out
 .param vdd=1.2
+.param channel=1
 .param iload=0
 
 * SOURCES
@@ -14,7 +15,13 @@ Rbias vin ibias 1meg
 * The load is a resistor, which draws {iload} at 1.00 V.
 Rload vout 0 {1 / max(iload, 1e-9)}
 
+* CHANNEL
+* channel 2 is VOUT2's, with its MOS output capacitor
+.if (channel == 2)
+xdut vin vout vref ibias 0 gelroot_ldo_la
+.else
 xdut vin vout vref ibias 0 gelroot_ldo
+.endif
 
 .tran 10n 60u 0 20n
 

@@ -551,10 +551,17 @@ def standin_responses(frequency):
 
 
 def without_loops(lines):
-    """The deck's lines less its include of the real gelroot_loops, which the stand-in replaces."""
-    kept = [line for line in lines if line.strip() != ".include $ROOT/ip/gelroot_loops.spice"]
-    assert len(kept) == len(lines) - 1, "the loop deck no longer includes ip/gelroot_loops.spice"
+    """The deck's lines less its includes of the real top levels of both channels, which the stand-in replaces."""
+    includes = {".include $ROOT/ip/gelroot_loops.spice", ".include $ROOT/ip/gelroot_loops_la.spice"}
+    kept = [line for line in lines if line.strip() not in includes]
+    assert len(kept) == len(lines) - 2, "the loop deck no longer includes the top levels of both channels"
     return kept
+
+
+def second_channel():
+    """The stand-in again under the names of channel 2, which ngspice needs although .if leaves it out."""
+    text = STANDIN.read_text().replace("gelroot_loops", "gelroot_loops_la").replace("standin_", "standin_la_")
+    return [*text.splitlines(), *(line.replace("gelroot_cout", "gelroot_cout_la") for line in standin_cout())]
 
 
 def expected_figures(value, frequency):
@@ -570,7 +577,8 @@ def expected_figures(value, frequency):
 @pytest.mark.parametrize("bench", ["loop_x", "loop_rep", "loop_fb"])
 def test_loop_bench_on_standin(tmp_path, bench):
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    deck = "\n".join([lines[0], f".include {STANDIN}", *standin_cout(), *without_loops(lines[1:])]) + "\n"
+    deck = "\n".join([lines[0], f".include {STANDIN}", *standin_cout(), *second_channel(),
+                      *without_loops(lines[1:])]) + "\n"
     text = ngspice(deck, tmp_path)
     assert "vout_op" in text
     rc, figures, error = measure("loop", tmp_path)
@@ -598,6 +606,7 @@ def test_loop_bench_on_standin(tmp_path, bench):
 
 def test_opcheck_passes_on_standin(tmp_path):
     lines = (ROOT / "benches" / "loop_fb.sp").read_text().splitlines()
-    ngspice("\n".join([lines[0], f".include {STANDIN}", *without_loops(lines[1:])]) + "\n", tmp_path)
+    ngspice("\n".join([lines[0], f".include {STANDIN}", *second_channel(), *without_loops(lines[1:])]) + "\n",
+            tmp_path)
     rc, figures, error = measure("opcheck", tmp_path)
     assert rc == 0 and not figures and not error
