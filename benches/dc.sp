@@ -3,7 +3,9 @@ Gelroot DC operating points over load
 
 * Gmin stepping in finer steps than ngspice's default finds the operating
 * point at ss_cold, where the default falls back to a transient.
-.option gminfactor=2
+* Each later point of the sweep may take 200 iterations, since with the
+* wind-up clamp in place one step at tt with 5 mA needed more than 50.
+.option gminfactor=2 itl2=200
 
 * SOURCES
 Vsup vsup 0 {vdd}

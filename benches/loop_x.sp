@@ -5,7 +5,9 @@ Gelroot fast loop gain, broken at X
 
 * Gmin stepping in finer steps than ngspice's default finds the first
 * point of the load sweep at ss_cold.
-.option gminfactor=5
+* Each later point of the sweep may take 200 iterations, since with the
+* wind-up clamp in place one step at tt with 5 mA needed more than 50.
+.option gminfactor=5 itl2=200
 
 * SOURCES
 Vsup vsup 0 {vdd}
@@ -24,8 +26,8 @@ Bload vout 0 i=v(load)*(1-exp(-max(v(vout),0)/0.1))
 * the transient fallback is refused. The load is swept up from zero, and
 * the sweep's last point sets the nodesets of the operating point.
 .dc Vload 0 {iload + 1u} {iload/20 + 0.1u}
-.param ns0=0 ns1=0 ns2=0 ns3=0 ns4=0 ns5=0 ns6=0 ns7=0 ns8=0 ns9=0 ns10=0 ns11=0 ns12=0
-.nodeset v(vout)={ns0} v(x)={ns1} v(xbuf)={ns2} v(vrep)={ns3} v(xdut.vg)={ns4} v(xdut.vset)={ns5} v(xdut.xbuffer.n1)={ns6} v(xdut.xbuffer.s)={ns7} v(xdut.xfvf.xrc)={ns8} v(xdut.xea.fa)={ns9} v(xdut.xea.fb)={ns10} v(xdut.xea.tail)={ns11} v(xdut.xea.ma)={ns12}
+.param ns0=0 ns1=0 ns2=0 ns3=0 ns4=0 ns5=0 ns6=0 ns7=0 ns8=0 ns9=0 ns10=0 ns11=0 ns12=0 ns13=0
+.nodeset v(vout)={ns0} v(x)={ns1} v(xbuf)={ns2} v(vrep)={ns3} v(xdut.vg)={ns4} v(xdut.vset)={ns5} v(xdut.xbuffer.n1)={ns6} v(xdut.xbuffer.s)={ns7} v(xdut.xfvf.xrc)={ns8} v(xdut.xea.fa)={ns9} v(xdut.xea.fb)={ns10} v(xdut.xea.tail)={ns11} v(xdut.xea.ma)={ns12} v(xdut.xfvf.l)={ns13}
 
 * BREAK AT X
 * Vbreak carries the voltage injection into the buffer side, Ibreak the
@@ -50,12 +52,12 @@ xcout_copy cout_sense 0 gelroot_cout
 xdut vin vout vref ibias 0 x xbuf vrep vrep vout gelroot_loops
 
 .control
-save v(vout) v(x) v(xbuf) i(vbreak) i(vcout) v(vrep) v(xdut.vg) v(xdut.vset) v(xdut.xbuffer.n1) v(xdut.xbuffer.s) v(xdut.xfvf.xrc) v(xdut.xea.fa) v(xdut.xea.fb) v(xdut.xea.tail) v(xdut.xea.ma)
+save v(vout) v(x) v(xbuf) i(vbreak) i(vcout) v(vrep) v(xdut.vg) v(xdut.vset) v(xdut.xbuffer.n1) v(xdut.xbuffer.s) v(xdut.xfvf.xrc) v(xdut.xea.fa) v(xdut.xea.fb) v(xdut.xea.tail) v(xdut.xea.ma) v(xdut.xfvf.l)
 
 * NODESETS FROM THE SWEEP
 run
 let k = 0
-foreach net vout x xbuf vrep xdut.vg xdut.vset xdut.xbuffer.n1 xdut.xbuffer.s xdut.xfvf.xrc xdut.xea.fa xdut.xea.fb xdut.xea.tail xdut.xea.ma
+foreach net vout x xbuf vrep xdut.vg xdut.vset xdut.xbuffer.n1 xdut.xbuffer.s xdut.xfvf.xrc xdut.xea.fa xdut.xea.fb xdut.xea.tail xdut.xea.ma xdut.xfvf.l
   let last = v($net)[length(v($net)) - 1]
   alterparam ns$&k = $&last
   let k = k + 1

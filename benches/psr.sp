@@ -3,7 +3,9 @@ Gelroot supply rejection at 5 mA
 
 * Gmin stepping in finer steps than ngspice's default finds the first
 * point of the load sweep at ss_cold.
-.option gminfactor=5
+* Each later point of the sweep may take 200 iterations, since with the
+* wind-up clamp in place one step at tt with 5 mA needed more than 50.
+.option gminfactor=5 itl2=200
 
 * SOURCES
 Vsup vsup 0 dc {vdd} ac 1
@@ -22,8 +24,8 @@ Bload vout 0 i=v(load)*(1-exp(-max(v(vout),0)/0.1))
 * the transient fallback is refused. The load is swept up from zero, and
 * the sweep's last point sets the nodesets of the operating point.
 .dc Vload 0 5m 0.25m
-.param ns0=0 ns1=0 ns2=0 ns3=0 ns4=0 ns5=0 ns6=0 ns7=0 ns8=0 ns9=0 ns10=0 ns11=0
-.nodeset v(vout)={ns0} v(xdut.x)={ns1} v(xdut.vrep)={ns2} v(xdut.vg)={ns3} v(xdut.vset)={ns4} v(xdut.xbuffer.n1)={ns5} v(xdut.xbuffer.s)={ns6} v(xdut.xfvf.xrc)={ns7} v(xdut.xea.fa)={ns8} v(xdut.xea.fb)={ns9} v(xdut.xea.tail)={ns10} v(xdut.xea.ma)={ns11}
+.param ns0=0 ns1=0 ns2=0 ns3=0 ns4=0 ns5=0 ns6=0 ns7=0 ns8=0 ns9=0 ns10=0 ns11=0 ns12=0
+.nodeset v(vout)={ns0} v(xdut.x)={ns1} v(xdut.vrep)={ns2} v(xdut.vg)={ns3} v(xdut.vset)={ns4} v(xdut.xbuffer.n1)={ns5} v(xdut.xbuffer.s)={ns6} v(xdut.xfvf.xrc)={ns7} v(xdut.xea.fa)={ns8} v(xdut.xea.fb)={ns9} v(xdut.xea.tail)={ns10} v(xdut.xea.ma)={ns11} v(xdut.xfvf.l)={ns12}
 
 xdut vin vout vref ibias 0 gelroot_ldo
 
@@ -31,7 +33,7 @@ xdut vin vout vref ibias 0 gelroot_ldo
 * NODESETS FROM THE SWEEP
 run
 let k = 0
-foreach net vout xdut.x xdut.vrep xdut.vg xdut.vset xdut.xbuffer.n1 xdut.xbuffer.s xdut.xfvf.xrc xdut.xea.fa xdut.xea.fb xdut.xea.tail xdut.xea.ma
+foreach net vout xdut.x xdut.vrep xdut.vg xdut.vset xdut.xbuffer.n1 xdut.xbuffer.s xdut.xfvf.xrc xdut.xea.fa xdut.xea.fb xdut.xea.tail xdut.xea.ma xdut.xfvf.l
   let last = v($net)[length(v($net)) - 1]
   alterparam ns$&k = $&last
   let k = k + 1

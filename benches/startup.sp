@@ -29,6 +29,10 @@ print settle_error_pct
 meas tran vout_peak max v(vout) from=0 to=48u
 meas tran vout_peak_brownout max v(vout) from=50u to=60u
 
+* CLAMP
+* VSET's swing while the wind-up clamp holds it during the brown-out
+meas tran vset_ripple pp v(xdut.vset) from=50.7u to=51.1u
+
 * CURVE
 set wr_singlescale
 set wr_vecnames

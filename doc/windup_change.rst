@@ -19,44 +19,73 @@ amplifier's 10 uA, about 1 us.
 Change
 ------
 
-A clamp in gelroot_fvf pulls VSET down whenever X has collapsed, and lets go
-as soon as M8 conducts again. Three devices are added:
+A clamp in gelroot_fvf pulls VSET down whenever b1 is driven far past its
+full-load point, which happens only when X has collapsed, and lets go as soon
+as M8 conducts again. Four devices are added, all on nets the block already
+has (VOUT, X, VSET, VBN, VSS):
 
-- MI, a PMOS with its gate at X and its source and n-well at VOUT (the same
-  hookup as b1), 0.5 um / 2 um. It senses VOUT - X, the gate drive that
-  loop 1 gives b1. In regulation at 5 mA and ss_cold b1 has 0.67 V of gate
-  drive, and MI, about a thousandth of b1's W/L, carries a fraction of a
-  microamp. With X at 0 V and VOUT near 1.0 V it carries several microamps.
-- MS, an NMOS sink on MI's drain (node L) from VBN, 1 um / 5 um, about 1 uA.
-  It holds L at VSS until MI's current exceeds it.
-- MP, an NMOS from VSET to VSS with its gate at L, 2 um / 0.5 um. With L
-  high it sinks more than the amplifier's 10 uA output current.
+- MI, a PMOS with its gate at X and its source and n-well at VOUT, the same
+  hookup and channel length as b1 (32u/0.13u in four fingers), at 1u/0.13u,
+  a thirty-second of its width. It carries a fixed share of b1's current at
+  every corner: 8.4 uA at tt and 12.4 uA at ss_cold with 5 mA, under 0.2 uA
+  with no load.
+- MS, an NMOS from node L to VSS with its gate at VBN, 4u/1u (two units of
+  the 2u/1u VBN cell, about 20 uA). It holds L at VSS until MI's current
+  exceeds it.
+- NL, a diode-connected NMOS at L, 2u/2u, which takes MI's excess and keeps
+  L a low-impedance node.
+- MP, an NMOS from VSET to VSS with its gate at L, 4u/2u, twice NL.
 
-In regulation L sits at VSS and MP is off, so the small-signal loops are
-those of today. The leakage of MP into VSET at ff_hot is a DC current that the
-amplifier's gain divides.
+In regulation MI stays below MS, L sits at VSS and MP is off, so the
+small-signal loops are those of today. MP's leakage at ff_hot (gate at VSS)
+is a DC current into VSET that the amplifier's gain divides.
 
-While VIN is too low, X collapses, L rises and MP holds VSET where M8 just
-conducts at the present VOUT, VSET = VOUT - Vsg8. This forms a local loop (VSET,
-M8, X, MI, L, MP, VSET) whose dominant pole is Cc on VSET, and it is only
-closed while X is near VSS. When VIN returns, loop 1 holds VOUT at VSET +
-Vsg8 and the amplifier raises VSET from there at its slew rate, so VOUT
-comes up to 1.00 V from below.
+While VIN is too low, X collapses, b1 and MI see the whole of VOUT as gate
+drive, MI outruns MS, and MP sinks twice the excess from VSET. This forms a
+local loop (VSET, M8, X, MI, L, MP, VSET) whose dominant pole is Cc on VSET.
+L is a diode, so its pole lies far above the loop's crossover. The loop holds
+X near the point where MI equals MS, where M8 carries most of its current.
+When VIN returns, loop 1 holds VOUT at VSET + Vsg8 and the amplifier raises
+VSET from there at its slew rate, so VOUT comes up to 1.00 V from below.
 
-Prototype figures
------------------
+The clamp costs no idle current, since MI is off at no load and MS, NL and
+MP then carry only leakage.
 
-``signoff sim`` of the start-up bench extended by a brown-out at 50 us
-(schematic). VOUT's peak during the ramp and after the brown-out, in V:
+The same work lowers the shelf's corner from 1.4 to 0.95 MHz (its resistor
+from 5.8 to 8.7 kohm) and doubles b1's standing current (the rhigh floor from
+110 to 55 um), so that the no-load crossover of loop 1 sits at least twice
+above the shelf's corner at every corner. That part changes sizes only.
 
-=========  ============  ============  ============  ============
-corner     ramp, 0 mA    ramp, 5 mA    brown-out 0   brown-out 5
-=========  ============  ============  ============  ============
-tt before  1.114         1.108         1.194         1.155
-tt after   1.023         1.004         1.001         1.000
-ss_cold    1.126 / 1.018 1.104 / 1.002 1.144 / 1.002 1.104 / 1.000
-ff_hot     after: 1.004  after: 0.998  after: 0.998  after: 0.996
-=========  ============  ============  ============  ============
+Review of the first version
+---------------------------
+
+The first version sized MI at 0.5u/2u against a 1 uA MS and left L as a
+high-impedance node. One reviewer, given only the specification and the
+change, worked it with the kit's models and found two faults, both fixed
+above:
+
+- At ss_cold with 5 mA the narrow, long MI carried 0.97 uA at b1's
+  regulated gate drive of 0.67 V, against 0.96 uA in MS, so its trip point
+  sat 5 mV above regulation and mismatch would trip it there. MI is now a
+  width-scaled copy of b1 at the same length, so the trip is a ratio of
+  currents (MS over MI at 5 mA is 1.6 at ss_cold and 2.4 at tt).
+- The high-impedance L put a pole at 1 to 2 MHz under the local loop's
+  crossover, and in the reviewer's decks the loop held VSET in a limit cycle
+  of 145 to 190 ns during the brown-out. L is now a diode and MP mirrors it.
+
+Figures
+-------
+
+``signoff sim`` of the start-up bench (schematic), which ramps VIN over 10 us
+and then takes it down to 0.9 V for 1 us at 50 us. VOUT's peak during the
+ramp and after the brown-out, in V, before and after the change:
+
+=========  =============  =============  =============  =============
+corner     ramp, 0 mA     ramp, 5 mA     brown-out, 0   brown-out, 5
+=========  =============  =============  =============  =============
+tt         1.114 / 1.021  1.108 / 1.004  1.194 / 1.002  1.155 / 1.000
+ss_cold    1.126 / 1.017  1.104 / 1.002  1.144 / 1.002  1.104 / 1.000
+=========  =============  =============  =============  =============
 
 Cases for the review
 --------------------
@@ -64,9 +93,8 @@ Cases for the review
 - The clamp must never act in regulation, and above all not on the load
   step, where X dips towards 0.31 V with VOUT 0.1 V low. A clamp that acts
   there lowers VSET, raises M8's current into X and takes drive from b1.
-- MI's threshold against the ramp and brown-out cases at ss_cold (highest
-  thresholds, VOUT lowest during a brown-out) and at ff_hot (lowest
-  thresholds, highest leakage).
+- MI against MS at ss_cold (the narrowest window between b1's 5 mA drive and
+  VOUT during a brown-out, 0.83 V) and at ff_hot (lowest thresholds, highest
+  leakage).
 - The local loop's stability while the clamp is active, and its hand-over
   to loops 1 and 3 when VIN returns.
-- The added idle current (MS, about 1 uA at tt) against the 200 uA row.

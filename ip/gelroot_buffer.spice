@@ -5,8 +5,9 @@
 XB1 N1 X VOUT VOUT sg13_lv_pmos w=32u l=0.13u ng=4
 * mirror unit at 0.2u for a lower threshold than 0.13u, so N1 leaves b1 room
 XN1 N1 N1 VSS VSS sg13_lv_nmos w=6u l=0.2u ng=1
-* floor of about 1 uA, so b1 keeps conducting at ff_hot with no load
-XRF N1 VSS VSS rhigh w=0.5u l=110u b=0
+* floor of about 2 uA, so b1 keeps conducting at ff_hot with no load and the
+* no-load crossover stays twice above the shelf's corner
+XRF N1 VSS VSS rhigh w=0.5u l=55u b=0
 * M = 9 units; with K = 4 the product K M of 36 keeps b1 at its X headroom
 XN2 VG N1 VSS VSS sg13_lv_nmos w=54u l=0.2u ng=9
 

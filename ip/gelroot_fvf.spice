@@ -11,15 +11,25 @@ XM8 X VSET VOUT VOUT sg13_lv_pmos w=33.6u l=0.13u ng=12
 XM9 X VBN VSS VSS sg13_lv_nmos w=18u l=1u ng=9
 
 * GAIN SHELF AT X
-* 5.8k in series with 19.2 pF to VOUT lowers A_x above 1.4 MHz, well below
-* the no-load crossover, and sets the 5 mA crossover under the pole at X.
+* 8.7k in series with 19.2 pF to VOUT lowers A_x above 0.95 MHz, at least
+* twice below the no-load crossover, and sets the 5 mA crossover under the
+* pole at X.
 * The capacitor returns to VOUT so that b1's drive VOUT - X is gm8 R times
 * the VOUT error, and a falling VOUT pulls X down with it. It is split in
 * four because the kit's cmim cell stops at 8 pF.
-XR1 X XRC VSS rppd w=0.5u l=11u b=0
+XR1 X XRC VSS rppd w=0.5u l=16.5u b=0
 XC1 XRC VOUT cap_cmim w=56.6u l=56.6u
 XC2 XRC VOUT cap_cmim w=56.6u l=56.6u
 XC3 XRC VOUT cap_cmim w=56.6u l=56.6u
 XC4 XRC VOUT cap_cmim w=56.6u l=56.6u
 
+* WIND-UP CLAMP
+* MI copies b1 at 1/32 of its width, so it carries a fixed share of b1's
+* current whatever the corner. Only when b1 runs at over twice its 5 mA
+* current, as it does with X collapsed while VIN is too low, does MI outrun
+* MS, and the excess, mirrored by MP, pulls VSET down until M8 conducts again.
+XMI L X VOUT VOUT sg13_lv_pmos w=1u l=0.13u ng=1            ; b1/32, 8 to 12 uA at 5 mA
+XMS L VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1               ; two VBN units, about 20 uA
+XNL L L VSS VSS sg13_lv_nmos w=2u l=2u ng=1                 ; diode, keeps the node at L fast
+XMP VSET L VSS VSS sg13_lv_nmos w=4u l=2u ng=1              ; twice NL; long, for 70 nA of leakage at ff_hot
 .ends gelroot_fvf

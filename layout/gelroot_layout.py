@@ -844,7 +844,7 @@ def draw_gelroot_fvf(layout):
     draw.rect(top, "Metal1", d9.right - 0.2, d9.bottom, d9.right, d8.top)
     draw.rect(top, "Metal1", d9.right - 0.2, d8.bottom, d8.left, d8.top)
     head_x = (m9["active"].right + m8["outline"].left) / 2
-    shelf = poly_resistor(top, "rppd", head_x - 0.25, 4.2, "0.5u", "11u", rotation=90)
+    shelf = poly_resistor(top, "rppd", head_x - 0.25, 4.2, "0.5u", "16.5u", rotation=90)
     near = shelf["minus"]
     draw.rect(top, "Metal1", near.left, d8.bottom, near.right, near.top)
     stack(top, "Metal1", "Metal2", d8.right - 0.2, d8.center().y)
@@ -890,6 +890,52 @@ def draw_gelroot_fvf(layout):
     stack(top, "Metal1", "Metal2", g9x, g9y)
     vbn = path(top, "Metal2", [(g9x, g9y), (g9x, -1.8), (g9x - 2.0, -1.8), (g9x - 2.0, bottom + 0.2)], 0.4)[-1]
     edge_port(top, "VBN", "Metal2", vbn, "bottom")
+
+    # WIND-UP CLAMP
+    # MP, NL and MS in one row left of the sink, MI in a well of its own on VOUT
+    # further left. VSET and VSS cross the VBN riser on Metal3.
+    right = head_x - 16.5 - 4.0
+    clamp = Row(top, 0.0, ["VBN", "L", "VSS"], ["VSET", "L"], right - 17.0, right)
+    clamp.place(right - 16.0, "4u", "2u", "L", "VSS", "VSET")
+    clamp.place(right - 10.5, "2u", "2u", "L", "VSS", None, diode=True)
+    clamp.place(right - 5.0, "4u", "1u", "VBN", "VSS", "L")
+    clamp.finish()
+    level = clamp.track("VBN")
+    draw.rect(top, "Metal2", right - 0.2, level - 0.2, g9x - 1.8, level + 0.2)
+    ptap_on(top, right - 1.0, clamp.track("VSS"))
+    ptap_on(top, right - 15.0, clamp.track("VSS"))
+    vss_y = clamp.track("VSS")
+    stack(top, "Metal2", "Metal3", right - 0.4, vss_y)
+    path(top, "Metal3", [(right - 0.4, vss_y), (vss.left + 1.5, vss_y)], 0.4)
+    stack(top, "Metal2", "Metal3", vss.left + 1.5, vss_y)
+
+    vset_x = right - 0.6
+    riser(top, vset_x, [clamp.track("VSET")], -1.0)
+    path(top, "Metal3", [(vset_x, -1.0), (gx, -1.0)], 0.4)
+    stack(top, "Metal2", "Metal3", gx, -1.0)
+
+    mi = draw.mos(top, "pmos", right - 22.0, 0.0, "1u", "0.13u", 1)
+    tap_mi = well_tap(top, mi, mi["source"].center().x - 0.5, -3.0)
+    draw.rect_box(top, "NWell", (mi["outline"] + tap_mi).enlarged(0.6, 0.6))
+    l_x = clamp.left + 0.3
+    riser(top, l_x, clamp.tracks["L"])
+    mdx, mdy = centre(mi["drain"])
+    stack(top, "Metal1", "Metal3", mdx, mdy)
+    path(top, "Metal3", [(mdx, mdy), (l_x, mdy)], 0.4)
+
+    # X along the middle of the row to MI's gate
+    mgx, mgy = centre(mi["gate"])
+    x_level = d9.center().y
+    stack(top, "Metal1", "Metal2", d9.left + 0.2, x_level)
+    stack(top, "Metal1", "Metal2", mgx, mgy)
+    path(top, "Metal2", [(d9.left + 0.2, x_level), (mgx, x_level), (mgx, mgy)], 0.4)
+
+    # VOUT from MI's source up to the bottom plates
+    source = mi["source"]
+    vout_x = mi["outline"].left - 1.2
+    draw.rect(top, "Metal1", vout_x - 0.2, source.bottom, source.left + 0.1, source.top)
+    draw.rect(top, "Metal1", vout_x - 0.2, source.bottom, vout_x + 0.2, cap_y - 0.1)
+    stack(top, "Metal1", "Metal5", vout_x, cap_y - 0.3)
     return top
 
 
@@ -1003,16 +1049,18 @@ def draw_gelroot_buffer(layout):
     edge_port(top, "VSS", "Metal3", vss, "bottom")
 
     # FLOOR RESISTOR
-    # Five segments of 22 um in series, which LVS merges into the one 110 um device. They run
-    # under the Metal2 tracks of the mirror row, to the right of its fingers.
-    segments = [poly_resistor(top, "rhigh", vss_x + 1.0 + 1.5 * index, -3.4, "0.5u", "22u") for index in range(5)]
+    # Five segments of 11 um in series, which LVS merges into the one 55 um device. They run
+    # under the mirror row, to the right of the PMOS row.
+    segments = [poly_resistor(top, "rhigh", vss_x + 1.0 + 1.5 * index, -3.4, "0.5u", "11u") for index in range(5)]
     for index in range(4):
         end = "minus" if index % 2 == 0 else "plus"
         a, b = segments[index][end], segments[index + 1][end]
         draw.rect(top, "Metal1", a.left, a.bottom, b.right, a.top)
+    # The N1 track lies over the VSS track, so the head climbs to it on Metal3.
     hx, hy = centre(segments[0]["plus"])
-    stack(top, "Metal1", "Metal2", hx, hy)
-    draw.rect(top, "Metal2", hx - 0.2, mirror.track("N1"), hx + 0.2, hy + 0.2)
+    stack(top, "Metal1", "Metal3", hx, hy)
+    draw.rect(top, "Metal3", hx - 0.2, hy - 0.2, hx + 0.2, mirror.track("N1") + 0.2)
+    stack(top, "Metal2", "Metal3", hx, mirror.track("N1"))
     ex, ey = centre(segments[-1]["minus"])
     stack(top, "Metal1", "Metal2", ex, ey)
     draw.rect(top, "Metal2", vss_x, ey - 0.2, ex + 0.2, ey + 0.2)
