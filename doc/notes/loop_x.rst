@@ -100,3 +100,29 @@ Attempts
   weaker shelf helps 5 mA and hurts no load, since the no-load crossover then
   falls into the shelf's phase dip. The larger Cout lowers both crossovers
   against poles that stay where they are, which the shelf could not.
+
+Shelf corner against the no-load crossover
+  ``loop_x`` also prints the shelf's corner, read where the divider
+  v(XRC)/v(X) of its R-C falls through -45 degrees with VOUT held
+  (``shelf_mhz``), and the no-load crossover over it (``ugf_shelf_ratio``),
+  which the row ``shelf_clearance`` holds at 2 or more. With 5.8 kohm and
+  19.2 pF the corner sat at 1.74 MHz at ff_hot (bcs) against a crossover of
+  1.77 MHz, so loop 1 crossed inside the shelf's phase dip. Attempts, each
+  with ``signoff sim`` of ``loop_x`` at ff_hot and ff_cold, schematic:
+
+  ==============================================  =======  ===========  ===========  ====
+  change                                          ratio    ff_hot 0 mA  ff_cold 5mA  kept
+  ==============================================  =======  ===========  ===========  ====
+  none (5.8 kohm, rhigh floor 110 um)             1.02     49.7 deg     59.6 deg
+  shelf resistor 8.7 kohm                         1.56     52.7 deg     53.9 deg     no
+  shelf resistor 11.6 kohm                        2.12     54.1 deg     50.3 deg     no
+  rhigh floor 55 um                               1.43     53.1 deg     58.6 deg     no
+  8.7 kohm and floor 55 um                        2.23     56.5 deg     53.8 deg     yes
+  ==============================================  =======  ===========  ===========  ====
+
+  The no-load crossover hardly follows the shelf's resistor (1.77 to
+  1.87 MHz for twice the resistance), while the 5 mA crossover does, so a
+  lower corner alone costs margin at 5 mA. The doubled floor on b1 raises the
+  no-load crossover to 2.6 MHz at ff_hot, and the idle current by 1.8 uA.
+  The 11.6 kohm step left ``zout_pm_deg`` at 42.6 degrees at ff_cold with
+  5 mA. On the drawn blocks the kept version gives 2.19 at ff_hot.

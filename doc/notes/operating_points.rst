@@ -42,3 +42,12 @@ Buffer block and the model's drive block
   ramps the supply with X at 0.55 V and then moves X, so every point starts
   from the one before. The buffer gain is unchanged (19.77 at ss_cold to
   40.86 at ff_hot, extracted), and neither run falls back.
+
+Wind-up clamp
+  With the clamp of ``doc/windup_change.rst`` in the FVF block, one step of
+  ``loop_fb``'s load sweep at tt and at ff_cold with 5 mA (schematic) did not
+  converge within ngspice's default 50 iterations and went through gmin and
+  source stepping to the transient fallback. The loop, PSR and dc benches now
+  allow 200 iterations for each point after the first (``itl2=200``), and
+  the clamp's node L joins the nodesets. Both runs then converge by Newton
+  iteration (106.9 degrees at tt with 5 mA).
