@@ -1,11 +1,12 @@
 Gelroot start-up on a 10 us supply ramp, then a brown-out
 .param vdd=1.2
 .param iload=0
+.param vbrown=0.9
 
 * SOURCES
-* The brown-out takes VIN to 0.9 V in 100 ns at 50 us, holds it for 1 us and
+* The brown-out takes VIN to vbrown in 100 ns at 50 us, holds it for 1 us and
 * brings it back in 100 ns, after the start-up figures are taken.
-Vsup vsup 0 pwl(0 0 10u {vdd} 50u {vdd} 50.1u 0.9 51.1u 0.9 51.2u {vdd})
+Vsup vsup 0 pwl(0 0 10u {vdd} 50u {vdd} 50.1u {vbrown} 51.1u {vbrown} 51.2u {vdd})
 Rsup vsup vin 0.5
 Vref vrefs 0 1.0
 Rref vrefs vref 10k

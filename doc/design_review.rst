@@ -5,7 +5,9 @@ The plan was reviewed before any circuit existed, by hand calculation from the
 kit's model cards, and each finding was folded into the architecture. A second
 reading of the plan added case 10, and the first transistor-level circuit
 showed case 11. Rows 12 to 31 come from the first cut, the change to loop 1
-and the layout, and row 32 from the model. The table keeps the failing case,
+and the layout, and row 32 from the model. Rows D1 to D8 are the findings of
+the review of the drawn regulator, and rows W1 to W4 the two reviews of the
+wind-up clamp (``doc/windup_change.rst``). The table keeps the failing case,
 how bad it was, what was done, and the row, bench or test that now covers
 it. Rows named here are those of ``signoff/gelroot.limits.toml``.
 
@@ -273,3 +275,102 @@ it. Rows named here are those of ``signoff/gelroot.limits.toml``.
        the top level's wiring capacitance from the extracted regulator, so its
        PSR agrees with the transistors (``doc/notes/model.rst``).
      - ``psr``; bench ``model`` prints both figures
+   * - D1
+     - ``loop_x`` at ff, 1.15 V, 125 C with no load printed no margin, because
+       ``benches/measure.py`` dropped it with the X-pole figure when Z_X never
+       turns capacitive. The open list gave a cause that did not hold.
+     - medium
+     - The margin and the output-impedance margin print whatever the pole
+       figure does. The crossing gives 53.9 degrees at X (56.3 from the output
+       impedance), recorded in ``doc/crossings.rst``, and the open-list entry
+       is gone. ``vout_accuracy`` does cover ff_hot at 1.15 V.
+     - ``tests/test_measure.py::test_margin_without_x_pole``;
+       ``signoff sim crossings/crossings.toml loop_x --corner ff_hot_lv``
+   * - D2
+     - The replica's source leaves saturation at 1.15 V at every corner, so
+       M8 and M7 carry 4.4 to 5.5 : 1 and VOUT moves 17 mV per volt of VIN.
+     - medium
+     - See the replica row of the open list or the fix below it.
+     - bench ``replica``, row ``replica_delta`` at 1.15 and 1.32 V
+   * - D3
+     - ``pm_loop_rep`` reads 180 degrees whenever loop 2 stays below unity, so a
+       peak of -0.5 dB would pass.
+     - medium
+     - A row ``loop_rep_peak`` holds the peak to -6 dB or less at every corner
+       and both loads. Worst today -9.4 dB (ff_cold, 5 mA).
+     - ``loop_rep_peak``;
+       ``tests/test_measure.py::test_peak_of_minus_3_db_breaks_the_peak_row``
+   * - D4
+     - The README's start-up row had its loads swapped, because the table was
+       typed by hand.
+     - low
+     - The README's tables are written by ``doc/readme_tables.py`` from the
+       sign-off runs' ``values.csv``.
+     - ``tests/test_readme_tables.py``
+   * - D5
+     - The shelf's corner (1.74 MHz at ff_hot) sat at the no-load crossover
+       (1.77 MHz), where loop 1 has its lowest margin.
+     - medium
+     - ``loop_x`` prints ``shelf_mhz`` and ``ugf_shelf_ratio``. The shelf's
+       resistor went from 5.8 to 8.7 kohm and b1's floor doubled, so the ratio
+       is 2.19 at ff_hot on the drawn blocks (attempts in
+       ``doc/notes/loop_x.rst``).
+     - row ``shelf_clearance`` (2 or more at no load, every corner)
+   * - D6
+     - VOUT overshoots to 1.107 V on the 10 us ramp at ss_cold and to 1.159 V
+       after a brown-out to 0.9 V at tt, because loop 3 winds VSET up while
+       VIN is low.
+     - high
+     - A wind-up clamp in the FVF block (``doc/windup_change.rst``,
+       ``doc/notes/startup_overshoot.rst``).
+     - rows ``startup_peak`` and ``brownout_peak``; the planted fault
+       ``tests/faults/windup_clamp_gate_on_vss.patch`` must fail
+       ``startup_peak``
+   * - D7
+     - Two channels as drawn hold 193,400 um^2 of MIM, over the kit's
+       recommended MIM.gR for a whole chip.
+     - medium
+     - VOUT2's output capacitor is thin-oxide MOS with at most 4,300 um^2 of
+       MIM, and Cc and the shelf stay MIM.
+     - ``gelroot_ldo_la``'s own analog configuration, with MIM.gR in its DRC
+   * - D8
+     - The MOS capacitor leaks 4.8 uA at tt and 35.5 uA at ff_hot, which rules
+       out MOS capacitance at 1.0 V on a high-impedance node.
+     - low
+     - Counted in the idle current and the model. The reference's filter
+       capacitors, when they come, are MIM.
+     - ``quiescent_current``; bench ``model``
+   * - W1
+     - First clamp, ss_cold with 5 mA in regulation: the narrow, long MI
+       carried 0.97 uA at b1's drive of 0.67 V against 0.96 uA in MS, so it
+       sat 5 mV from tripping.
+     - high
+     - MI is b1 at a thirty-second of its width and the same length, against
+       a 20 uA MS, so the trip is a ratio of currents (1.6 at ss_cold).
+     - ``vout_accuracy`` and ``vout_mismatch``; ``doc/windup_change.rst``
+   * - W2
+     - First clamp, every corner during a brown-out: the high-impedance L put
+       a pole at 1 to 2 MHz under the local loop's crossover, and VSET held a
+       limit cycle of 145 to 190 ns in the reviewer's decks.
+     - high
+     - L is a diode and MP mirrors it. The second review measured 71 to 79
+       degrees on a stand-in, and the start-up bench prints ``vset_ripple``,
+       VSET's swing while the clamp holds it (3 mV at most, schematic).
+     - bench ``startup`` (``vset_ripple``), ``brownout_peak``
+   * - W3
+     - Second clamp, ss_cold with 5 mA: MP reaches the amplifier's 10 uA only
+       while VOUT stays above about 0.79 V, so a brown-out to 0.86 V or lower
+       brings the wind-up back (1.070 V on the reviewer's stand-in at 0.9 V).
+     - medium
+     - Open. On the regulator a brown-out to 0.85 V at ss_cold with 5 mA
+       overshoots to 1.096 V and one to 0.7 V to 1.094 V (schematic), while
+       0.9 V peaks at 1.000 V. It stands in ``signoff/pending``.
+     - ``brownout_peak`` at 0.9 V; ``startup`` with ``--at vbrown=0.85``
+   * - W4
+     - Second clamp, ss_hot with 5 mA: MI lifts L to about 0.1 V across MS,
+       so MP draws 0.14 uA (0.31 uA at +3 sigma) from VSET and VOUT falls by
+       1.4 mV (3.1 mV).
+     - low
+     - None. Load regulation is 1.8 mV at ss_hot against 12 mV, and the
+       mismatch run holds the random part.
+     - ``load_regulation``, ``vout_mismatch``

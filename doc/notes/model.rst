@@ -76,3 +76,12 @@ Simulation traps met
   move VOUT. It was 0.03 to 0.22 mV at the five corners and 1.5 mV under the
   planted amplifier fault, where VOUT sits 45 mV low and the blocks' tables,
   taken at 1.00 V, drift. The bench refuses more than 5 mV.
+
+Wind-up clamp
+  The amplifier blocks held X at 0.5 V, where at ff_hot the FVF's wind-up
+  clamp conducts and pulls on VSET, so the model read an amplifier offset of
+  -15.4 mV there and missed the extracted regulator by 12.8 mV. They now
+  hold X at 0.8 V, where the clamp is off as in regulation, and the model
+  agrees within 1.23 mV at ff_hot and 0.56 mV at ss_hot (``signoff sim
+  signoff/gelroot.toml model``, extracted). The rest of the difference is
+  the clamp's pull-down at 5 mA, which the model leaves out (review row W4).

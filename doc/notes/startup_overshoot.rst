@@ -45,3 +45,14 @@ Attempts
                                                           rose 0.1 V during the brown-out
   the same with a 20 uA MS                                every peak at or under 1.019 V       yes
   ======================================================  ===================================  ====
+
+Open
+  The clamp needs VOUT above about 0.79 V at ss_cold to outrun the
+  amplifier. A deeper brown-out at ss_cold with 5 mA still overshoots:
+  1.096 V for VIN at 0.85 V and 1.094 V at 0.7 V, against 1.000 V at 0.9 V
+  (``signoff sim signoff/gelroot.toml startup --corner ss_cold --at
+  iload=0.005 --at vbrown=0.85``, schematic). At tt the same holds down to
+  0.8 V, and 0.7 V gives 1.096 V. A clamp that holds VSET under VOUT less
+  the source-gate voltage of an M8 copy would not need that headroom, but
+  the copy tried first leaked too much at ff_hot. The case stands in
+  ``signoff/pending``.

@@ -17,7 +17,8 @@ xea vin vref vrep vfb vset vbn vbp vcp 0 gelroot_ea
 * M8 and M7 load VSET by their gates. X is held where the buffer keeps it.
 xfvf vout vset x vbn 0 gelroot_fvf
 xreplica vin vset vrep x vbp gelroot_replica
-Vx x 0 0.5
+* X sits high enough that the FVF's wind-up clamp stays off, as in regulation.
+Vx x 0 0.8
 
 * BALANCE SERVO
 * VFB and VREP follow one level, which the servo moves until VSET sits at its

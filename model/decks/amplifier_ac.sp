@@ -16,7 +16,8 @@ xea vin vref vrep vfb vset vbn vbp vcp 0 gelroot_ea
 * NEXT STAGE ON VSET
 xfvf vout vset x vbn 0 gelroot_fvf
 xreplica vin vset vrep x vbp gelroot_replica
-Vx x 0 0.5
+* X sits high enough that the FVF's wind-up clamp stays off, as in regulation.
+Vx x 0 0.8
 
 * WIRE LOADS
 * The top level's own wiring, from the drawn regulator, written by the bench.
