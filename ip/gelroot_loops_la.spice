@@ -1,0 +1,27 @@
+* gelroot_loops for the second output, with gelroot_cout_la and the wire
+* loads of gelroot_ldo_la's floorplan.
+.subckt gelroot_loops_la VIN VOUT VREF IBIAS VSS X XBUF VREP VREPEA VFB
+xbias VIN IBIAS VBN VBP VCP VSS gelroot_bias
+xea VIN VREF VREPEA VFB VSET VBN VBP VCP VSS gelroot_ea
+xreplica VIN VSET VREP X VBP gelroot_replica
+xfvf VOUT VSET X VBN VSS gelroot_fvf
+xbuffer VIN VOUT XBUF VG VSS gelroot_buffer
+xpass VIN VG VOUT gelroot_pass
+xcout VOUT VSS gelroot_cout_la
+
+* WIRE LOADS
+* The blocks above the capacitor sit as in gelroot_ldo, so these start from
+* gelroot_loops' figures until gelroot_ldo_la is extracted.
+xcw_vout VOUT VSS cparasitic c=29f
+xcw_vfb VFB VSS cparasitic c=2f
+xcw_x X VSS cparasitic c=0.5f
+xcw_xbuf XBUF VSS cparasitic c=1f
+xcw_vg VG VSS cparasitic c=1f
+xcw_vset VSET VSS cparasitic c=8f
+xcw_vrep VREP VSS cparasitic c=5f
+xcw_vrepea VREPEA VSS cparasitic c=8f
+xcw_vbn VBN VSS cparasitic c=53f
+xcw_vbp VBP VSS cparasitic c=46f
+xcw_vcp VCP VSS cparasitic c=29f
+xcw_vref VREF VSS cparasitic c=29f
+.ends gelroot_loops_la
