@@ -1,6 +1,7 @@
 CONFIG := signoff/gelroot.toml
 DRAWN := signoff/gelroot_drawn.toml
 TOP := signoff/gelroot_ldo_drawn.toml
+TOP_LA := signoff/gelroot_ldo_la_drawn.toml
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BENCH ?= dc
 CORNER ?= tt
@@ -38,6 +39,7 @@ signoff: layout
 	signoff run $(CONFIG)
 	signoff run $(DRAWN)
 	signoff run $(TOP)
+	signoff run $(TOP_LA)
 
 # TESTS
 unit: setup
@@ -49,6 +51,7 @@ test: unit layout
 	signoff run $(CONFIG)
 	signoff run $(DRAWN)
 	signoff run $(TOP)
+	signoff run $(TOP_LA)
 
 # ONE BENCH AT ONE CORNER
 bench: layout

@@ -27,8 +27,19 @@ XM7 n6 vout n7 vss sg13_lv_nmos w=20088u l=0.25u ng=279 as=1e-18 ad=1e-18 ps=1e-
 XM8 n7 vout vss vss sg13_lv_nmos w=20088u l=0.25u ng=279 as=1e-18 ad=1e-18 ps=1e-12 pd=1e-12
 .ends cout_la_split
 
+* The same copy with whole fingers, so that the two differ only by the channel.
+.subckt cout_la_whole vout vss
+XC1 vout vss cap_cmim w=32.4u l=32.4u
+XC2 vout vss cap_cmim w=32.4u l=32.4u
+XC3 vout vss cap_cmim w=32.4u l=32.4u
+XC4 vout vss cap_cmim w=32.4u l=32.4u
+XMC vss vout vss vss sg13_lv_nmos w=20088u l=2u ng=279
+.ends cout_la_whole
+
 xsplit vsplit 0 cout_la_split
 Vsplit vsplit 0 dc 1.0 ac 1
+xwhole vwhole 0 cout_la_whole
+Vwhole vwhole 0 dc 1.0 ac 1
 
 .control
 set num_threads=1
@@ -45,6 +56,7 @@ ac dec 20 1meg 12g
 let w = 2 * pi * real(frequency)
 let zl = -1 / i(vac)
 let zs = -1 / i(vsplit)
+let zw = -1 / i(vwhole)
 let c_lumped = -1e12 / (w * imag(zl))
 let r_lumped = real(zl) * 1e3
 let c_split = -1e12 / (w * imag(zs))
@@ -65,9 +77,9 @@ meas ac split_r10g_mohm find r_split at=10e9
 
 * PSR LOSS
 * Above loop 1's crossover VOUT's ripple follows the capacitor's impedance,
-* so the ratio of the split copy's |Z| to the block's is what the real
-* device takes off the PSR.
-let zloss_db = db(zs) - db(zl)
+* so the ratio of the split copy's |Z| to the whole copy's is what the
+* channel takes off the PSR that the block's lumped model gives.
+let zloss_db = db(zs) - db(zw)
 meas ac zloss_2g_db find zloss_db at=2e9
 meas ac zloss_10g_db find zloss_db at=10e9
 

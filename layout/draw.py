@@ -14,6 +14,7 @@ LAYERS = {
     "Metal4": (50, 0),
     "Metal5": (67, 0),
     "TopMetal1": (126, 0),
+    "MIM": (36, 0),
     "Via1": (19, 0),
     "Via2": (29, 0),
     "Via3": (49, 0),
@@ -25,6 +26,7 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
 PIN_PURPOSE = 2
+SLIT_PURPOSE = 24
 LABEL_PURPOSE = 25
 
 # VIA SIZES
