@@ -1,6 +1,8 @@
 Gelroot DC operating points over load
 .param vdd=1.2
 .param channel=1
+* .if takes no braces, so the channel reaches it through a parameter of its own.
+.param selected={channel}
 
 * Gmin stepping in finer steps than ngspice's default finds the operating
 * point at ss_cold, where the default falls back to a transient.
@@ -19,7 +21,7 @@ Iload vout 0 0
 
 * CHANNEL
 * channel 2 is VOUT2's, with its MOS output capacitor
-.if (channel == 2)
+.if (selected == 2)
 xdut vin vout vref ibias 0 gelroot_ldo_la
 .else
 xdut vin vout vref ibias 0 gelroot_ldo

@@ -1,6 +1,8 @@
 Gelroot quiescent current at no load
 .param vdd=1.2
 .param channel=1
+* .if takes no braces, so the channel reaches it through a parameter of its own.
+.param selected={channel}
 
 * SOURCES
 Vsup vsup 0 {vdd}
@@ -12,7 +14,7 @@ Rbias vin ibias 1meg
 
 * CHANNEL
 * channel 2 is VOUT2's, with its MOS output capacitor
-.if (channel == 2)
+.if (selected == 2)
 xdut vin vout vref ibias 0 gelroot_ldo_la
 .else
 xdut vin vout vref ibias 0 gelroot_ldo

@@ -1,6 +1,8 @@
 Gelroot load step, 50 uA to 5 mA and back
 .param vdd=1.2
 .param channel=1
+* .if takes no braces, so the channel reaches it through a parameter of its own.
+.param selected={channel}
 
 * SOURCES
 Vsup vsup 0 {vdd}
@@ -13,7 +15,7 @@ Iload vout 0 pwl(0 50u 2u 50u 2.001u 5m 4u 5m 4.001u 50u)
 
 * CHANNEL
 * channel 2 is VOUT2's, with its MOS output capacitor
-.if (channel == 2)
+.if (selected == 2)
 xdut vin vout vref ibias 0 gelroot_ldo_la
 .else
 xdut vin vout vref ibias 0 gelroot_ldo

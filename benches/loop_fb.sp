@@ -1,6 +1,8 @@
 Gelroot accuracy loop gain, broken at the VOUT sense input
 .param vdd=1.2
 .param channel=1
+* .if takes no braces, so the channel reaches it through a parameter of its own.
+.param selected={channel}
 .param iload=0
 .include $ROOT/ip/gelroot_loops.spice
 .include $ROOT/ip/gelroot_loops_la.spice
@@ -39,7 +41,7 @@ Ibreak 0 vout dc 0 ac 0
 
 * CHANNEL
 * channel 2 is VOUT2's, with its MOS output capacitor
-.if (channel == 2)
+.if (selected == 2)
 xdut vin vout vref ibias 0 x x vrep vrep vfb gelroot_loops_la
 .else
 xdut vin vout vref ibias 0 x x vrep vrep vfb gelroot_loops

@@ -1,6 +1,8 @@
 Gelroot fast loop gain, broken at X
 .param vdd=1.2
 .param channel=1
+* .if takes no braces, so the channel reaches it through a parameter of its own.
+.param selected={channel}
 .param iload=0
 .include $ROOT/ip/gelroot_loops.spice
 .include $ROOT/ip/gelroot_loops_la.spice
@@ -49,7 +51,7 @@ Chold vout 0 0
 Iout 0 vout dc 0 ac 0
 Ecout cout_copy 0 vout 0 1
 Vcout cout_copy cout_sense dc 0
-.if (channel == 2)
+.if (selected == 2)
 xcout_copy cout_sense 0 gelroot_cout_la
 .else
 xcout_copy cout_sense 0 gelroot_cout
@@ -57,7 +59,7 @@ xcout_copy cout_sense 0 gelroot_cout
 
 * CHANNEL
 * channel 2 is VOUT2's, with its MOS output capacitor
-.if (channel == 2)
+.if (selected == 2)
 xdut vin vout vref ibias 0 x xbuf vrep vrep vout gelroot_loops_la
 .else
 xdut vin vout vref ibias 0 x xbuf vrep vrep vout gelroot_loops

@@ -1,6 +1,8 @@
 Gelroot supply rejection at 5 mA
 .param vdd=1.2
 .param channel=1
+* .if takes no braces, so the channel reaches it through a parameter of its own.
+.param selected={channel}
 
 * Gmin stepping in finer steps than ngspice's default finds the first
 * point of the load sweep at ss_cold.
@@ -30,7 +32,7 @@ Bload vout 0 i=v(load)*(1-exp(-max(v(vout),0)/0.1))
 
 * CHANNEL
 * channel 2 is VOUT2's, with its MOS output capacitor
-.if (channel == 2)
+.if (selected == 2)
 xdut vin vout vref ibias 0 gelroot_ldo_la
 .else
 xdut vin vout vref ibias 0 gelroot_ldo

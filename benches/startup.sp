@@ -1,6 +1,8 @@
 Gelroot start-up on a 10 us supply ramp, then a brown-out
 .param vdd=1.2
 .param channel=1
+* .if takes no braces, so the channel reaches it through a parameter of its own.
+.param selected={channel}
 .param iload=0
 .param vbrown=0.9
 
@@ -18,7 +20,7 @@ Rload vout 0 {1 / max(iload, 1e-9)}
 
 * CHANNEL
 * channel 2 is VOUT2's, with its MOS output capacitor
-.if (channel == 2)
+.if (selected == 2)
 xdut vin vout vref ibias 0 gelroot_ldo_la
 .else
 xdut vin vout vref ibias 0 gelroot_ldo
