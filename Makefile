@@ -10,7 +10,7 @@ CURVES_OPTIONS ?=
 
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup layout png signoff test unit bench blocks crossings grid curves
+.PHONY: setup layout png signoff test unit bench blocks crossings grid curves tables
 
 # SET-UP
 setup: build/.setup
@@ -74,3 +74,9 @@ grid: layout
 # Runs no simulation.
 curves:
 	$(PYTHON) doc/curves.py $(CURVES_OPTIONS)
+
+# TABLES FROM THE LAST SIGN-OFF RUNS
+# Runs no simulation. The datasheet's grid tables need the last make grid.
+tables:
+	$(PYTHON) doc/datasheet_tables.py
+	$(PYTHON) doc/readme_tables.py

@@ -74,36 +74,66 @@ def span(entries, unit_scale=1.0, digits=4):
     return (f"{low[1]:.{digits}g} ({low[0]})", typ, f"{high[1]:.{digits}g} ({high[0]})")
 
 
-def characteristics(runs):
+# Row names of each output. VOUT2's rows run the same decks with channel = 2.
+CHANNELS = {
+    1: {"regulation_typical": "regulation_typical", "accuracy": "vout_accuracy", "mismatch": "vout_mismatch",
+        "load_regulation": "load_regulation", "x_headroom": "x_headroom", "undershoot": "undershoot",
+        "psr": "psr", "psr_10ghz": "psr_10ghz", "pm_loop_x": "pm_loop_x", "pm_loop_fb": "pm_loop_fb",
+        "loop_rep_peak": "loop_rep_peak", "shelf_clearance": "shelf_clearance",
+        "startup_settling": "startup_settling", "startup_vout": "startup_vout", "startup_peak": "startup_peak",
+        "brownout_peak": "brownout_peak", "quiescent_current": "quiescent_current"},
+}
+CHANNELS[2] = {role: "vout2_" + name.replace("vout_", "") for role, name in CHANNELS[1].items()}
+
+
+def run_folder(bench_folder, corner, channel, load=None):
+    """The run folder of one corner, channel and load, as signoff names it."""
+    tags = [""] if channel == 1 else [f"_channel_{channel}", f"_channel_{channel}.0"]
+    for tag in tags:
+        name = corner + tag + (f"_iload_{load}" if load is not None else "")
+        if (bench_folder / name).is_dir():
+            return bench_folder / name
+    raise TableError(f"{bench_folder} has no run at {corner}, channel {channel}")
+
+
+def characteristics(runs, channel=1):
     values = row_values(runs)
+    names = CHANNELS[channel]
     lines = ["| parameter | conditions | min | typ | max | unit |", "|---|---|---|---|---|---|"]
+
+    def rows(role):
+        if names[role] not in values:
+            raise TableError(f"the run has no values of row {names[role]}")
+        return values[names[role]]
 
     def add(name, conditions, entries, unit, scale=1.0, digits=4):
         low, typ, high = span(entries, scale, digits)
         lines.append(f"| {name} | {conditions} | {low} | {typ} | {high} | {unit} |")
 
-    def loads(row, load):
-        return [(where, value) for where, value in values[row] if f"iload={load}" in where.split()]
+    def loads(role, load):
+        return [(where, value) for where, value in rows(role) if f"iload={load}" in where.split()]
 
-    add("VOUT", "0 to 5 mA, VIN 1.15 to 1.32 V", values["vout_accuracy"] + values["regulation_typical"], "V", digits=5)
-    add("VOUT, 30 mismatch samples", "tt, 0 to 5 mA, VIN 1.15 and 1.32 V", values["vout_mismatch"], "V", digits=5)
-    add("load regulation", "50 uA to 5 mA", values["load_regulation"], "mV", digits=3)
-    add("X at 5 mA", "ss_cold, 1.15 V", values["x_headroom"], "V", digits=3)
-    add("undershoot", "50 uA to 5 mA in 1 ns", values["undershoot"], "mV", digits=3)
-    overshoot = [(corner, figures(runs / "load_step" / corner)["overshoot_mv"][-1]) for corner in CORNERS]
+    add("VOUT", "0 to 5 mA, VIN 1.15 to 1.32 V", rows("accuracy") + rows("regulation_typical"), "V", digits=5)
+    add("VOUT, 30 mismatch samples", "tt, 0 to 5 mA, VIN 1.15 and 1.32 V", rows("mismatch"), "V", digits=5)
+    add("load regulation", "50 uA to 5 mA", rows("load_regulation"), "mV", digits=3)
+    add("X at 5 mA", "ss_cold, 1.15 V", rows("x_headroom"), "V", digits=3)
+    add("undershoot", "50 uA to 5 mA in 1 ns", rows("undershoot"), "mV", digits=3)
+    overshoot = [(corner, figures(run_folder(runs / "load_step", corner, channel))["overshoot_mv"][-1])
+                 for corner in CORNERS]
     add("overshoot", "5 mA to 50 uA in 1 ns", overshoot, "mV", digits=3)
-    add("PSR, worst from DC to 2 GHz", "5 mA", values["psr"], "dB", digits=3)
-    add("PSR at 10 GHz (no wiring inductance)", "5 mA", values["psr_10ghz"], "dB", digits=3)
+    add("PSR, worst from DC to 2 GHz", "5 mA", rows("psr"), "dB", digits=3)
+    add("PSR at 10 GHz (no wiring inductance)", "5 mA", rows("psr_10ghz"), "dB", digits=3)
     for load, label in (("0", "0 mA"), ("0.005", "5 mA")):
         add("phase margin, loop 1 (X)", label, loads("pm_loop_x", load), "deg", digits=3)
+    add("loop 1 no-load crossover over the shelf's corner", "0 mA", rows("shelf_clearance"), "", digits=3)
     for load, label in (("0", "0 mA"), ("0.005", "5 mA")):
         add("phase margin, loop 3 (VOUT sense)", label, loads("pm_loop_fb", load), "deg", digits=3)
-    peaks = [(f"{corner} iload={load}", figures(runs / "loop_rep" / f"{corner}_iload_{load}")["peak_db"][-1])
-             for corner in CORNERS for load in ("0", "0.005")]
-    add("loop 2 (VREP) peak gain, no unity crossing", "0 and 5 mA", peaks, "dB", digits=3)
-    add("start-up, error 20 us after the ramp", "0 and 5 mA", values["startup_settling"], "%", digits=3)
-    add("start-up, final VOUT", "0 and 5 mA", values["startup_vout"], "V", digits=5)
-    add("quiescent current", "tt, 1.20 V, 27 C, no load", values["quiescent_current"], "uA", digits=4)
+    add("loop 2 (VREP) peak gain, no unity crossing", "0 and 5 mA", rows("loop_rep_peak"), "dB", digits=3)
+    add("start-up, error 20 us after the ramp", "0 and 5 mA", rows("startup_settling"), "%", digits=3)
+    add("start-up, final VOUT", "0 and 5 mA", rows("startup_vout"), "V", digits=5)
+    add("start-up, peak VOUT", "10 us ramp, 0 and 5 mA", rows("startup_peak"), "V", digits=4)
+    add("brown-out, peak VOUT", "VIN to 0.9 V for 1 us, 5 mA", rows("brownout_peak"), "V", digits=4)
+    add("quiescent current", "tt, 1.20 V, 27 C, no load", rows("quiescent_current"), "uA", digits=4)
     return "\n".join(lines)
 
 
@@ -206,7 +236,9 @@ def main(argv=None):
     parser.add_argument("--grid", type=Path, default=GRID, help="model folder of a run of make grid")
     arguments = parser.parse_args(argv)
     try:
-        tables = {"characteristics": characteristics(arguments.runs), "model": model_table(arguments.runs),
+        tables = {"characteristics": characteristics(arguments.runs),
+                  "characteristics_vout2": characteristics(arguments.runs, channel=2),
+                  "model": model_table(arguments.runs),
                   "grid_typical": grid_typical(arguments.grid), "grid_summary": grid_summary(arguments.grid)}
         DATASHEET.write_text(fill(DATASHEET.read_text(), tables))
     except (TableError, OSError, KeyError) as error:

@@ -6,6 +6,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import datasheet_tables
+
 ROOT = Path(__file__).resolve().parent.parent
 README = ROOT / "README.md"
 RUNS = ROOT / "build" / "signoff"
@@ -13,7 +15,7 @@ RUNS = ROOT / "build" / "signoff"
 # table name, configurations whose rows it lists
 TABLES = {
     "results": ("signoff/gelroot.toml",),
-    "blocks": ("signoff/gelroot_drawn.toml", "signoff/gelroot_ldo_drawn.toml"),
+    "blocks": ("signoff/gelroot_drawn.toml", "signoff/gelroot_ldo_drawn.toml", "signoff/gelroot_ldo_la_drawn.toml"),
 }
 
 
@@ -139,8 +141,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         tables = {name: table(configs, arguments.runs) for name, configs in TABLES.items()}
+        tables["model"] = datasheet_tables.model_table(arguments.runs / "gelroot" / "spec")
         arguments.readme.write_text(fill(arguments.readme.read_text(), tables))
-    except (TableError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+    except (TableError, datasheet_tables.TableError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"readme_tables: {error}", file=sys.stderr)
         return 1
     return 0

@@ -53,6 +53,13 @@ From `signoff run signoff/gelroot.toml` (run of 2026-12-23, SIGNOFF PASS), extra
 
 Loop 2 (VREP) has no unity crossing at any corner or load, since its gain is 1/3 at DC with the other two loops closed. The PSR at 10 GHz leaves out the inductance of the wiring, which the extraction does not give, and is optimistic. Every row of the specification is met. The ff corner at 1.15 V and 125 C with no load, a crossing outside the five corners, gives no loop-1 margin and stands open in `signoff/pending` (`doc/crossings.rst`).
 
+## Second output, VOUT2
+
+VOUT2 feeds the limiting amplifier. Its channel, `gelroot_ldo_la`, holds the blocks of VOUT1's with an output capacitor of thin-oxide MOS (about 500 pF, `gelroot_cout_la`) and 4,200 um^2 of MIM, so that two channels fit the kit's recommended MIM for a chip (`doc/notes/mos_output_capacitor.rst`). The figures come from the rows `vout2_*` of the same `signoff run signoff/gelroot.toml`, extracted, and the loop margins extracted blocks, with the same decks run at channel 2.
+
+<!-- BEGIN characteristics_vout2 -->
+<!-- END characteristics_vout2 -->
+
 ## Error budget by the model
 
 From the model bench (bench `model` of the same run), model with the extracted regulator beside it. The DC terms are the worst over 0 to 5 mA. The random terms are 3 sigma from the kit's Pelgrom coefficients and the operating gm of the matched devices at 5 mA.
