@@ -28,7 +28,7 @@ The five corners are tt (1.20 V, 27 C), ss_cold (1.15 V, -40 C), ss_hot (1.15 V,
 
 ## Electrical characteristics
 
-From `signoff run signoff/gelroot.toml` (run of 2026-12-23, SIGNOFF PASS), extracted, except the loop margins, which are extracted blocks. Typ is the tt corner. Each end names its corner, with the supply or load where the row runs at several.
+From `signoff run signoff/gelroot.toml` (the run of `make signoff` whose SIGNOFF line the README records), extracted, except the loop margins, which are extracted blocks. Typ is the tt corner. Each end names its corner, with the supply or load where the row runs at several.
 
 <!-- BEGIN characteristics -->
 | parameter | conditions | min | typ | max | unit |
@@ -51,7 +51,7 @@ From `signoff run signoff/gelroot.toml` (run of 2026-12-23, SIGNOFF PASS), extra
 | quiescent current | tt, 1.20 V, 27 C, no load | 191.8 (tt) | 191.8 | 191.8 (tt) | uA |
 <!-- END characteristics -->
 
-Loop 2 (VREP) has no unity crossing at any corner or load, since its gain is 1/3 at DC with the other two loops closed. The PSR at 10 GHz leaves out the inductance of the wiring, which the extraction does not give, and is optimistic. Every row of the specification is met. The ff corner at 1.15 V and 125 C with no load, a crossing outside the five corners, gives no loop-1 margin and stands open in `signoff/pending` (`doc/crossings.rst`).
+Loop 2 (VREP) has no unity crossing at any corner or load, since its gain is 1/3 at DC with the other two loops closed. The PSR at 10 GHz leaves out the inductance of the wiring, which the extraction does not give, and is optimistic. The start-up peak is read over the ramp and the 38 us after it, the brown-out peak over the 10 us after VIN falls to 0.9 V (`benches/startup.sp`). A wind-up clamp in the FVF block holds both (`doc/windup_change.rst`). The ff crossing at 1.15 V and 125 C with no load gives 53.9 degrees at X (`doc/crossings.rst`, schematic).
 
 ## Second output, VOUT2
 
@@ -155,7 +155,8 @@ The layout is 274.76 by 473.70 um (130,154 um^2). The picture is made by `make p
 
 ## Open items
 
-- The crossing of ff, 1.15 V and 125 C with no load gives no loop-1 margin, because X sits at 0.90 V and M8 is at the edge of saturation (`doc/notes/ff_hot_no_load.rst`). It is outside the five corners and stands in `signoff/pending`.
+- A brown-out deeper than 0.9 V (0.85 V at ss_cold with 5 mA) still overshoots, to 1.096 V, because the wind-up clamp needs VOUT above about 0.79 V there (`doc/notes/startup_overshoot.rst`). It stands in `signoff/pending`.
 - The PSR at 10 GHz misses the inductance of the wiring.
-- The noise of the bias block is counted twice by the model, in the amplifier's run and in loop 1's, and the blocks' noise sources are added as uncorrelated. The model's integrated noise still comes within 1% of the extracted regulator's.
+- The model covers VOUT1's channel only, and the grid tables below the model's were made before the wind-up clamp and the shelf change.
+- The noise of the bias block is counted twice by the model, in the amplifier's run and in loop 1's, and the blocks' noise sources are added as uncorrelated.
 - The model's random terms come from the kit's Pelgrom coefficients. The bias block's own mismatch and the cascodes' are left out of them.
