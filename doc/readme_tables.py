@@ -13,7 +13,7 @@ RUNS = ROOT / "build" / "signoff"
 # table name, configurations whose rows it lists
 TABLES = {
     "results": ("signoff/gelroot.toml",),
-    "blocks": ("signoff/gelroot_drawn.toml", "signoff/gelroot_ldo_drawn.toml"),
+    "blocks": ("signoff/gelroot_drawn.toml", "signoff/gelroot_ldo_drawn.toml", "signoff/gelroot_ldo_la_drawn.toml"),
 }
 
 

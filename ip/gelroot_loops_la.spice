@@ -10,9 +10,10 @@ xpass VIN VG VOUT gelroot_pass
 xcout VOUT VSS gelroot_cout_la
 
 * WIRE LOADS
-* The blocks above the capacitor sit as in gelroot_ldo, so these start from
-* gelroot_loops' figures until gelroot_ldo_la is extracted.
-xcw_vout VOUT VSS cparasitic c=29f
+* The blocks above the capacitor sit as in gelroot_ldo. Its flat extraction,
+* less that of the blocks, gives the same figures on every net but VOUT,
+* which reaches 2.5 fF more into the capacitor's sheets than gelroot_ldo's.
+xcw_vout VOUT VSS cparasitic c=32f
 xcw_vfb VFB VSS cparasitic c=2f
 xcw_x X VSS cparasitic c=0.5f
 xcw_xbuf XBUF VSS cparasitic c=1f

@@ -1,11 +1,10 @@
-# Generates doc/gelroot_ldo.png from build/gds/gelroot_ldo.gds.
+# Generates doc/CELL.png from build/gds/CELL.gds for each regulator.
 import os
 
 import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build", "gds", "gelroot_ldo.gds")
-PNG = os.path.join(ROOT, "doc", "gelroot_ldo.png")
+CELLS = ("gelroot_ldo", "gelroot_ldo_la")
 WIDTH = 800
 
 LAYERS = [  # name, layer, datatype, colour, stipple
@@ -21,24 +20,32 @@ LAYERS = [  # name, layer, datatype, colour, stipple
     ("TopMetal1", 126, 0, 0xe08000, 3),
 ]
 
-view = pya.LayoutView()
-view.load_layout(GDS, False)
-view.clear_layers()
-for name, number, datatype, colour, stipple in LAYERS:
-    props = pya.LayerPropertiesNode()
-    props.name = name
-    props.source = "%d/%d@1" % (number, datatype)
-    props.fill_color = colour
-    props.frame_color = colour
-    props.dither_pattern = stipple
-    view.insert_layer(view.end_layers(), props)
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-view.max_hier()
-view.zoom_fit()
 
-box = view.active_cellview().cell.dbbox()
-height = int(WIDTH * box.height() / box.width())
-view.save_image(PNG, WIDTH, height)
-print("%s %d x %d px" % (PNG, WIDTH, height))
+def picture(name):
+    gds = os.path.join(ROOT, "build", "gds", name + ".gds")
+    png = os.path.join(ROOT, "doc", name + ".png")
+    view = pya.LayoutView()
+    view.load_layout(gds, False)
+    view.clear_layers()
+    for layer, number, datatype, colour, stipple in LAYERS:
+        props = pya.LayerPropertiesNode()
+        props.name = layer
+        props.source = "%d/%d@1" % (number, datatype)
+        props.fill_color = colour
+        props.frame_color = colour
+        props.dither_pattern = stipple
+        view.insert_layer(view.end_layers(), props)
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.max_hier()
+    view.zoom_fit()
+
+    box = view.active_cellview().cell.dbbox()
+    height = int(WIDTH * box.height() / box.width())
+    view.save_image(png, WIDTH, height)
+    print("%s %d x %d px" % (png, WIDTH, height))
+
+
+for cell in CELLS:
+    picture(cell)

@@ -1,0 +1,138 @@
+Thin-oxide output capacitor of the second output
+================================================
+
+The second output's regulator, ``gelroot_ldo_la``, holds the blocks of
+``gelroot_ldo`` with no size changed. Only its output capacitor differs,
+because two copies of ``gelroot_ldo`` hold 193,400 um^2 of MIM and break the
+kit's recommended limit for a whole chip (MIM.gR, 174,800 um^2) on their own.
+``gelroot_cout_la`` is about 500 pF of thin-oxide
+NMOS in inversion, gate on VOUT and source, drain and bulk on VSS, with four
+cmim cells of 32.4 um square on top of it.
+
+Construction
+------------
+
+============================  ==============================================
+part                          size
+============================  ==============================================
+MOS capacitor XMC             279 fingers of 72 um by 2 um, 40,176 um^2 of gate
+layout of XMC                 three rows, one PCell of 93 fingers each
+gate contacts                 a poly strap at both ends of every finger
+MIM                           4 x 32.4 um x 32.4 um, 4,199 um^2, about 6.3 pF
+cell                          274.76 um x 230.16 um, 63,239 um^2
+extracted devices             279 MOS, 4 cmim
+MIM of ``gelroot_ldo_la``     34,321 um^2 (Cc, shelf and VREF filter 30,122)
+============================  ==============================================
+
+The cell has the width of ``gelroot_cout`` and the same sense-wire position,
+so the regulator's floorplan above the capacitor is unchanged. The Metal5 and
+TopMetal1 sheets are mostly bare here and carry slits
+(``doc/notes/sheet_slits.rst``).
+
+Finger length
+-------------
+
+The channel of a MOS capacitor is a distributed RC line, fed from both
+diffusions. Its series resistance grows with L^2 for a fixed gate area, and a
+quasi-static model shows none of it. We compared three lengths by hand on
+40,000 um^2 of gate at 1.0 V, with every finger cut into eight sections in
+series (ngspice, tt and ff_hot, no MIM):
+
+======  ==========  ==================  ============  ===================
+L, um   C at 2 GHz  R at 2 GHz, mohm    C at 10 GHz   ff_hot, C at 2 GHz
+======  ==========  ==================  ============  ===================
+4       417 pF      105                 200 pF        369 pF
+3       460 pF      65                  255 pF
+2       481 pF      32                  358 pF        484 pF
+======  ==========  ==================  ============  ===================
+
+The lumped device gives 498 pF at every frequency. At 4 um the capacitor has
+lost 16 % by 2 GHz at tt and 27 % at ff_hot, while 2 um keeps it within 4 %,
+so we use 2 um. Shorter channels need more fingers for the same area.
+
+Extracted transient time follows the device count, so the fingers are long.
+A 72 um finger of 2 um poly is 36 squares. With about 7 ohm per square (the
+kit's salicided poly resistor, rsil) it has 252 ohm end to end, and fed from
+one end it would put 0.30 ohm in series with the whole capacitor. With a
+strap and contacts at both ends it is 21 ohm per finger and 75 mohm in all,
+the same poly time constant (38 ps) as the 36 um fingers of ``gelroot_cout``
+fed from one end, at half their device count for each pF. The extraction
+holds no resistance, so this figure is a hand estimate and no run shows it.
+
+The kit's RF variant of the device (``rfmode=1``, the non-quasi-static
+psp103_nqs model) was tried as well. It also switches on gate and substrate
+networks fitted to small RF transistors and puts about 40 ohm in series
+whatever the number of fingers, which no 500 pF capacitor has, so the split
+copy stands in for the real channel.
+
+Figures at every corner
+-----------------------
+
+``benches/gelroot_cout_la_block.sp`` prints every figure below. The block is
+the extracted netlist (``signoff sim signoff/gelroot_drawn.toml
+cout_la_block``), and its MOS devices are the kit's quasi-static ones, so its
+admittance is the lumped one. The split copy in the same deck has XMC's sizes
+with every finger cut along its length into eight 0.25 um sections, and a
+whole copy beside it differs only by the cut. Effective C and series R are
+read from Z = R + 1/(j w C).
+
+=======  =========  ==========  ========  ==========  ==========  ===========  ===========
+corner   C, 1 MHz   C, 0.90 V   Ig, uA    lumped C,   split C,    split C,     split R,
+                                          to 10 GHz   2 GHz       10 GHz       2/10 GHz
+=======  =========  ==========  ========  ==========  ==========  ===========  ===========
+tt       513.7 pF   508.9 pF    6.4       513.6 pF    492.2 pF    388.3 pF     31 / 28 mohm
+ss_cold  502.7 pF   498.3 pF    1.0       502.7 pF    483.0 pF    408.1 pF     26 / 24 mohm
+ss_hot   489.3 pF   484.1 pF    3.2       489.2 pF    461.4 pF    312.2 pF     47 / 37 mohm
+ff_cold  538.3 pF   534.0 pF    13.7      538.1 pF    520.0 pF    440.5 pF     24 / 22 mohm
+ff_hot   526.9 pF   519.0 pF    47.0      523.8 pF    497.5 pF    340.5 pF     43 / 35 mohm
+=======  =========  ==========  ========  ==========  ==========  ===========  ===========
+
+- C at 1 MHz and 1.0 V is the row ``cout_la_capacitance`` (450 to 550 pF).
+  It holds 10.1 pF of wiring, mostly the TopMetal1 sheet over Metal5.
+- C at 0.90 V, near the minimum of the load step, is 0.8 to 1.5 % below it.
+- The gate current at 1.00 V is a minimum load on VOUT and part of the idle
+  current. At ff_hot it is 47 uA, about 94 nA/pF.
+- The lumped series R is 0.31 mohm at every corner, the MIM cells' own
+  resistor, and the lumped C does not fall with frequency.
+- The split copy reads 1.3 to 1.7 % less than the lumped one at 1 MHz,
+  because each 0.25 um section carries the threshold of a short device. With
+  four sections the loss at 2 GHz reads 0.1 to 0.2 dB lower, so eight are
+  kept as the pessimistic figure.
+
+What the PSR row reads
+----------------------
+
+The ``psr`` row reads ``psr_min_db``, the least supply rejection from 1 Hz to
+2 GHz at 5 mA, on the extracted regulator, whose capacitor is the lumped one
+above. That figure is taken near loop 1's crossover, below 110 MHz at every
+corner (59 to 105 MHz on the extracted regulator), where the split copy has
+lost well under 0.1 % of its capacitance at 1 MHz. Above the
+crossover the ripple on VOUT follows the capacitor's impedance, so the real
+device loses ``zloss = 20 log(|Z_split| / |Z_whole|)`` against the row's
+model there:
+
+=======  ==================  ===================
+corner   zloss at 2 GHz, dB  zloss at 10 GHz, dB
+=======  ==================  ===================
+tt       0.41                3.95
+ss_cold  0.32                3.05
+ss_hot   0.69                5.61
+ff_cold  0.29                3.03
+ff_hot   0.64                5.53
+=======  ==================  ===================
+
+We ran ``psr`` once outside CI on the schematic regulator with the split
+capacitor in place of the lumped one. ``psr_min_db`` came out the same to
+0.01 dB at every corner (27.2 dB at ss_hot, 33.4 dB at tt), the supply
+rejection at 2 GHz fell by 0.3 to 0.7 dB from 46 to 50 dB, and
+``psr_10ghz_db`` by 3 to 6 dB (54.5 dB at tt). The poly estimate above adds
+about 1.4 dB at 2 GHz and 6 to 8 dB at 10 GHz. The row, read on the lumped
+capacitor, therefore holds for the real device with its margin intact. The
+10 GHz figure of the extracted regulator is optimistic by about 11 dB, on top
+of the wiring's resistance and inductance, which the extraction leaves out.
+
+In ``loop_x`` the split capacitor leaves the margin at X within 0.4 degrees
+of the lumped one, but ``zout_peak`` then peaks near 10 GHz, where the
+channel's R lifts ``|Zout|`` above the line of Cout taken at 1 MHz, and no
+longer reads as a margin. The extracted benches see the lumped capacitor and
+are not affected.

@@ -47,7 +47,7 @@ Every figure below comes from `make signoff` (`signoff run` on each configuratio
 
 `loop_x` also prints the margin implied by the peak of the closed-loop output impedance over the line of Cout. It reads 50.2 to 55.2 degrees over the ten runs, lower than the margin at X wherever the phase keeps falling past the crossover (`doc/notes/loop_x.rst`). Loop 2 never crosses unity, since its gain is 1/3 at DC with the other loops closed, so its bench prints 180 degrees with the peak gain beside it. The PSR at 10 GHz leaves out the inductance of the wiring, which the extraction does not give, and is optimistic.
 
-Each drawn block also has a row of its own in `signoff/gelroot_drawn.toml` (gelroot_ldo in `signoff/gelroot_ldo_drawn.toml`), judged on its extracted netlist at the five corners:
+Each drawn block also has a row of its own in `signoff/gelroot_drawn.toml` (gelroot_ldo in `signoff/gelroot_ldo_drawn.toml`, gelroot_ldo_la in `signoff/gelroot_ldo_la_drawn.toml`), judged on its extracted netlist at the five corners:
 
 | block | row | worst figure | area |
 |---|---|---|---|
@@ -70,7 +70,9 @@ On 8 cores `.ci/run` took 4 min 59 s in all on a clean clone, unit tests, layout
 
 ![gelroot_ldo](doc/gelroot_ldo.png)
 
-The output capacitor fills the lower half, with the MOS capacitor under its MIM plates and the sense wire leaving its centre. The pass device and the buffer sit on its upper edge, with d1 in the fifth slot of the pass array. The FVF with its shelf capacitors is on the left, the replica beside M8, the bias in the middle column and the amplifier with its Cc array on the right. `make png` redraws the picture from the GDS that `make layout` writes (`layout/gelroot_png.py`).
+The output capacitor fills the lower half, with the MOS capacitor under its MIM plates and the sense wire leaving its centre. The pass device and the buffer sit on its upper edge, with d1 in the fifth slot of the pass array. The FVF with its shelf capacitors is on the left, the replica beside M8, the bias in the middle column and the amplifier with its Cc array on the right. `make png` redraws the pictures from the GDS that `make layout` writes (`layout/gelroot_png.py`).
+
+The second output's regulator, `gelroot_ldo_la` (`doc/gelroot_ldo_la.png`), is drawn by the same code with `gelroot_cout_la` in place of the capacitor, and everything above the capacitor is placed as in gelroot_ldo. The capacitor is three rows of 93 thin-oxide fingers of 72 um by 2 um, each gated from both ends, under four cmim cells, with slits in its bare Metal5 and TopMetal1 sheets. Its capacitance, gate current and admittance to 10 GHz are in `doc/notes/mos_output_capacitor.rst`.
 
 ## Ports
 
@@ -99,11 +101,11 @@ The regulator has no logic, so the project has no RTL, no Icarus reset test and 
 
 | path | contents |
 |---|---|
-| `ip/` | one subcircuit a block: `gelroot_bias`, `gelroot_ea`, `gelroot_fvf`, `gelroot_replica`, `gelroot_buffer`, `gelroot_pass`, `gelroot_cout`, the regulator as drawn `gelroot_ldo`, and `gelroot_loops` (break pairs as ports, wire loads of the floorplan) for the loop benches |
+| `ip/` | one subcircuit a block: `gelroot_bias`, `gelroot_ea`, `gelroot_fvf`, `gelroot_replica`, `gelroot_buffer`, `gelroot_pass`, `gelroot_cout`, the regulator as drawn `gelroot_ldo`, and `gelroot_loops` (break pairs as ports, wire loads of the floorplan) for the loop benches; for the second output `gelroot_cout_la` (thin-oxide MOS with 4,200 um^2 of MIM), `gelroot_ldo_la` and `gelroot_loops_la` |
 | `model/` | `gelroot_model.py`, the model's equations, `simulate.py`, which assembles and runs the block decks of `model/decks/` on the corner's netlists, `model_bench.py`, the bench `model`, and `grid.toml`, the configuration of `make grid` |
 | `benches/` | ngspice decks `dc`, `load_step`, `psr`, `loop_x`, `loop_rep`, `loop_fb`, `startup`, `iq`, the block benches `ea`, `replica`, `g1` and `gelroot_*_block`, and `measure.py`, which checks each operating point and reads the loop gains and the output impedance |
 | `layout/` | `gelroot_layout.py`, which draws every block and the regulator with klayout.db and the kit's PCells, its primitives `draw.py`, and `gelroot_png.py` for the picture |
-| `signoff/` | `gelroot.toml` (kind models), `gelroot_drawn.toml` and `gelroot_ldo_drawn.toml` (kind analog), the locked limits and the open list `pending` |
+| `signoff/` | `gelroot.toml` (kind models), `gelroot_drawn.toml`, `gelroot_ldo_drawn.toml` and `gelroot_ldo_la_drawn.toml` (kind analog), the locked limits and the open list `pending` |
 | `crossings/` | the configuration of the crossings run |
 | `tests/` | unit tests of `measure.py` and of the model with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | `datasheet.md` with its table generator `datasheet_tables.py`, the curves under `curves/` with their generator `curves.py`, `design_review.rst`, `loop1_change.rst`, `crossings.rst`, the layout picture and a note for each design failure under `doc/notes/` |
