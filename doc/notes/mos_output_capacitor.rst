@@ -80,11 +80,11 @@ read from Z = R + 1/(j w C).
 corner   C, 1 MHz   C, 0.90 V   Ig, uA    lumped C,   split C,    split C,     split R,
                                           to 10 GHz   2 GHz       10 GHz       2/10 GHz
 =======  =========  ==========  ========  ==========  ==========  ===========  ===========
-tt       513.7 pF   508.9 pF    6.4       513.6 pF    492.2 pF    388.3 pF     31 / 28 mohm
-ss_cold  502.7 pF   498.3 pF    1.0       502.7 pF    483.0 pF    408.1 pF     26 / 24 mohm
-ss_hot   489.3 pF   484.1 pF    3.2       489.2 pF    461.4 pF    312.2 pF     47 / 37 mohm
-ff_cold  538.3 pF   534.0 pF    13.7      538.1 pF    520.0 pF    440.5 pF     24 / 22 mohm
-ff_hot   526.9 pF   519.0 pF    47.0      523.8 pF    497.5 pF    340.5 pF     43 / 35 mohm
+tt       513.4 pF   508.7 pF    6.4       513.3 pF    492.2 pF    388.3 pF     31 / 28 mohm
+ss_cold  502.4 pF   498.0 pF    1.0       502.4 pF    483.0 pF    408.1 pF     26 / 24 mohm
+ss_hot   489.0 pF   483.9 pF    3.2       489.0 pF    461.4 pF    312.2 pF     47 / 37 mohm
+ff_cold  538.1 pF   533.7 pF    13.7      537.8 pF    520.0 pF    440.5 pF     24 / 22 mohm
+ff_hot   526.6 pF   518.7 pF    47.0      523.5 pF    497.5 pF    340.5 pF     43 / 35 mohm
 =======  =========  ==========  ========  ==========  ==========  ===========  ===========
 
 - C at 1 MHz and 1.0 V is the row ``cout_la_capacitance`` (450 to 550 pF).
@@ -93,8 +93,9 @@ ff_hot   526.9 pF   519.0 pF    47.0      523.8 pF    497.5 pF    340.5 pF     4
 - The gate current at 1.00 V is a minimum load on VOUT and part of the idle
   current. At ff_hot it is 47 uA, about 94 nA/pF.
 - The lumped series R is 0.31 mohm at every corner, the MIM cells' own
-  resistor, and the lumped C does not fall with frequency.
-- The split copy reads 1.3 to 1.7 % less than the lumped one at 1 MHz,
+  resistor. The lumped C does not fall with frequency, and at ff_hot the
+  reading at 1 MHz is 0.6 % high because of the gate leakage.
+- The split copy reads 1.3 to 1.7 % less than the whole one at 1 MHz,
   because each 0.25 um section carries the threshold of a short device. With
   four sections the loss at 2 GHz reads 0.1 to 0.2 dB lower, so eight are
   kept as the pessimistic figure.
@@ -136,3 +137,41 @@ of the lumped one, but ``zout_peak`` then peaks near 10 GHz, where the
 channel's R lifts ``|Zout|`` above the line of Cout taken at 1 MHz, and no
 longer reads as a margin. The extracted benches see the lumped capacitor and
 are not affected.
+
+The second output's channel
+---------------------------
+
+The regulator benches were run on ``gelroot_ldo_la`` and
+``gelroot_loops_la`` from copies of the decks outside the repository, on
+the schematic at tt and on the extracted netlists at every corner (the
+regulator flat, the loop benches with the extracted blocks under the
+schematic top level):
+
+========================  ==============  ==============  ===========================
+figure                    tt, schematic   tt, extracted   worst extracted, corner
+========================  ==============  ==============  ===========================
+VOUT over 0 to 5 mA       0.9997-1.0009   0.9998-1.0009   0.9949 V (ff_hot), 1.0034 V
+load regulation           1.10 mV         1.10 mV         2.52 mV (ff_hot)
+X at 5 mA                 0.460 V         0.460 V         0.326 V (ss_cold)
+undershoot                39.6 mV         40.3 mV         60.9 mV (ff_hot)
+psr_min_db                33.4 dB         27.2 dB         24.6 dB (ss_hot)
+psr_10ghz_db              58.5 dB         57.1 dB         55.7 dB (ss_cold)
+loop_x pm, 0 / 5 mA       64.1 / 60.4     62.9 / 60.6     56.9 deg (ff_hot, 0 mA)
+loop_fb pm, 0 / 5 mA      103.9 / 106.9   103.6 / 106.7   100.0 deg (ff_hot, 0 mA)
+loop_rep peak, 0 / 5 mA   -10.8 / -10.4   -10.7 / -10.4   -9.4 dB (ff_cold, 5 mA)
+startup settling          0.00 %          0.00 %          0.00 %
+startup peak              1.019 V         1.019 V         1.019 V (tt, 0 mA)
+iq at no load             195.3 uA        195.9 uA        tt only
+========================  ==============  ==============  ===========================
+
+Every figure meets the specification's limit for its row, so no other block
+needed a change. The idle current is 2.2 uA above the first output's at tt
+(193.8 uA, extracted), mostly the gate current of the larger thin-oxide area
+(6.4 uA against 4.8 uA). On the schematic,
+``loop_fb`` at ss_cold and ff_cold with 5 mA reaches its operating point only
+by the transient fallback, as it does for the first output, and the
+extracted blocks give 105.5 and 109.0 degrees there.
+
+With 279 extracted fingers in place of 224, ``load_step`` on the extracted
+regulator at tt took 180 s against 143 s for ``gelroot_ldo`` on the same
+machine, which two other jobs shared at the time.

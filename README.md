@@ -59,6 +59,8 @@ Each drawn block also has a row of its own in `signoff/gelroot_drawn.toml` (gelr
 | gelroot_pass | full drive, 20 mA or more | 40.4 mA (ss_hot) | 1,336 um^2 |
 | gelroot_cout | Cout at 1 MHz, 450 to 550 pF | 517.4 pF (ff_cold) | 72,701 um^2 |
 | gelroot_ldo | VOUT at no load, 0.975 to 1.025 V | 1.0037 V (ss_hot) | 130,154 um^2 |
+| gelroot_cout_la | Cout at 1 MHz, 450 to 550 pF | 538.1 pF (ff_cold) | 63,239 um^2 |
+| gelroot_ldo_la | VOUT at no load, 0.975 to 1.025 V | 1.0034 V (ss_hot) | 120,690 um^2 |
 
 Every block has zero errors in the kit's KLayout deck and matches its schematic through Magic and netgen. The crossings of the ranges that the five corners leave out were run once outside CI (`make crossings`, schematic). One case misses there: at ff with 1.15 V and 125 C with no load `loop_x` gives no figure (`doc/crossings.rst`, and `signoff/pending`).
 
