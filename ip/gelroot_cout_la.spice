@@ -12,7 +12,7 @@ XC4 VOUT VSS cap_cmim w=32.4u l=32.4u
 * About 500 pF of thin-oxide NMOS in inversion. The channel's own RC grows
 * with L^2, so 2 um puts its corner near 8 GHz, where 4 um would lose 16 % of
 * the capacitance by 2 GHz. Fingers of 72 um, gated from both ends, keep the
-* poly's RC at that of a 36 um finger gated from one end with half the
-* extracted device count (279 fingers, three rows of 93).
+* poly's RC at that of a 36 um finger gated from one end with half as many
+* extracted devices (279 fingers, three rows of 93).
 XMC VSS VOUT VSS VSS sg13_lv_nmos w=20088u l=2u ng=279
 .ends gelroot_cout_la

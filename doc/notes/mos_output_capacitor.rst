@@ -56,7 +56,8 @@ kit's salicided poly resistor, rsil) it has 252 ohm end to end, and fed from
 one end it would put 0.30 ohm in series with the whole capacitor. With a
 strap and contacts at both ends it is 21 ohm per finger and 75 mohm in all,
 the same poly time constant (38 ps) as the 36 um fingers of ``gelroot_cout``
-fed from one end, at half their device count for each pF. The extraction
+fed from one end, with half as many fingers as 36 um ones would need for
+this area. The extraction
 holds no resistance, so this figure is a hand estimate and no run shows it.
 
 The kit's RF variant of the device (``rfmode=1``, the non-quasi-static
