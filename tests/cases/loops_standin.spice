@@ -62,6 +62,7 @@ Rprobe2 s VSS 1e3
 Ecopy xcopy VSS X VSS 1
 Rshelf xcopy xrc 10e3
 Cshelf xrc VSS 10e-12
+Rprobe8 l VSS 1e3
 .ends standin_fvf
 
 .subckt standin_ea VSS
