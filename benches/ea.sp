@@ -20,7 +20,7 @@ xcw_vset vset 0 cparasitic c=10f
 * buffer would put it, so both stay in saturation. The replica's source runs
 * from VIN, so ea_iq_ua stays the bias and the amplifier alone.
 xfvf vout vset x vbn 0 gelroot_fvf
-xreplica vin vset vrep x vbp gelroot_replica
+xreplica vin vset vrep x vbn 0 gelroot_replica
 Vx x 0 0.5
 
 * BALANCE SERVO

@@ -7,11 +7,9 @@ Vsup vsup 0 {vdd}
 Rsup vsup vin 0.5
 Iload vout 0 {iload}
 
-* BIAS STAND-INS
+* BIAS STAND-IN
 Ibn vin vbn 10u
 XMbn vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XMbp vbp vbp vin vin sg13_lv_pmos w=2u l=1u ng=1
-Ibp vbp 0 5u
 
 * VSET DRIVE
 * The ea holds VSET on its 8 pF compensation capacitor, which is copied here.
@@ -22,7 +20,7 @@ XCset2 vset 0 cap_cmim w=51.6u l=51.6u
 
 * FAST LOOP
 xfvf vout vset x vbn 0 gelroot_fvf
-xreplica vin vset vrep x vbp gelroot_replica
+xreplica vin vset vrep x vbn 0 gelroot_replica
 xbuffer vin vout x vg 0 gelroot_buffer
 xpass vin vg vpass gelroot_pass
 Vpass vpass vout 0

@@ -6,11 +6,9 @@ Vsup vsup 0 {vdd}
 Rsup vsup vin 0.5
 Iload vout 0 0
 
-* BIAS STAND-INS
+* BIAS STAND-IN
 Ibn vin vbn 10u
 XMbn vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-XMbp vbp vbp vin vin sg13_lv_pmos w=2u l=1u ng=1
-Ibp vbp 0 5u
 
 * VSET DRIVE
 Vset vsetsrc 0 0.5
@@ -21,7 +19,7 @@ XCset2 vset 0 cap_cmim w=51.6u l=51.6u
 * FAST LOOP
 * The buffer and pass device stay in so that X sits where the load puts it.
 xfvf vout vset x vbn 0 gelroot_fvf
-xreplica vin vset vrep x vbp gelroot_replica
+xreplica vin vset vrep x vbn 0 gelroot_replica
 xbuffer vin vout x vg 0 gelroot_buffer
 xpass vin vg vout gelroot_pass
 xcout vout 0 gelroot_cout

@@ -3,7 +3,7 @@
 .subckt gelroot_ldo VIN VOUT VREF IBIAS VSS
 xbias VIN IBIAS VBN VBP VCP VSS gelroot_bias
 xea VIN VREF VREP VOUT VSET VBN VBP VCP VSS gelroot_ea
-xreplica VIN VSET VREP X VBP gelroot_replica
+xreplica VIN VSET VREP X VBN VSS gelroot_replica
 xfvf VOUT VSET X VBN VSS gelroot_fvf
 xbuffer VIN VOUT X VG VSS gelroot_buffer
 xpass VIN VG VOUT gelroot_pass

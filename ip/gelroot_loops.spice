@@ -4,7 +4,7 @@
 .subckt gelroot_loops VIN VOUT VREF IBIAS VSS X XBUF VREP VREPEA VFB
 xbias VIN IBIAS VBN VBP VCP VSS gelroot_bias
 xea VIN VREF VREPEA VFB VSET VBN VBP VCP VSS gelroot_ea
-xreplica VIN VSET VREP X VBP gelroot_replica
+xreplica VIN VSET VREP X VBN VSS gelroot_replica
 xfvf VOUT VSET X VBN VSS gelroot_fvf
 xbuffer VIN VOUT XBUF VG VSS gelroot_buffer
 xpass VIN VG VOUT gelroot_pass

@@ -344,10 +344,17 @@ def amplifier_sigma(inputs, folding, mirror):
     return float(np.sqrt(np.sum(np.square(terms))))
 
 
-def replica_sigma(m7, m8, m9, m10):
-    """sigma of the replica error: M7 against M8, and the currents of M10 and the sink that set them."""
+def replica_sigma(m7, m8, m9, source, diode, stack):
+    """sigma of the replica error: M7 against M8, and the currents of the source and the sink that set them.
+
+    A threshold error of the diode moves the source's gate, and one of the stack moves the
+    diode's current. The stack is counted as if it were in weak inversion, where its current
+    error per volt is that of the diode, which bounds its share.
+    """
+    source_gain = transconductance(source) / transconductance(m7)
     terms = [threshold_sigma(m7), threshold_sigma(m8),
-             transconductance(m10) / transconductance(m7) * threshold_sigma(m10),
+             source_gain * threshold_sigma(source), source_gain * threshold_sigma(diode),
+             source_gain * threshold_sigma(stack),
              transconductance(m9) / transconductance(m8) * threshold_sigma(m9)]
     return float(np.sqrt(np.sum(np.square(terms))))
 

@@ -136,12 +136,24 @@ def amplifier_groups(netlist):
 
 
 def core_groups(netlist):
+    """M8 and the sink, and in the replica M7, the source on VREP, its diode and the stack on VBN.
+
+    Inner nets are renamed by extraction, so the diode is found as the PMOS on the source's
+    gate that does not reach VREP, and drain and source are taken in either order.
+    """
     fvf = simulate.block_devices(netlist, "gelroot_fvf")
     replica = simulate.block_devices(netlist, "gelroot_replica")
     found = groups(fvf, {"m8": lambda d: d["kind"] == "p" and d["gate"] == "vset",
                          "m9": lambda d: d["kind"] == "n" and d["gate"] == "vbn"})
-    found.update(groups(replica, {"m7": lambda d: d["kind"] == "p" and d["gate"] == "vset",
-                                  "m10": lambda d: d["kind"] == "p" and d["gate"] == "vbp"}))
+
+    def on_vrep(device):
+        return "vrep" in (device["drain"], device["source"])
+
+    found.update(groups(replica, {"m7": lambda d: d["kind"] == "p" and d["gate"] == "vset" and on_vrep(d),
+                                  "m10": lambda d: d["kind"] == "p" and d["gate"] != "vset" and on_vrep(d),
+                                  "m14": lambda d: d["kind"] == "n" and d["gate"] == "vbn"}))
+    gates = {device["gate"] for device in found["m10"]}
+    found.update(groups(replica, {"m11": lambda d: d["kind"] == "p" and d["gate"] in gates and not on_vrep(d)}))
     return found
 
 
@@ -223,7 +235,8 @@ def main(argv):
                                  simulate.read_table(folder / "amplifier_ac_devices.dat", ()))
     vx_held = heavy.vx - heavy.vout + model.VOUT_HELD
     core_devices = core_groups(corner.netlist)
-    core_instances = {"m8": "xfvf", "m9": "xfvf", "m7": "xreplica", "m10": "xreplica"}
+    core_instances = {"m8": "xfvf", "m9": "xfvf", "m7": "xreplica", "m10": "xreplica", "m11": "xreplica",
+                      "m14": "xreplica"}
     folder = simulate.run(corner, "loop_ac", {
         "iload": f"{heavy.load:g}", "vset": f"{heavy.vset:.6f}", "vout_hold": f"{heavy.vout:.6f}",
         "vx_guess": f"{heavy.vx:.6f}", "vg_guess": f"{blocks.drive.gate(vx_held) + heavy.vout - model.VOUT_HELD:.6f}"},
@@ -237,7 +250,7 @@ def main(argv):
         (amplifier_devices["input_a"], amplifier_devices["input_b"]),
         (amplifier_devices["folding_a"], amplifier_devices["folding_b"]),
         (amplifier_devices["mirror_a"], amplifier_devices["mirror_b"]))
-    replica_sigma = model.replica_sigma(core_devices["m7"], core_devices["m8"], core_devices["m9"], core_devices["m10"])
+    replica_sigma = model.replica_sigma(*(core_devices[name] for name in ("m7", "m8", "m9", "m10", "m11", "m14")))
     for name, value in model.random_terms(ea_sigma, replica_sigma,
                                           blocks.amplifier.replica_weight(heavy.vset)).items():
         print(f"{name}_mv = {value * 1e3:.4f}")

@@ -90,6 +90,7 @@ def run(corner, deck, params=None, files=None, probes=None):
     Returns the folder.
     """
     text = assemble(deck, (DECKS / f"{deck}.sp").read_text(), corner.header, corner.netlist, params, probes)
+    text = inner_nets(text, corner.netlist.read_text())
     folder = corner.folder / deck
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.dat"):
@@ -110,6 +111,23 @@ def run(corner, deck, params=None, files=None, probes=None):
     (folder / "run.log").write_text(log)
     check_log(deck, log, done.returncode)
     return folder
+
+
+INNER_NET = re.compile(r"\bxdut\.(x\w+)\.(\w+)")
+BLOCK_INSTANCE = re.compile(r"(?im)^x\S*\s.*\sgelroot_\w+\s*$")
+
+
+def inner_nets(text, netlist):
+    """A deck's nets inside the regulator's blocks (xdut.xblock.net) named as the netlist has them.
+
+    Where gelroot_ldo was extracted flat, the net is xdut.xblock_net.
+    """
+    cells = {name: body for name, _, body in SUBCKT.findall(netlist)}
+    if "gelroot_ldo" not in cells:
+        raise SimulationError("the netlist lacks gelroot_ldo")
+    if BLOCK_INSTANCE.search(cells["gelroot_ldo"]):
+        return text
+    return INNER_NET.sub(r"xdut.\1_\2", text)
 
 
 def check_log(deck, log, returncode=0):

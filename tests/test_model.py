@@ -207,10 +207,13 @@ def test_replica_sigma_and_terms():
     m7 = [model.Device("p", 8.4e-6, 0.13e-6, 4e-4)]
     m8 = [model.Device("p", 33.6e-6, 0.13e-6, 1.6e-3)]
     m9 = [model.Device("n", 18e-6, 1e-6, 8e-4)]
-    m10 = [model.Device("p", 8e-6, 1e-6, 2e-4)]
+    source = [model.Device("p", 32e-6, 1e-6, 1.5e-4)] * 4
+    diode = [model.Device("p", 8e-6, 1e-6, 3.75e-5)]
+    stack = [model.Device("n", 2e-6, 1e-6, 1e-6)] * 8
     parts = [2.2e-9 / np.sqrt(8.4e-12 * 0.13), 2.2e-9 / np.sqrt(33.6e-12 * 0.13),
-             0.5 * 2.2e-9 / np.sqrt(8e-12), 0.5 * 3.9e-9 / np.sqrt(18e-12)]
-    sigma = model.replica_sigma(m7, m8, m9, m10)
+             1.5 * 2.2e-9 / np.sqrt(128e-12), 1.5 * 2.2e-9 / np.sqrt(8e-12),
+             1.5 * 3.9e-9 / np.sqrt(16e-12), 0.5 * 3.9e-9 / np.sqrt(18e-12)]
+    sigma = model.replica_sigma(m7, m8, m9, source, diode, stack)
     assert sigma == pytest.approx(np.sqrt(np.sum(np.square(parts))), rel=1e-9)
     terms = model.random_terms(2e-3, sigma, 0.25)
     assert terms["ea_random"] == pytest.approx(6e-3)
@@ -285,6 +288,16 @@ def test_block_devices_known_answer():
     assert simulate.probe("x1", devices[2]) == "@n.x1.x2.nsg13_lv_pmos[gm]"
     with pytest.raises(simulate.SimulationError):
         simulate.block_devices(CASES / "model_wiring.spice", "blk9")
+
+
+def test_inner_nets_follow_the_netlist():
+    deck = ".nodeset v(xdut.xreplica.gate)=0.8 v(xdut.vset)=0.5\n"
+    hierarchical = ".subckt gelroot_ldo VIN VOUT\nxreplica VIN VSET VREP X VBN VSS gelroot_replica\n.ends\n"
+    flat = ".subckt gelroot_ldo VIN VOUT\nX0 vrep xreplica_gate VIN VIN sg13_lv_pmos w=4u l=1u\n.ends\n"
+    assert simulate.inner_nets(deck, hierarchical) == deck
+    assert simulate.inner_nets(deck, flat) == ".nodeset v(xdut.xreplica_gate)=0.8 v(xdut.vset)=0.5\n"
+    with pytest.raises(simulate.SimulationError):
+        simulate.inner_nets(deck, ".subckt gelroot_bias VIN\n.ends\n")
 
 
 def test_assemble_deck():

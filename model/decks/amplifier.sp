@@ -16,7 +16,7 @@ xea vin vref vrep vfb vset vbn vbp vcp 0 gelroot_ea
 * NEXT STAGE ON VSET
 * M8 and M7 load VSET by their gates. X is held where the buffer keeps it.
 xfvf vout vset x vbn 0 gelroot_fvf
-xreplica vin vset vrep x vbp gelroot_replica
+xreplica vin vset vrep x vbn 0 gelroot_replica
 Vx x 0 0.5
 
 * BALANCE SERVO

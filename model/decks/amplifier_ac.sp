@@ -15,7 +15,7 @@ xea vin vref vrep vfb vset vbn vbp vcp 0 gelroot_ea
 
 * NEXT STAGE ON VSET
 xfvf vout vset x vbn 0 gelroot_fvf
-xreplica vin vset vrep x vbp gelroot_replica
+xreplica vin vset vrep x vbn 0 gelroot_replica
 Vx x 0 0.5
 
 * WIRE LOADS

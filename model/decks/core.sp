@@ -9,7 +9,7 @@ Rbias vin ibias 1meg
 
 xbias vin ibias vbn vbp vcp 0 gelroot_bias
 xfvf vout vset x vbn 0 gelroot_fvf
-xreplica vin vset vrep x vbp gelroot_replica
+xreplica vin vset vrep x vbn 0 gelroot_replica
 
 * HELD NODES
 Vout vout 0 1.0

@@ -12,7 +12,7 @@ Vset vset 0 dc {vset} ac 0
 
 xbias vin ibias vbn vbp vcp 0 gelroot_bias
 xfvf vout vset x vbn 0 gelroot_fvf
-xreplica vin vset vrep x vbp gelroot_replica
+xreplica vin vset vrep x vbn 0 gelroot_replica
 xbuffer vin vout x vg 0 gelroot_buffer
 xpass vin vg vout gelroot_pass
 xcout vout 0 gelroot_cout

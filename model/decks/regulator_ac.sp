@@ -22,8 +22,8 @@ xdut vin vout vref ibias 0 gelroot_ldo
 
 * OPERATING POINT BY LOAD SWEEP
 * as in the psr bench: the sweep's last point sets the nodesets
-.param ns0=0 ns1=0 ns2=0 ns3=0 ns4=0
-.nodeset v(vout)={ns0} v(xdut.x)={ns1} v(xdut.vrep)={ns2} v(xdut.vg)={ns3} v(xdut.vset)={ns4}
+.param ns0=0 ns1=0 ns2=0 ns3=0 ns4=0 ns5=0 ns6=0 ns7=0 ns8=0 ns9=0 ns10=0 ns11=0 ns12=0 ns13=0 ns14=0
+.nodeset v(vout)={ns0} v(xdut.x)={ns1} v(xdut.vrep)={ns2} v(xdut.vg)={ns3} v(xdut.vset)={ns4} v(xdut.xreplica.gate)={ns5} v(xdut.xreplica.cascode)={ns6} v(xdut.xreplica.leg)={ns7} v(xdut.xreplica.leg1)={ns8} v(xdut.xreplica.leg2)={ns9} v(xdut.xreplica.leg3)={ns10} v(xdut.xreplica.leg4)={ns11} v(xdut.xreplica.leg5)={ns12} v(xdut.xreplica.leg6)={ns13} v(xdut.xreplica.leg7)={ns14}
 
 .control
 set wr_singlescale
@@ -31,7 +31,7 @@ set wr_vecnames
 let top = @vload[dc]
 dc Vload 0 $&top 0.25m
 let k = 0
-foreach net vout xdut.x xdut.vrep xdut.vg xdut.vset
+foreach net vout xdut.x xdut.vrep xdut.vg xdut.vset xdut.xreplica.gate xdut.xreplica.cascode xdut.xreplica.leg xdut.xreplica.leg1 xdut.xreplica.leg2 xdut.xreplica.leg3 xdut.xreplica.leg4 xdut.xreplica.leg5 xdut.xreplica.leg6 xdut.xreplica.leg7
   let last = v($net)[length(v($net)) - 1]
   alterparam ns$&k = $&last
   let k = k + 1

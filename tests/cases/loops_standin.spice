@@ -44,11 +44,13 @@ Cw w VSS 1e-12
 Gr one VREP w half 6.66666666667e-05
 
 * PROBED INNER NETS
-* The loop benches set nodesets on inner nets of the buffer, the FVF and the
-* amplifier, so the stand-in carries nets of those names, each on a resistor.
+* The loop benches set nodesets on inner nets of the buffer, the FVF, the
+* amplifier and the replica, so the stand-in carries nets of those names, each
+* on a resistor.
 xbuffer VSS standin_buffer
 xfvf VSS standin_fvf
 xea VSS standin_ea
+xreplica VSS standin_replica
 .ends gelroot_loops
 
 .subckt standin_buffer VSS
@@ -66,3 +68,16 @@ Rprobe5 fb VSS 1e3
 Rprobe6 tail VSS 1e3
 Rprobe7 ma VSS 1e3
 .ends standin_ea
+
+.subckt standin_replica VSS
+Rprobe8 gate VSS 1e3
+Rprobe9 cascode VSS 1e3
+Rprobe10 leg VSS 1e3
+Rprobe11 leg1 VSS 1e3
+Rprobe12 leg2 VSS 1e3
+Rprobe13 leg3 VSS 1e3
+Rprobe14 leg4 VSS 1e3
+Rprobe15 leg5 VSS 1e3
+Rprobe16 leg6 VSS 1e3
+Rprobe17 leg7 VSS 1e3
+.ends standin_replica
