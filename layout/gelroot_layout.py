@@ -172,49 +172,149 @@ def draw_gelroot_bias(layout):
 
 
 # REPLICA
+SOURCE_ROWS = (7.6, 14.0, 20.4, 26.8)  # y of the four quarters of M10
+DIODE_ROW = 33.2                       # M11 and its cascode M12
+STACK_ROWS = (40.9, 44.9)              # M13 and the stack on VBN, the second row run right to left
+STACK_X = (1.8, 4.7, 7.6, 10.5)
+
+
+def series_link(top, upper, lower):
+    """Metal1 from the source of one stack device to the drain of the next, through the gap beside them."""
+    if lower["active"].left > upper["active"].left:
+        x = (upper["drain"].right + lower["gate"].left) / 2
+    else:
+        x = (lower["drain"].right + upper["gate"].left) / 2
+    source, drain = upper["source"], lower["drain"]
+    path(top, "Metal1", [(source.center().x, source.center().y), (x, source.center().y),
+                         (x, drain.center().y), (drain.center().x, drain.center().y)], 0.16)
+
+
 def draw_gelroot_replica(layout):
-    """M7 sits at the left edge at rotation 0, as draw.mos gives it, so that M8 can sit on its left."""
+    """M7 sits at the left edge of the bottom row at rotation 0, as draw.mos gives it, so that M8 can
+    sit on its left. The source, its diode and the stack on VBN rise above it in the strip between the
+    fvf capacitors and the amplifier's port column, under the bias block.
+    """
     top = layout.create_cell("gelroot_replica")
     m7 = draw.mos(top, "pmos", 0.0, 0.0, "8.4u", "0.13u", 3)
-    m10 = draw.mos(top, "pmos", 6.0, 0.0, "8u", "1u", 4)
+    sources = [draw.mos(top, "pmos", 1.0, y, "32u", "1u", 8) for y in SOURCE_ROWS]
+    m11 = draw.mos(top, "pmos", 1.0, DIODE_ROW, "8u", "1u", 2)
+    m12 = draw.mos(top, "pmos", 6.0, DIODE_ROW, "2.8u", "0.13u", 1)
+    m13 = draw.mos(top, "nmos", -1.5, STACK_ROWS[0], "1u", "1u", 1)
+    stack_devices = [draw.mos(top, "nmos", x, STACK_ROWS[0], "2u", "1u", 1) for x in STACK_X]
+    stack_devices += [draw.mos(top, "nmos", x, STACK_ROWS[1], "2u", "1u", 1) for x in reversed(STACK_X)]
 
     # wells
-    # The VREP and VIN wells are 1.89 um apart (NW.b1).
+    # The VREP well of M7 and the VIN well are 1.8 um apart or more (NW.b1).
     s7 = m7["source"]
     tap7 = draw.tap(top, "ntap", s7.center().x - 0.5, -3.0, "1u", "1u")
     draw.rect(top, "Metal1", s7.center().x - 0.2, tap7.top - 0.05, s7.center().x + 0.2, s7.bottom + 0.01)
     well7 = (m7["outline"] + tap7).enlarged(0.6, 0.6)
     draw.rect_box(top, "NWell", well7)
-    s10 = m10["source"]
-    tap10 = draw.tap(top, "ntap", s10.center().x - 0.5, -3.0, "1u", "1u")
-    draw.rect(top, "Metal1", s10.center().x - 0.2, tap10.top - 0.05, s10.center().x + 0.2, s10.bottom + 0.01)
-    well10 = (m10["outline"] + tap10).enlarged(0.6, 0.6)
-    draw.rect_box(top, "NWell", well10)
+    tap_vin = draw.tap(top, "ntap", 11.5, -3.0, "1u", "1u")
+    upper = (sources[0]["outline"] + m11["outline"] + m12["outline"]).enlarged(0.6, 0.6)
+    draw.rect_box(top, "NWell", upper)
+    draw.rect_box(top, "NWell", draw.box(well7.right + 1.9, tap_vin.bottom - 0.6, upper.right, upper.bottom))
     bottom, top_edge = tap7.bottom - 0.95, well7.top
-
-    # VREP
-    dx, dy = centre(m10["drain"])
-    vx = s7.center().x
-    stack(top, "Metal1", "Metal2", dx, dy)
-    stack(top, "Metal1", "Metal2", vx, s7.center().y)
-    path(top, "Metal2", [(dx, dy), (vx, dy), (vx, s7.center().y)])
-    stub_port(top, "VREP", "Metal2", (well7.right + well10.left) / 2, dy, top_edge)
 
     # X
     xx, xy = centre(m7["drain"])
     stack(top, "Metal1", "Metal2", xx, xy)
     stub_port(top, "X", "Metal2", xx, xy, top_edge)
 
-    # gates and VIN to the bottom edge
+    # VREP
+    # up the left of the source rows, and out at the right edge on Metal3
+    vrep_x, vrep_pin_y = 3.4, 5.0
+    vx, vy = centre(s7)
+    stack(top, "Metal1", "Metal2", vx, vy)
+    path(top, "Metal2", [(vx, vy), (vrep_x, vy), (vrep_x, centre(sources[-1]["drain"])[1])])
+    for device in sources:
+        stack(top, "Metal1", "Metal2", vrep_x, centre(device["drain"])[1])
+    stack(top, "Metal2", "Metal3", vrep_x, vrep_pin_y)
+    vrep = path(top, "Metal3", [(vrep_x, vrep_pin_y), (13.0, vrep_pin_y)], 0.4)[0]
+    edge_port(top, "VREP", "Metal3", vrep, "right")
+
+    # VIN
+    vin_x = 12.0
+    tx, ty = centre(tap_vin)
+    stack(top, "Metal1", "Metal2", vin_x, ty)
+    draw.rect(top, "Metal1", tap_vin.left, tap_vin.bottom, vin_x + 0.2, tap_vin.top)
+    path(top, "Metal2", [(vin_x, ty), (vin_x, centre(sources[-1]["source"])[1])], 0.4)
+    for device in sources:
+        stack(top, "Metal1", "Metal2", vin_x, centre(device["source"])[1])
+    stub_port(top, "VIN", "Metal2", vin_x, ty, bottom, 0.4)
+
+    # a second well tap by the diode row keeps every source finger within 20 um of one (LU.a)
+    tap_high = draw.tap(top, "ntap", 9.0, DIODE_ROW + 0.3, "1u", "1u")
+    hx, hy = centre(tap_high)
+    draw.rect(top, "Metal1", tap_high.left, tap_high.bottom, vin_x + 0.2, tap_high.top)
+    stack(top, "Metal1", "Metal2", vin_x, hy)
+    path(top, "Metal2", [(vin_x, centre(sources[-1]["source"])[1]), (vin_x, hy)], 0.4)
+    link_x = 2.5
+    path(top, "Metal2", [(link_x, centre(sources[-1]["source"])[1]), (link_x, centre(m11["source"])[1])])
+    stack(top, "Metal1", "Metal2", link_x, centre(m11["source"])[1])
+    stack(top, "Metal1", "Metal2", link_x, centre(sources[-1]["source"])[1])
+
+    # GATE
+    # the gates of M10 and M11 on one Metal2 line, closed by M12 and M13
+    gate_x = 0.5
+    for device in sources + [m11]:
+        stack(top, "Metal1", "Metal2", gate_x, centre(device["gate"])[1])
+    d13x, d13y = centre(m13["drain"])
+    stack(top, "Metal1", "Metal2", d13x, d13y)
+    path(top, "Metal2", [(gate_x, centre(sources[0]["gate"])[1]), (gate_x, d13y), (d13x, d13y)], 0.4)
+    d12x, d12y = centre(m12["drain"])
+    stack(top, "Metal1", "Metal2", d12x, d12y)
+    level = DIODE_ROW + 5.8
+    path(top, "Metal2", [(d12x, d12y), (d12x, level), (gate_x, level)])
+
+    # CASCODE
+    d11x, d11y = centre(m11["drain"])
+    s12x, s12y = centre(m12["source"])
+    stack(top, "Metal1", "Metal2", d11x, d11y)
+    stack(top, "Metal1", "Metal2", s12x, s12y)
+    path(top, "Metal2", [(d11x, d11y), (4.6, d11y), (4.6, s12y), (s12x, s12y)])
+    g13x, g13y = centre(m13["gate"])
+    stack(top, "Metal1", "Metal3", d11x, d11y)
+    stack(top, "Metal1", "Metal3", g13x, g13y)
+    path(top, "Metal3", [(d11x, d11y), (g13x, d11y), (g13x, g13y)])
+
+    # VSET
+    # to M7 at the bottom edge and up the left side on Metal3 to M12
     g7x, g7y = centre(m7["gate"])
-    g10x, g10y = centre(m10["gate"])
-    stack(top, "Metal1", "Metal2", g7x, g7y)
-    stack(top, "Metal1", "Metal2", g10x, g10y)
+    stack(top, "Metal1", "Metal3", g7x, g7y)
     stub_port(top, "VSET", "Metal2", g7x, g7y, bottom)
-    stub_port(top, "VBP", "Metal2", g10x, g10y, bottom)
-    tx, ty = centre(tap10)
-    stack(top, "Metal1", "Metal2", tx, ty)
-    stub_port(top, "VIN", "Metal2", tx, ty, bottom, 0.4)
+    g12x, g12y = centre(m12["gate"])
+    stack(top, "Metal1", "Metal3", g12x, g12y)
+    path(top, "Metal3", [(g7x, g7y), (g7x, g12y), (g12x, g12y)])
+
+    # STACK
+    series_link(top, m13, stack_devices[0])
+    for upper_device, lower_device in zip(stack_devices, stack_devices[1:]):
+        if upper_device["active"].bottom == lower_device["active"].bottom:
+            series_link(top, upper_device, lower_device)
+    turn = stack_devices[3]["source"].right + 2.3
+    last, first = stack_devices[3]["source"], stack_devices[4]["drain"]
+    path(top, "Metal1", [(last.center().x, last.center().y), (turn, last.center().y),
+                         (turn, first.center().y), (first.center().x, first.center().y)], 0.16)
+
+    # VBN gate lines of both rows, out at the top edge
+    vbn_x = centre(stack_devices[3]["gate"])[0]
+    for row in (stack_devices[:4], stack_devices[4:]):
+        gates = [centre(device["gate"]) for device in row]
+        for x, y in gates:
+            stack(top, "Metal1", "Metal2", x, y)
+        path(top, "Metal2", [min(gates), max(gates)], 0.4)
+    ceiling = stack_devices[4]["drain"].top + 0.8
+    vbn_y = centre(stack_devices[3]["gate"])[1]
+    stub_port(top, "VBN", "Metal2", vbn_x, vbn_y, ceiling, 0.4)
+
+    # VSS on a ptap beside the last device
+    end = stack_devices[-1]["source"]
+    ptap = draw.tap(top, "ptap", -1.9, end.bottom - 0.2, "0.78u", "0.78u")
+    draw.rect(top, "Metal1", ptap.left, end.bottom, end.right, end.top)
+    px, py = centre(ptap)
+    stack(top, "Metal1", "Metal3", px, py)
+    stub_port(top, "VSS", "Metal3", px, py, ceiling, 0.4)
     return top
 
 
@@ -1033,12 +1133,12 @@ EA_PLACE = db.DTrans(1, True, 145.0, 266.0)         # M45, ports on the left edg
 BIAS_PLACE = db.DTrans(3, False, 129.7, 460.0)      # R270, ports on the left edge
 
 X_RISER = 122.34
-CHANNEL = {"VIN": 302.6, "VSS": 303.4, "VBN": 304.2, "VBP": 305.0, "VSET": 305.8}
+CHANNEL = {"VIN": 302.6, "VSS": 303.4, "VBN": 304.2, "VSET": 305.8}
 COLUMN = {"VIN": 138.0, "VREF": 138.8, "VREP": 139.6, "VSS": 140.4, "VCP": 141.2,
           "VBP": 142.0, "VBN": 142.8, "VSET": 143.6}
 GAP = {"VSS": 122.4, "VBN": 123.2, "VBP": 124.0, "VCP": 124.8}
-JOG = {"VSS": 316.8, "VBN": 317.6, "VBP": 318.4, "VCP": 319.2}
-VREP_LEVEL = 316.0
+JOG = {"VSS": 359.8, "VBN": 360.6, "VBP": 361.4, "VCP": 362.2}  # over the replica, under the bias block
+VREP_LEVEL = 316.0  # the replica's VREP pin
 WIDE = 0.4
 
 
@@ -1153,8 +1253,7 @@ def draw_gelroot_ldo(layout):
     # Metal4 tracks between the pass device and the fvf row, reached by Metal2 drops. VIN takes
     # the lowest track and VSET the highest, with the bias lines between them.
     starts = {"VIN": 112.0}
-    drops = {"VSET": replica_vset, "VBP": pin("gelroot_replica", "VBP"),
-             "VBN": pin("gelroot_fvf", "VBN"), "VSS": pin("gelroot_fvf", "VSS")}
+    drops = {"VSET": replica_vset, "VBN": pin("gelroot_fvf", "VBN"), "VSS": pin("gelroot_fvf", "VSS")}
     for net, end in drops.items():
         x = end.center().x
         path(top, "Metal2", [(x, end.bottom), (x, CHANNEL[net])], WIDE)
@@ -1171,15 +1270,20 @@ def draw_gelroot_ldo(layout):
         path(top, "Metal4", [(starts[net], level), (COLUMN[net], level)], WIDE)
         stack(top, "Metal2", "Metal4", COLUMN[net], level)
 
-    # VREP over the replica
+    # VREP from the replica's right edge
     vrep = pin("gelroot_replica", "VREP")
-    path(top, "Metal2", [(vrep.center().x, vrep.top), (vrep.center().x, VREP_LEVEL)], 0.3)
-    stack(top, "Metal2", "Metal3", vrep.center().x, VREP_LEVEL)
-    path(top, "Metal3", [(vrep.center().x, VREP_LEVEL), (COLUMN["VREP"], VREP_LEVEL)], WIDE)
+    path(top, "Metal3", [(vrep.left, VREP_LEVEL), (COLUMN["VREP"], VREP_LEVEL)], WIDE)
     stack(top, "Metal2", "Metal3", COLUMN["VREP"], VREP_LEVEL)
 
+    # the replica's stack takes VBN and VSS from the bias lines over it
+    vbn = pin("gelroot_replica", "VBN").center()
+    path(top, "Metal2", [(vbn.x, vbn.y), (vbn.x, JOG["VBN"])], WIDE)
+    stack(top, "Metal2", "Metal3", vbn.x, JOG["VBN"])
+    vss = pin("gelroot_replica", "VSS").center()
+    path(top, "Metal3", [(vss.x, vss.y), (vss.x, JOG["VSS"])], WIDE)
+
     # BIAS LINES
-    # down the gap between the fvf capacitors and the bias block, then over the replica
+    # down the gap between the fvf capacitors and the bias block, then over the replica to the column
     for net, x in GAP.items():
         end = pin("gelroot_bias", net)
         ex, ey = end.left + 0.3, end.center().y
