@@ -167,10 +167,13 @@ it. Rows named here are those of ``signoff/gelroot.limits.toml``.
      - ss_hot at 1.15 V: the replica's source had 0.18 V across it where it
        needs 0.27 V, and VREP - VOUT reached -26 mV.
      - low
-     - No change. A quarter of the error reaches VOUT, which stays within
-       0.9977 to 1.0036 V over corners and supply, and bench ``replica``
-       gives -15.3 mV at its worst crossing (ff at 1.15 V, 125 C).
-     - ``vout_accuracy``; bench ``replica`` in ``doc/crossings.rst``
+     - The source is now a weak-inversion mirror of 16 to 1 from a cascoded
+       diode on a copy of the sink's unit, and stays saturated at 1.15 V.
+       VREP - VOUT is at worst -5.6 mV (ff_cold, 1.15 V, no load), against
+       -15.3 mV before. The rest comes from the sink's output conductance, so
+       the 4 mV of the budget is not met (``doc/notes/replica_error.rst``).
+     - ``replica_delta`` (the project's own, listed as out of reach) and
+       ``vout_accuracy``; bench ``replica`` in ``doc/crossings.rst``
    * - 19
      - ``psr`` at ss_hot: 16.7 dB against 15, and some loop-1 fixes cost PSR.
      - medium

@@ -42,3 +42,16 @@ Buffer block and the model's drive block
   ramps the supply with X at 0.55 V and then moves X, so every point starts
   from the one before. The buffer gain is unchanged (19.77 at ss_cold to
   40.86 at ff_hot, extracted), and neither run falls back.
+
+Replica with its own diode
+  With the replica's new source, ``loop_rep`` and ``psr`` at ss_cold with
+  5 mA, and the model's ``regulator_ac`` there, fell back again after the
+  load sweep. The source adds high-impedance nodes (the diode's gate line,
+  its cascode node and the eight-unit stack on VBN) that started at 0 V.
+  Nodesets on three of them mended some runs and not others, and on one
+  stack node only the choice of node decided. The loop and PSR benches and
+  ``regulator_ac`` now take all ten of the replica's inner nodes from the
+  sweep as well. ``model/simulate.py`` renames them for the flat extraction
+  of gelroot_ldo (xreplica.gate becomes xreplica_gate). Every corner and load
+  of ``loop_x``, ``loop_rep``, ``loop_fb``, ``psr`` and ``model`` then gave a
+  figure (``signoff sim``, extracted).
