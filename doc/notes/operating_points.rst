@@ -51,3 +51,16 @@ Wind-up clamp
   allow 200 iterations for each point after the first (``itl2=200``), and
   the clamp's node L joins the nodesets. Both runs then converge by Newton
   iteration (106.9 degrees at tt with 5 mA).
+
+Replica with its own diode
+  With the replica's new source, ``loop_rep`` and ``psr`` at ss_cold with
+  5 mA, and the model's ``regulator_ac`` there, fell back again after the
+  load sweep. The source adds high-impedance nodes (the diode's gate line,
+  its cascode node and the eight-unit stack on VBN) that started at 0 V.
+  Nodesets on three of them mended some runs and not others, and on one
+  stack node only the choice of node decided. The loop and PSR benches and
+  ``regulator_ac`` now take all ten of the replica's inner nodes from the
+  sweep as well. ``model/simulate.py`` renames them for the flat extraction
+  of gelroot_ldo (xreplica.gate becomes xreplica_gate). Every corner and load
+  of ``loop_x``, ``loop_rep``, ``loop_fb``, ``psr`` and ``model`` then gave a
+  figure (``signoff sim``, extracted).
