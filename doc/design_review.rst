@@ -293,8 +293,14 @@ it. Rows named here are those of ``signoff/gelroot.limits.toml``.
      - The replica's source leaves saturation at 1.15 V at every corner, so
        M8 and M7 carry 4.4 to 5.5 : 1 and VOUT moves 17 mV per volt of VIN.
      - medium
-     - See the replica row of the open list or the fix below it.
-     - bench ``replica``, row ``replica_delta`` at 1.15 and 1.32 V
+     - The source is a weak-inversion mirror of 16 to 1 from a cascoded diode
+       of its own on a copy of the sink's unit, and stays saturated at 1.15 V
+       (row 18). VREP - VOUT is at worst -5.6 mV against the budget's 4 mV,
+       since the sink's output conductance remains. The row stands in
+       ``signoff/pending`` with four recorded attempts
+       (``doc/notes/replica_error.rst``).
+     - bench ``replica``, row ``replica_delta`` at 1.15 and 1.32 V;
+       ``vout_accuracy``, ``vout_mismatch``
    * - D3
      - ``pm_loop_rep`` reads 180 degrees whenever loop 2 stays below unity, so a
        peak of -0.5 dB would pass.
