@@ -334,7 +334,7 @@ def plot_startup(curves, note, path):
         ax.plot(time_us, table["v(vout)"], color=colour, label=f"VOUT, {label}")
     ax.set_xlabel("time (us)")
     ax.set_ylabel("voltage (V)")
-    finish(figure, [ax], f"Start-up on a 10 us supply ramp, {TYPICAL}", note, path)
+    finish(figure, [ax], f"Start-up on a 10 us supply ramp and a brown-out to 0.9 V, {TYPICAL}", note, path)
 
 
 def plot_model_noise(curves, note, path):

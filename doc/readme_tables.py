@@ -84,8 +84,10 @@ def limit_text(row):
 
 
 def source(row):
-    if row["figure"].startswith("model."):
+    if row["figure"] == "model.dc_error_delta_mv":
         return "model and extracted"
+    if row["figure"].startswith("model."):
+        return "model"
     if "cell" not in row:
         return "extracted blocks"
     return "extracted"

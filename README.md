@@ -28,6 +28,47 @@ Loop 1 (VOUT, M8, X, buffer, VG, pass device) is the fast loop, with its dominan
 The tables below are written by `doc/readme_tables.py` from the last `make signoff` (`signoff run` on each configuration in `signoff/`) over the five corners of the lock: tt (1.20 V, 27 C), ss_cold (1.15 V, -40 C), ss_hot (1.15 V, 125 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 125 C). Rows that name gelroot_ldo or gelroot_ldo_la are simulated on that regulator extracted flat from its layout ("extracted"). The loop rows are simulated on the extracted blocks under the schematic top level `gelroot_loops` or `gelroot_loops_la`, whose wire loads come from the floorplan ("extracted blocks"). Rows `vout2_*` hold VOUT2's channel to the same limits, with the same decks run at channel 2. The margin is the distance from the worst figure to the nearer limit, in the row's unit.
 
 <!-- BEGIN results -->
+| row | cell | limit | tt | worst, where | margin | status | from |
+|---|---|---|---|---|---|---|---|
+| regulation_typical | gelroot_ldo | 0.975 to 1.025 V | 0.9994 to 1.001 | 1.001 (tt) | 0.02426 | met | extracted |
+| vout_accuracy | gelroot_ldo | 0.975 to 1.025 V | 0.9994 to 1.001 | 0.9948 (ff_hot vdd=1.15) | 0.01977 | met | extracted |
+| vout_mismatch | gelroot_ldo | 0.975 to 1.025 V | 0.9945 to 1.005 | 0.9945 (tt vdd=1.32 sample 5) | 0.01951 | met | extracted |
+| load_regulation | gelroot_ldo | 12 mV or less | 1.176 to 1.356 | 3.707 (ff_hot vdd=1.15) | 8.293 | met | extracted |
+| x_headroom | gelroot_ldo | 0.3 V or more | not run at tt | 0.3248 (ss_cold) | 0.02481 | met | extracted |
+| undershoot | gelroot_ldo | 150 mV or less | 40.48 | 62.48 (ff_hot) | 87.52 | met | extracted |
+| psr | gelroot_ldo | 15 dB or more | 29.71 | 24.19 (ss_hot) | 9.188 | met | extracted |
+| psr_10ghz (stretch) | gelroot_ldo | 10 dB or more | 56.93 | 56.93 (tt) | 46.93 | met | extracted |
+| pm_loop_x |  | 45 deg or more | 60.35 to 62.47 | 55.31 (ff_hot iload=0) | 10.31 | met | extracted blocks |
+| pm_loop_rep |  | 45 deg or more | 180 | 180 (tt iload=0) | 135 | met | extracted blocks |
+| pm_loop_fb |  | 45 deg or more | 105.2 to 108.7 | 98.89 (ff_hot iload=0) | 53.89 | met | extracted blocks |
+| startup_settling | gelroot_ldo | 2 % or less | 0 | 0 (tt iload=0) | 2 | met | extracted |
+| startup_vout | gelroot_ldo | 0.975 to 1.025 V | 0.9994 to 1.001 | 0.9956 (ff_hot iload=0.005) | 0.02064 | met | extracted |
+| quiescent_current | gelroot_ldo | 200 uA or less | 194.9 | 194.9 (tt) | 5.058 | met | extracted |
+| model_agreement | gelroot_ldo | 3 mV or less | 0.0409 | 1.228 (ff_hot) | 1.772 | met | model and extracted |
+| model_vout | gelroot_ldo | 0.975 to 1.025 V | 0.9994 to 1.001 | 0.9969 (ff_hot) | 0.02185 | met | model |
+| loop_rep_peak |  | -6 dB or less | -10.07 to -9.611 | -9.426 (ss_cold iload=0.005) | 3.426 | met | extracted blocks |
+| shelf_clearance |  | 2 or more | 7.197 | 2.198 (ff_hot iload=0) | 0.1982 | met | extracted blocks |
+| startup_peak | gelroot_ldo | 1.05 V or less | 1 to 1.015 | 1.015 (tt iload=0) | 0.03457 | met | extracted |
+| brownout_peak | gelroot_ldo | 1.05 V or less | 0.9994 | 0.9999 (ff_cold iload=0.005) | 0.05008 | met | extracted |
+| vout2_regulation_typical | gelroot_ldo_la | 0.975 to 1.025 V | 0.9994 to 1.001 | 1.001 (tt channel=2) | 0.02426 | met | extracted |
+| vout2_accuracy | gelroot_ldo_la | 0.975 to 1.025 V | 0.9994 to 1.001 | 0.9948 (ff_hot channel=2 vdd=1.15) | 0.01976 | met | extracted |
+| vout2_mismatch | gelroot_ldo_la | 0.975 to 1.025 V | 0.9959 to 1.004 | 1.004 (tt channel=2 vdd=1.15 sample 20) | 0.02056 | met | extracted |
+| vout2_load_regulation | gelroot_ldo_la | 12 mV or less | 1.174 to 1.354 | 3.706 (ff_hot channel=2 vdd=1.15) | 8.294 | met | extracted |
+| vout2_x_headroom | gelroot_ldo_la | 0.3 V or more | not run at tt | 0.3248 (ss_cold channel=2) | 0.02481 | met | extracted |
+| vout2_undershoot | gelroot_ldo_la | 150 mV or less | 40.36 | 61.08 (ff_hot channel=2) | 88.92 | met | extracted |
+| vout2_psr | gelroot_ldo_la | 15 dB or more | 29.74 | 24.19 (ss_hot channel=2) | 9.188 | met | extracted |
+| vout2_psr_10ghz (stretch) | gelroot_ldo_la | 10 dB or more | 57.03 | 57.03 (tt channel=2) | 47.03 | met | extracted |
+| vout2_pm_loop_x |  | 45 deg or more | 60.56 to 62.65 | 56.61 (ff_hot channel=2 iload=0) | 11.61 | met | extracted blocks |
+| vout2_pm_loop_rep |  | 45 deg or more | 180 | 180 (tt channel=2 iload=0) | 135 | met | extracted blocks |
+| vout2_pm_loop_fb |  | 45 deg or more | 105.2 to 108.7 | 100 (ff_hot channel=2 iload=0) | 55 | met | extracted blocks |
+| vout2_loop_rep_peak |  | -6 dB or less | -10.07 to -9.611 | -9.426 (ss_cold channel=2 iload=0.005) | 3.426 | met | extracted blocks |
+| vout2_shelf_clearance |  | 2 or more | 7.189 | 2.392 (ff_hot channel=2 iload=0) | 0.3917 | met | extracted blocks |
+| vout2_startup_settling | gelroot_ldo_la | 2 % or less | 0 | 0 (tt channel=2 iload=0) | 2 | met | extracted |
+| vout2_startup_vout | gelroot_ldo_la | 0.975 to 1.025 V | 0.9994 to 1.001 | 0.9956 (ff_hot channel=2 iload=0.005) | 0.02063 | met | extracted |
+| vout2_startup_peak | gelroot_ldo_la | 1.05 V or less | 1 to 1.015 | 1.015 (tt channel=2 iload=0) | 0.03463 | met | extracted |
+| vout2_brownout_peak | gelroot_ldo_la | 1.05 V or less | 0.9994 | 0.9999 (ff_cold channel=2 iload=0.005) | 0.05008 | met | extracted |
+| vout2_quiescent_current | gelroot_ldo_la | 200 uA or less | 197.1 | 197.1 (tt channel=2) | 2.872 | met | extracted |
+| replica_delta | gelroot_replica | -4 to 4 mV | -4.14 to 1.56 | -5.417 (ff_cold vdd=1.15) | -1.417 | missed | extracted |
 <!-- END results -->
 
 `loop_x` also prints the margin implied by the peak of the closed-loop output impedance over the line of Cout (`zout_pm_deg`), and the shelf's corner beside the crossover (`doc/notes/loop_x.rst`). Loop 2 never crosses unity, since its gain is 1/3 at DC with the other loops closed, so its bench prints 180 degrees with the peak gain beside it, and `loop_rep_peak` holds that peak. The PSR at 10 GHz leaves out the inductance of the wiring, which the extraction does not give, and is optimistic.
@@ -35,11 +76,23 @@ The tables below are written by `doc/readme_tables.py` from the last `make signo
 Each drawn block also has a row of its own, judged on its extracted netlist at the five corners, in `signoff/gelroot_drawn.toml`, `signoff/gelroot_ldo_drawn.toml` and `signoff/gelroot_ldo_la_drawn.toml`:
 
 <!-- BEGIN blocks -->
+| row | cell | limit | tt | worst, where | margin | status | from |
+|---|---|---|---|---|---|---|---|
+| bias_vbp_current | gelroot_bias | 4 to 6 uA | 5.048 | 5.421 (ff_hot) | 0.5788 | met | extracted |
+| ea_vset_cap | gelroot_ea | 21 to 27.5 pF | 24.11 | 21.71 (ff_cold) | 0.7128 | met | extracted |
+| fvf_shelf_cap | gelroot_fvf | 17.2 to 21.5 pF | 19.24 | 21.27 (ss_cold) | 0.2346 | met | extracted |
+| replica_source_current | gelroot_replica | 15 to 25 uA | 18.67 | 17.71 (ss_cold) | 2.708 | met | extracted |
+| buffer_current_gain | gelroot_buffer | 15 to 50 | 26.64 | 19.67 (ss_cold) | 4.666 | met | extracted |
+| pass_full_drive | gelroot_pass | 20 mA or more | 55 | 40.35 (ss_hot) | 20.35 | met | extracted |
+| cout_capacitance | gelroot_cout | 450 to 550 pF | 507.2 | 517.4 (ff_cold) | 32.57 | met | extracted |
+| cout_la_capacitance | gelroot_cout_la | 450 to 550 pF | 513.4 | 538.1 (ff_cold) | 11.94 | met | extracted |
+| ldo_vout | gelroot_ldo | 0.975 to 1.025 V | 1.001 | 0.9982 (ff_hot) | 0.02319 | met | extracted |
+| ldo_la_vout | gelroot_ldo_la | 0.975 to 1.025 V | 1.001 | 0.9982 (ff_hot) | 0.02317 | met | extracted |
 <!-- END blocks -->
 
 Every block has zero errors in the kit's KLayout deck and matches its schematic through Magic and netgen. The crossings of the ranges that the five corners leave out were run once outside CI (`make crossings`, schematic, `doc/crossings.rst`). The ff crossing at 1.15 V and 125 C with no load, a case that `vout_accuracy` also runs at ff_hot, now gives 53.9 degrees at X.
 
-The project's own open list, `signoff/pending`, is printed by CI. It holds what is not built or not met yet, each with its reason and best figure.
+The last `make signoff` ended in SIGNOFF OPEN for `signoff/gelroot.toml`, whose one failing row, `replica_delta`, stands in `signoff/pending`, and in SIGNOFF PASS for the three analog configurations. The open list is printed by CI. It holds what is not built or not met yet, each with its reason and best figure: the replica's systematic error against its 4 mV budget (`doc/notes/replica_error.rst`), a brown-out deeper than 0.9 V at ss_cold (`doc/notes/startup_overshoot.rst`) and the model on VOUT2's channel.
 
 CI_TIME_LINE
 
@@ -70,7 +123,7 @@ make signoff     # the main job: the layout, then signoff run on each configurat
 make test        # the unit tests, the open list, the layout, then signoff run on each configuration
 ```
 
-While designing, one bench runs at one corner with `make bench BENCH=dc CORNER=tt`, and the block benches with `make blocks CORNER=tt`. Outside CI, `make crossings` runs the block benches at the crossings, `make grid` runs the model bench over the datasheet's grid of supply and temperature at the three process corners (`model/grid.toml`), and `make curves` draws the datasheet's curves from the last sign-off run. `python3 doc/datasheet_tables.py` refills the datasheet's tables from the last sign-off run and the last grid run. CI runs `.ci/run`, which installs what it uses and calls `make test`.
+While designing, one bench runs at one corner with `make bench BENCH=dc CORNER=tt`, and the block benches with `make blocks CORNER=tt`. Outside CI, `make crossings` runs the block benches at the crossings, `make grid` runs the model bench over the datasheet's grid of supply and temperature at the three process corners (`model/grid.toml`), and `make curves` draws the datasheet's curves from the last sign-off run. `make tables` refills the datasheet's tables and the README's from the last sign-off runs and the last grid run (`doc/datasheet_tables.py`, `doc/readme_tables.py`). CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 The regulator has no logic, so the project has no RTL, no Icarus reset test and no OpenROAD flow.
 
@@ -96,9 +149,29 @@ The benches feed VIN from the corner's supply through 0.5 ohm, VREF from 1.00 V 
 From the bench `model` of the same run, at each corner. The DC terms are the worst over 0 to 5 mA.
 
 <!-- BEGIN model -->
+| figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| model against transistors, DC error over load | mV | 0.041 | 0.033 | 0.632 | 0.067 | 1.228 |
+| ea systematic offset and finite gain, worst over load | mV | -0.13 | +0.18 | -0.33 | -0.15 | -2.50 |
+| replica systematic, delta/4 at no load | mV | +0.88 | +0.50 | +0.70 | +1.11 | +0.55 |
+| FVF load term, worst over load | mV | -1.36 | -1.37 | -1.70 | -1.04 | -1.19 |
+| leakage term, worst over load | mV | -0.008 | -0.001 | -0.005 | -0.011 | -0.028 |
+| ea random offset, 3 sigma | mV | 5.33 | 5.32 | 5.35 | 5.32 | 5.29 |
+| replica random, 3 sigma on VOUT | mV | 2.27 | 2.28 | 2.18 | 2.36 | 2.23 |
+| weight of VREP in the amplifier |  | 0.2601 | 0.2622 | 0.2576 | 0.2622 | 0.2573 |
+| A_x at 50 uA |  | 12.0 | 12.8 | 11.5 | 11.9 | 3.5 |
+| A_x at 5 mA |  | 12.9 | 12.9 | 12.9 | 12.9 | 12.5 |
+| Cout leakage at 1.00 V | uA | 4.8 | 0.7 | 2.4 | 10.3 | 35.5 |
+| PSR worst to 2 GHz at 5 mA, model | dB | 29.7 | 27.3 | 24.1 | 33.3 | 31.9 |
+| PSR worst to 2 GHz at 5 mA, transistors | dB | 29.7 | 27.2 | 24.2 | 33.3 | 31.9 |
+| PSR worst to 2 GHz at 5 mA, loop 1 alone | dB | 29.9 | 27.0 | 24.1 | 33.5 | 32.2 |
+| output noise at 1 MHz, 5 mA, model | nV/rtHz | 25.1 | 21.3 | 27.4 | 22.8 | 30.0 |
+| output noise at 1 MHz, 5 mA, transistors | nV/rtHz | 25.5 | 21.6 | 27.7 | 23.2 | 30.4 |
+| output noise 10 Hz to 100 MHz, 5 mA, model | uV rms | 100 | 85 | 112 | 89 | 118 |
+| output noise 10 Hz to 100 MHz, 5 mA, transistors | uV rms | 100 | 85 | 112 | 89 | 118 |
 <!-- END model -->
 
-The datasheet's grid (`make grid`: VIN 1.15, 1.20, 1.26 and 1.32 V, -40, 27, 85 and 125 C, tt, ss and ff, six loads from 0 to 5 mA) was last run before the wind-up clamp and the shelf change, when all 48 points ran, VOUT stayed within 0.9977 to 1.0038 V and the model and the extracted regulator differed by 0.17 mV at most. It has not been run again since. The model covers VOUT1's channel only.
+Over the datasheet's grid (`make grid`: VIN 1.15, 1.20, 1.26 and 1.32 V, -40, 27, 85 and 125 C, tt, ss and ff, six loads from 0 to 5 mA, run after the last design change) all 48 points ran, VOUT stays within 0.9948 to 1.0012 V on both views, and the model and the extracted regulator differ by 2.28 mV at most (ff, 1.15 V, 125 C), where the model leaves out the wind-up clamp's pull-down at 5 mA. The model covers VOUT1's channel only.
 
 ## Planted faults
 
