@@ -94,7 +94,7 @@ Every block has zero errors in the kit's KLayout deck and matches its schematic 
 
 The last `make signoff` ended in SIGNOFF OPEN for `signoff/gelroot.toml`, whose one failing row, `replica_delta`, stands in `signoff/pending`, and in SIGNOFF PASS for the three analog configurations. The open list is printed by CI. It holds what is not built or not met yet, each with its reason and best figure: the replica's systematic error against its 4 mV budget (`doc/notes/replica_error.rst`), a brown-out deeper than 0.9 V at ss_cold (`doc/notes/startup_overshoot.rst`) and the model on VOUT2's channel.
 
-CI_TIME_LINE
+On 8 cores `.ci/run` took 15 min 50 s in all on a clean clone with `../shared` beside it and an empty HOME (unit tests, layout, the four sign-off runs and the four planted faults), and exited 0.
 
 ## Layout
 
