@@ -86,13 +86,12 @@ CHANNELS = {
 CHANNELS[2] = {role: "vout2_" + name.replace("vout_", "") for role, name in CHANNELS[1].items()}
 
 
-def run_folder(bench_folder, corner, channel, load=None):
-    """The run folder of one corner, channel and load, as signoff names it."""
+def run_folder(bench_folder, corner, channel):
+    """The run folder of one corner and channel, as signoff names it."""
     tags = [""] if channel == 1 else [f"_channel_{channel}", f"_channel_{channel}.0"]
     for tag in tags:
-        name = corner + tag + (f"_iload_{load}" if load is not None else "")
-        if (bench_folder / name).is_dir():
-            return bench_folder / name
+        if (bench_folder / (corner + tag)).is_dir():
+            return bench_folder / (corner + tag)
     raise TableError(f"{bench_folder} has no run at {corner}, channel {channel}")
 
 
