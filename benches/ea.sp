@@ -11,8 +11,8 @@ Ibias vinea ibias 10u
 Rbias vinea ibias 1meg
 
 * BIAS AND AMPLIFIER
-xbias vinea ibias vbn vbp vcp 0 gelroot_bias
-xea vinea vref vrep vfb vset vbn vbp vcp 0 gelroot_ea
+xbias vinea ibias vbn vbp vcp vinea enb 0 gelroot_bias
+xea vinea vref vrep vfb vset vbn vbp vcp vcp 0 gelroot_ea
 xcw_vset vset 0 cparasitic c=10f
 
 * NEXT STAGE ON VSET
@@ -20,7 +20,7 @@ xcw_vset vset 0 cparasitic c=10f
 * buffer would put it, so both stay in saturation. The replica's source runs
 * from VIN, so ea_iq_ua stays the bias and the amplifier alone.
 xfvf vout vset x vbn 0 gelroot_fvf
-xreplica vin vset vrep x vbn 0 gelroot_replica
+xreplica vin vset vrep x vbn vin 0 gelroot_replica
 Vx x 0 0.5
 
 * BALANCE SERVO

@@ -20,8 +20,8 @@ XCset2 vset 0 cap_cmim w=51.6u l=51.6u
 
 * FAST LOOP
 xfvf vout vset x vbn 0 gelroot_fvf
-xreplica vin vset vrep x vbn 0 gelroot_replica
-xbuffer vin vout x vg 0 gelroot_buffer
+xreplica vin vset vrep x vbn vin 0 gelroot_replica
+xbuffer vin vout x vg vin 0 0 gelroot_buffer
 xpass vin vg vpass gelroot_pass
 Vpass vpass vout 0
 xcout vcout 0 gelroot_cout

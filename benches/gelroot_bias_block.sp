@@ -6,7 +6,7 @@ Vsup vsup 0 {vdd}
 Rsup vsup vin 0.5
 Iin vin ibias 10u
 
-xbias vin ibias vbn vbp vcp 0 gelroot_bias
+xbias vin ibias vbn vbp vcp vin enb 0 gelroot_bias
 
 * NEXT STAGES
 * One VBP unit copy held at mid-rail stands for the ea and replica sources.

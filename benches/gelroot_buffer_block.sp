@@ -15,7 +15,7 @@ Bx x 0 v = pwl(v(ctl), 0, 0.55, 1, 0.55, 2, 0, 3, 0.8)
 * BUFFER AND ITS LOAD
 * The pass device takes VG as in the regulator. Its drain and the b1 source
 * are held at 1.0 V by separate sources, so each current is seen alone.
-xbuffer vin vout_b x vg 0 gelroot_buffer
+xbuffer vin vout_b x vg vin 0 0 gelroot_buffer
 xpass vin vg vout_p gelroot_pass
 Vb vout_b 0 1.0
 Vp vout_p 0 1.0

@@ -8,12 +8,12 @@ Rsup vsup vin 0.5
 Vref vrefs 0 1.0
 Rref vrefs vref 10k
 Ibias vin ibias 10u
-xbias vin ibias vbn vbp vcp 0 gelroot_bias
+xbias vin ibias vbn vbp vcp vin enb 0 gelroot_bias
 
 * AMPLIFIER
 * Vmeas carries only the amplifier's own current at VSET, so the gate load of
 * M8 and M7 on the far side stays out of the capacitance figure.
-xea vin vref vrep vfb vset vbn vbp vcp 0 gelroot_ea
+xea vin vref vrep vfb vset vbn vbp vcp vcp 0 gelroot_ea
 Vmeas vload vset 0
 Cgate vload 0 0.2p
 Iinj 0 vload dc 0 ac 0

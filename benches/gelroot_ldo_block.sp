@@ -9,7 +9,7 @@ Rref vrefs vref 10k
 Ibias vin ibias 10u
 Rbias vin ibias 1meg
 
-xdut vin vout vref ibias 0 gelroot_ldo
+xdut vin vout vref ibias vin 0 gelroot_ldo
 
 .nodeset v(vout)=1.0 v(xdut.x)=0.72 v(xdut.vg)=0.86
 

@@ -9,7 +9,7 @@ Rsup vsup vin 0.5
 Ibn vin vbn 10u
 XMbn vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
-xreplica vin vset vrep x vbn 0 gelroot_replica
+xreplica vin vset vrep x vbn vin 0 gelroot_replica
 
 * X is held where the FVF sink keeps it, and VSET puts VREP near 1 V.
 Vset vset 0 0.45

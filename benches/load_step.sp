@@ -16,9 +16,9 @@ Iload vout 0 pwl(0 50u 2u 50u 2.001u 5m 4u 5m 4.001u 50u)
 * CHANNEL
 * channel 2 is VOUT2's, with its MOS output capacitor
 .if (selected == 2)
-xdut vin vout vref ibias 0 gelroot_ldo_la
+xdut vin vout vref ibias vin 0 gelroot_ldo_la
 .else
-xdut vin vout vref ibias 0 gelroot_ldo
+xdut vin vout vref ibias vin 0 gelroot_ldo
 .endif
 
 .nodeset v(vout)=1.0 v(xdut.x)=0.72 v(xdut.vg)=0.86

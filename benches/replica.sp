@@ -19,8 +19,8 @@ XCset2 vset 0 cap_cmim w=51.6u l=51.6u
 * FAST LOOP
 * The buffer and pass device stay in so that X sits where the load puts it.
 xfvf vout vset x vbn 0 gelroot_fvf
-xreplica vin vset vrep x vbn 0 gelroot_replica
-xbuffer vin vout x vg 0 gelroot_buffer
+xreplica vin vset vrep x vbn vin 0 gelroot_replica
+xbuffer vin vout x vg vin 0 0 gelroot_buffer
 xpass vin vg vout gelroot_pass
 xcout vout 0 gelroot_cout
 

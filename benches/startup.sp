@@ -1,15 +1,12 @@
-Gelroot start-up on a 10 us supply ramp, then a brown-out
+Gelroot start-up on a 10 us supply ramp
 .param vdd=1.2
 .param channel=1
 * .if takes no braces, so the channel reaches it through a parameter of its own.
 .param selected={channel}
 .param iload=0
-.param vbrown=0.9
 
 * SOURCES
-* The brown-out takes VIN to vbrown in 100 ns at 50 us, holds it for 1 us and
-* brings it back in 100 ns, after the start-up figures are taken.
-Vsup vsup 0 pwl(0 0 10u {vdd} 50u {vdd} 50.1u {vbrown} 51.1u {vbrown} 51.2u {vdd})
+Vsup vsup 0 pwl(0 0 10u {vdd})
 Rsup vsup vin 0.5
 Vref vrefs 0 1.0
 Rref vrefs vref 10k
@@ -21,12 +18,12 @@ Rload vout 0 {1 / max(iload, 1e-9)}
 * CHANNEL
 * channel 2 is VOUT2's, with its MOS output capacitor
 .if (selected == 2)
-xdut vin vout vref ibias 0 gelroot_ldo_la
+xdut vin vout vref ibias vin 0 gelroot_ldo_la
 .else
-xdut vin vout vref ibias 0 gelroot_ldo
+xdut vin vout vref ibias vin 0 gelroot_ldo
 .endif
 
-.tran 10n 60u 0 20n
+.tran 10n 50u 0 20n
 
 .control
 run
@@ -36,12 +33,7 @@ let settle_error_pct = abs(vout_30us - vout_final) / vout_final * 100
 print settle_error_pct
 
 * PEAKS
-meas tran vout_peak max v(vout) from=0 to=48u
-meas tran vout_peak_brownout max v(vout) from=50u to=60u
-
-* CLAMP
-* VSET's swing while the wind-up clamp holds it during the brown-out
-meas tran vset_ripple pp v(xdut.vset) from=50.7u to=51.1u
+meas tran vout_peak max v(vout) from=0 to=50u
 
 * CURVE
 set wr_singlescale

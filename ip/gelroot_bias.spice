@@ -1,4 +1,4 @@
-.subckt gelroot_bias VIN IBIAS VBN VBP VCP VSS
+.subckt gelroot_bias VIN IBIAS VBN VBP VCP EN ENB VSS
 
 * VBN
 * The diode sits on VBN and IBIAS reaches it through a short resistor, because
@@ -20,5 +20,14 @@ XMN2A VCP VBN NC VSS sg13_lv_nmos w=2u l=1u ng=1            ; stacked units, 5 u
 XMN2B NC VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1            ; stacked units, 5 uA
 XRCP VIN RCP VSS rppd w=0.5u l=100u b=0                     ; 51 kohm, 0.27 V at 5 uA
 XMP2 VCP VCP RCP VIN sg13_lv_pmos w=10u l=0.5u ng=1         ; ea cascode W and current, both x1.25
+
+* ENABLE
+* Off, VBN goes to VSS and takes IBIAS, and VBP and VCP go to VIN, so every
+* source and sink of the channel is off. The inverter draws no static current.
+XIE1 ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XIE2 ENB EN VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMBN VBN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1         ; about 10 mV with IBIAS still on
+XMBP VBP EN VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMCP VCP EN VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 .ends gelroot_bias

@@ -1,4 +1,4 @@
-.subckt gelroot_buffer VIN VOUT X VG VSS
+.subckt gelroot_buffer VIN VOUT X VG EN ENB VSS
 
 * MAIN PATH
 * b1 carries 270 uA at 5 mA, ss, -40 C with X at 0.33 V and N1 at 0.68 V
@@ -14,7 +14,9 @@ XN2 VG N1 VSS VSS sg13_lv_nmos w=54u l=0.2u ng=9
 * START PATH
 * b1s alone pulls the pass device past 5 mA with X at 0 V and VOUT at 0.5 V,
 * at ss and both temperatures
-XB1S S X VIN VIN sg13_lv_pmos w=1.2u l=0.13u ng=1
+XB1S S X SW VIN sg13_lv_pmos w=1.2u l=0.13u ng=1
+* source switch, twice b1s so that it costs b1s little drive
+XMSW SW ENB VIN VIN sg13_lv_pmos w=2.4u l=0.13u ng=1
 * start mirror input, wide enough to leave b1s 0.4 V at 1.15 V
 XN3 S S VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 * 14 units against XN3
@@ -29,5 +31,14 @@ XN5 S VOUT VSS VSS sg13_lv_nmos w=0.65u l=0.13u ng=1
 * a quarter of the pass device, 26 of its 8u fingers; K = 4 rather than 3 cuts
 * the idle current of d1, and the no-load VG pole stays ten times above UGF1
 XD1 VG VG VIN VIN sg13_lv_pmos w=208u l=0.13u ng=26
+
+* ENABLE
+* Off, the start path is opened at b1s's source and both mirror inputs are
+* held at VSS, because X then floats near VSS and b1s would turn the pass
+* device fully on. VG goes to VIN and VOUT to VSS. Nothing here touches X.
+XMSD S ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMND N1 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMGU VG EN VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1
+XMOD VOUT ENB VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1          ; 500 pF in about 1 us
 
 .ends gelroot_buffer

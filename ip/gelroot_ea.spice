@@ -1,4 +1,4 @@
-.subckt gelroot_ea VIN VREF VREP VFB VSET VBN VBP VCP VSS
+.subckt gelroot_ea VIN VREF VREP VFB VSET VBN VBP VCP VCB VSS
 
 * INPUT UNITS
 * Every input is built of one 2 um / 2 um unit so the weights 4 : 1 : 3 are
@@ -23,7 +23,7 @@ XMSB FB VBP VIN VIN sg13_lv_pmos w=8.8u l=2u ng=1            ; 10 uA, 18 um^2 fo
 
 * CASCODES
 XMCA MA VCP FA VIN sg13_lv_pmos w=8u l=0.5u ng=1              ; 4 uA, density of the VCP diode
-XMCB VSET VCP FB VIN sg13_lv_pmos w=8u l=0.5u ng=1            ; 4 uA, density of the VCP diode
+XMCB VSET VCB FB VIN sg13_lv_pmos w=8u l=0.5u ng=1            ; 4 uA, density of the VCP diode
 
 * MIRROR LOAD
 * A plain mirror gives only about 35 dB with this kit's NMOS output

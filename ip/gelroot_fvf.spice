@@ -22,14 +22,4 @@ XC1 XRC VOUT cap_cmim w=56.6u l=56.6u
 XC2 XRC VOUT cap_cmim w=56.6u l=56.6u
 XC3 XRC VOUT cap_cmim w=56.6u l=56.6u
 XC4 XRC VOUT cap_cmim w=56.6u l=56.6u
-
-* WIND-UP CLAMP
-* MI copies b1 at 1/32 of its width, so it carries a fixed share of b1's
-* current whatever the corner. Only when b1 runs at over twice its 5 mA
-* current, as it does with X collapsed while VIN is too low, does MI outrun
-* MS, and the excess, mirrored by MP, pulls VSET down until M8 conducts again.
-XMI L X VOUT VOUT sg13_lv_pmos w=1u l=0.13u ng=1            ; b1/32, 8 to 12 uA at 5 mA
-XMS L VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1               ; two VBN units, about 20 uA
-XNL L L VSS VSS sg13_lv_nmos w=2u l=2u ng=1                 ; diode, keeps the node at L fast
-XMP VSET L VSS VSS sg13_lv_nmos w=4u l=2u ng=1              ; twice NL; long, for 70 nA of leakage at ff_hot
 .ends gelroot_fvf

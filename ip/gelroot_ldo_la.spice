@@ -1,11 +1,12 @@
 * The second output's regulator as drawn. It holds the blocks of gelroot_ldo
 * with no size changed, and the output capacitor that fits the MIM left to it.
-.subckt gelroot_ldo_la VIN VOUT VREF IBIAS VSS
-xbias VIN IBIAS VBN VBP VCP VSS gelroot_bias
-xea VIN VREF VREP VOUT VSET VBN VBP VCP VSS gelroot_ea
-xreplica VIN VSET VREP X VBN VSS gelroot_replica
+.subckt gelroot_ldo_la VIN VOUT VREF IBIAS EN VSS
+xbias VIN IBIAS VBN VBP VCP EN ENB VSS gelroot_bias
+xea VIN VREF VREP VOUT VSET VBN VBP VCP VCB VSS gelroot_ea
+xclamp VIN X VBN VCP VCB VSET ENB VSS gelroot_clamp
+xreplica VIN VSET VREP X VBN EN VSS gelroot_replica
 xfvf VOUT VSET X VBN VSS gelroot_fvf
-xbuffer VIN VOUT X VG VSS gelroot_buffer
+xbuffer VIN VOUT X VG EN ENB VSS gelroot_buffer
 xpass VIN VG VOUT gelroot_pass
 xcout VOUT VSS gelroot_cout_la
 .ends gelroot_ldo_la

@@ -1,11 +1,12 @@
 * gelroot_loops for the second output, with gelroot_cout_la and the wire
 * loads of gelroot_ldo_la's floorplan.
-.subckt gelroot_loops_la VIN VOUT VREF IBIAS VSS X XBUF VREP VREPEA VFB
-xbias VIN IBIAS VBN VBP VCP VSS gelroot_bias
-xea VIN VREF VREPEA VFB VSET VBN VBP VCP VSS gelroot_ea
-xreplica VIN VSET VREP X VBN VSS gelroot_replica
+.subckt gelroot_loops_la VIN VOUT VREF IBIAS EN VSS X XBUF VREP VREPEA VFB
+xbias VIN IBIAS VBN VBP VCP EN ENB VSS gelroot_bias
+xea VIN VREF VREPEA VFB VSET VBN VBP VCP VCB VSS gelroot_ea
+xclamp VIN X VBN VCP VCB VSET ENB VSS gelroot_clamp
+xreplica VIN VSET VREP X VBN EN VSS gelroot_replica
 xfvf VOUT VSET X VBN VSS gelroot_fvf
-xbuffer VIN VOUT XBUF VG VSS gelroot_buffer
+xbuffer VIN VOUT XBUF VG EN ENB VSS gelroot_buffer
 xpass VIN VG VOUT gelroot_pass
 xcout VOUT VSS gelroot_cout_la
 

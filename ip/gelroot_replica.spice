@@ -1,4 +1,4 @@
-.subckt gelroot_replica VIN VSET VREP X VBN VSS
+.subckt gelroot_replica VIN VSET VREP X VBN EN VSS
 
 * REPLICA
 * three of the twelve 2.8u/0.13u fingers of M8, a quarter of its width
@@ -32,5 +32,10 @@ XM14E LEG4 VBN LEG5 VSS sg13_lv_nmos w=2u l=1u ng=1
 XM14F LEG5 VBN LEG6 VSS sg13_lv_nmos w=2u l=1u ng=1
 XM14G LEG6 VBN LEG7 VSS sg13_lv_nmos w=2u l=1u ng=1
 XM14H LEG7 VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+
+* ENABLE
+* Off, the source's gate goes to VIN, since its diode's stack alone would leave
+* the wide source leaking into VREP and through M7 into X.
+XMGU GATE EN VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 .ends gelroot_replica

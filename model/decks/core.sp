@@ -7,9 +7,9 @@ Rsup vsup vin 0.5
 Ibias vin ibias 10u
 Rbias vin ibias 1meg
 
-xbias vin ibias vbn vbp vcp 0 gelroot_bias
+xbias vin ibias vbn vbp vcp vin enb 0 gelroot_bias
 xfvf vout vset x vbn 0 gelroot_fvf
-xreplica vin vset vrep x vbn 0 gelroot_replica
+xreplica vin vset vrep x vbn vin 0 gelroot_replica
 
 * HELD NODES
 Vout vout 0 1.0

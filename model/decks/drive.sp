@@ -14,7 +14,7 @@ Bsup vsup 0 v = pwl(v(ctl), 0, 0, 1, {vdd}, 3, {vdd})
 Rsup vsup vin 0.5
 Bx x 0 v = pwl(v(ctl), 0, 0.55, 1, 0.55, 2, 0.02, 3, {x_top})
 
-xbuffer vin vout x vg 0 gelroot_buffer
+xbuffer vin vout x vg vin 0 0 gelroot_buffer
 xpass vin vg vout gelroot_pass
 
 * HELD VOUT

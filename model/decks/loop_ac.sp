@@ -10,10 +10,10 @@ Rbias vin ibias 1meg
 Iload vout 0 dc {iload} ac 0
 Vset vset 0 dc {vset} ac 0
 
-xbias vin ibias vbn vbp vcp 0 gelroot_bias
+xbias vin ibias vbn vbp vcp vin enb 0 gelroot_bias
 xfvf vout vset x vbn 0 gelroot_fvf
-xreplica vin vset vrep x vbn 0 gelroot_replica
-xbuffer vin vout x vg 0 gelroot_buffer
+xreplica vin vset vrep x vbn vin 0 gelroot_replica
+xbuffer vin vout x vg vin 0 0 gelroot_buffer
 xpass vin vg vout gelroot_pass
 xcout vout 0 gelroot_cout
 
@@ -22,7 +22,7 @@ xcout vout 0 gelroot_cout
 * works into the held VSET.
 Vref vrefs 0 1.0
 Rref vrefs vref 10k
-xea vin vref vrep vout vset vbn vbp vcp 0 gelroot_ea
+xea vin vref vrep vout vset vbn vbp vcp vcp 0 gelroot_ea
 
 * WIRE LOADS
 * The top level's own wiring, from the drawn regulator, written by the bench.
