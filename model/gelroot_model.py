@@ -121,6 +121,54 @@ class Drive:
         return brentq(surplus, low, high, xtol=1e-7)
 
 
+CAPACITANCE_AT = 1e6      # Hz, where the capacitor's C is read
+LUMPED_LIMIT = 0.01       # largest error of the lumped capacitor against the admittance, relative to |Y|
+
+
+@dataclass
+class Capacitor:
+    """Output capacitor: current drawn from VOUT over VOUT, and admittance at VOUT_HELD."""
+    vout: np.ndarray
+    current: np.ndarray     # A, the gate current
+    frequency: np.ndarray
+    admittance: np.ndarray  # S
+
+    def __post_init__(self):
+        self.vout, self.current = _rising(self.vout, self.current, what="capacitor current")
+        self.frequency, self.admittance = _spectrum(self.frequency, self.admittance, what="capacitor admittance")
+        if not self.frequency[0] <= CAPACITANCE_AT <= self.frequency[-1]:
+            raise ModelError(f"capacitor admittance: no value at {CAPACITANCE_AT:g} Hz")
+        if self.leakage() < 0 or self.conductance() < 0:
+            raise ModelError(f"capacitor: it feeds {-self.leakage():.3g} A into VOUT or has negative conductance")
+        if not self.capacitance() > 0:
+            raise ModelError("capacitor: the admittance at VOUT is not capacitive")
+        if self.resistance() < 0:
+            raise ModelError(f"capacitor: its series resistance reads {self.resistance():.3g} ohm")
+
+    def leakage(self):
+        return _lookup(VOUT_HELD, self.vout, self.current, "the capacitor's gate current")
+
+    def conductance(self):
+        slope = np.gradient(self.current, self.vout)
+        return _lookup(VOUT_HELD, self.vout, slope, "the capacitor's conductance")
+
+    def capacitance(self):
+        susceptance = np.interp(np.log(CAPACITANCE_AT), np.log(self.frequency), self.admittance.imag)
+        return float(susceptance / (2 * np.pi * CAPACITANCE_AT))
+
+    def resistance(self):
+        """Series R, read at the top frequency, where it shows most."""
+        return float((1 / (self.admittance[-1] - self.conductance())).real)
+
+    def lumped(self):
+        """G beside C in series with R."""
+        return self.conductance() + 1 / (self.resistance() + 1 / (2j * np.pi * self.frequency * self.capacitance()))
+
+    def lumped_error(self):
+        """Largest |lumped - Y| / |Y| over the admittance's frequencies."""
+        return float(np.max(np.abs(self.lumped() - self.admittance) / np.abs(self.admittance)))
+
+
 @dataclass
 class Blocks:
     amplifier: Amplifier

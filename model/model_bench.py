@@ -45,15 +45,27 @@ def read_core(folder):
     return model.Core(vx=table["vx"], vset=table["vset"], vrep=table["vrep"], current=table["im8"])
 
 
-def read_drive(folder):
-    table = simulate.read_table(folder / "drive.dat", ("control", "vx", "inet", "vg", "ileak"))
+def read_drive(folder, capacitor):
+    table = simulate.read_table(folder / "drive.dat", ("control", "vx", "inet", "vg"))
     down = table["control"] > 2 - 1e-9   # the last part of the sweep, X up to its top
     if down.sum() < 100:
         raise model.ModelError("drive: the sweep of X holds fewer than 100 points")
-    # ngspice counts a source's current from its + node through it, so the
-    # capacitor's leakage, drawn from the source, comes out negative.
     return model.Drive(vx=table["vx"][down], current=table["inet"][down], vg=table["vg"][down],
-                       leakage=-float(np.mean(table["ileak"][down])))
+                       leakage=capacitor.leakage())
+
+
+def read_capacitor(folder):
+    current = simulate.read_table(folder / "capacitor_dc.dat", ("vout", "current"))
+    admittance = simulate.read_table(folder / "capacitor_ac.dat", ("frequency", "admittance"))
+    capacitor = model.Capacitor(vout=current["vout"], current=current["current"],
+                                frequency=admittance["frequency"], admittance=admittance["admittance"])
+    # The fast loop sees the capacitor as G, C and R alone, which holds while its
+    # channel shows no delay below 10 GHz, as with the kit's quasi-static MOS.
+    error = capacitor.lumped_error()
+    if error > model.LUMPED_LIMIT:
+        raise model.ModelError(f"capacitor: G, C and R miss its admittance by {error * 100:.2f} %, more than "
+                               f"{model.LUMPED_LIMIT * 100:g} %")
+    return capacitor
 
 
 def run_drive(corner):
@@ -186,10 +198,11 @@ def main(argv):
     if argv and not dc_only:
         raise model.ModelError(f"unknown arguments {' '.join(argv)}; the only option is --dc-only")
     corner = simulate.Corner()
+    capacitor = read_capacitor(simulate.run(corner, "capacitor"))
     drive_folder, x_top = run_drive(corner)
     blocks = model.Blocks(amplifier=read_amplifier(simulate.run(corner, "amplifier")),
                           core=read_core(simulate.run(corner, "core")),
-                          drive=read_drive(drive_folder))
+                          drive=read_drive(drive_folder, capacitor))
     loads, vout_regulator = read_regulator(simulate.run(corner, "regulator"))
     if loads.size != model.LOADS.size or np.max(np.abs(loads - model.LOADS)) > 1e-9:
         raise model.ModelError("the regulator's sweep does not run over the model's loads")
@@ -216,13 +229,17 @@ def main(argv):
     print(f"ax_5ma = {blocks.core.gain_x(points[-1].vx - points[-1].vout + model.VOUT_HELD):.3f}")
     print(f"drive_x_top = {x_top:.2f}")
     print(f"leakage_ua = {blocks.drive.leakage * 1e6:.4f}")
+    print(f"cout_pf = {capacitor.capacitance() * 1e12:.2f}")
+    print(f"cout_r_mohm = {capacitor.resistance() * 1e3:.4f}")
+    print(f"cout_lumped_error_pct = {capacitor.lumped_error() * 100:.3f}")
     print(f"dc_error_delta_mv = {model.largest_difference(vout_model, vout_regulator) * 1e3:.4f}")
     if dc_only:
         return
 
     # SUPPLY REJECTION AND NOISE AT 5 MA
     heavy = points[-1]
-    wiring = simulate.top_wiring(corner.netlist, ROOT / "ip" / "gelroot_ldo.spice")
+    regulator = corner.channel.regulator
+    wiring = simulate.top_wiring(corner.netlist, ROOT / "ip" / f"{regulator}.spice", top=regulator)
     amplifier_nets = {"vin", "ibias", "vbn", "vbp", "vcp", "0", "vref", "vrep", "vset", "x"}
     loop_nets = amplifier_nets | {"vout", "vg"}
     amplifier_devices = amplifier_groups(corner.netlist)
@@ -239,7 +256,9 @@ def main(argv):
                       "m14": "xreplica"}
     folder = simulate.run(corner, "loop_ac", {
         "iload": f"{heavy.load:g}", "vset": f"{heavy.vset:.6f}", "vout_hold": f"{heavy.vout:.6f}",
-        "vx_guess": f"{heavy.vx:.6f}", "vg_guess": f"{blocks.drive.gate(vx_held) + heavy.vout - model.VOUT_HELD:.6f}"},
+        "vx_guess": f"{heavy.vx:.6f}", "vg_guess": f"{blocks.drive.gate(vx_held) + heavy.vout - model.VOUT_HELD:.6f}",
+        "cout_c": f"{capacitor.capacitance():.6g}", "cout_i": f"{capacitor.leakage():.6g}",
+        "cout_g": f"{capacitor.conductance():.6g}", "cout_r": f"{capacitor.resistance():.6g}"},
         {"wiring.spice": simulate.wiring_deck(wiring, loop_nets)}, probes(core_devices, core_instances))
     loop_ac = read_loop_ac(folder)
     print(f"loop_hold_mv = {read_hold(folder, loop_ac) * 1e3:.4f}")

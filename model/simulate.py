@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -31,8 +32,39 @@ class FallbackError(SimulationError):
     """An operating point reached only by ngspice's transient fallback."""
 
 
+# CHANNELS
+# VOUT2's channel differs from VOUT1's in its output capacitor alone.
+
+@dataclass(frozen=True)
+class Channel:
+    number: int
+    regulator: str
+    capacitor: str
+
+    def cell(self, name):
+        """VOUT1's cell as this channel has it."""
+        return {"gelroot_ldo": self.regulator, "gelroot_cout": self.capacitor}.get(name, name)
+
+
+CHANNELS = {1: Channel(1, "gelroot_ldo", "gelroot_cout"), 2: Channel(2, "gelroot_ldo_la", "gelroot_cout_la")}
+
+
+def channel(text):
+    """The channel that a parameter names; signoff writes 2 as 2.0 when it comes from --at."""
+    try:
+        number = float(text)
+    except ValueError:
+        number = None
+    if number not in CHANNELS:
+        raise SimulationError(f"channel '{text}' is neither 1 nor 2")
+    return CHANNELS[int(number)]
+
+
 class Corner:
-    """The corner that signoff set for this run, and the files that it wrote."""
+    """The corner and channel that signoff set for this run, and the files that it wrote.
+
+    A row with no channel parameter leaves SIGNOFF_CHANNEL unset, which means VOUT1's.
+    """
 
     def __init__(self, environ=os.environ):
         missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
@@ -45,27 +77,51 @@ class Corner:
         self.netlist = Path(environ["SIGNOFF_NETLIST"])
         self.vdd = float(environ["SIGNOFF_VDD"])
         self.temp = float(environ["SIGNOFF_TEMP"])
+        self.channel = channel(environ.get("SIGNOFF_CHANNEL", "1"))
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError(f"{path} is missing")
 
 
 PROBE_LINE = "* DEVICE PROBES"
+BLOCK_LINE = "* BLOCKS "
 
 
-def assemble(deck, text, header, netlist, params=None, probes=None):
+def block_lines(text, channel):
+    """The instance lines of blocks.spice by instance name, with the channel's own cells."""
+    lines = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if not fields[0].lower().startswith("x") or len(fields) < 3:
+            raise SimulationError(f"blocks.spice: not an instance line: {line.strip()[:60]}")
+        lines[fields[0].lower()] = " ".join(fields[:-1] + [channel.cell(fields[-1])])
+    return lines
+
+
+def assemble(deck, text, header, netlist, params=None, probes=None, blocks=None):
     """A deck of model/decks made ready to run with the corner's header and cells.
 
     The title line stays first. The header and the cells come next, and the
     deck's own .param lines after them without vdd, so vdd is the corner's.
-    params replace the deck's values, and probes, a list of device quantities,
-    go to DECK_devices.dat at the deck's PROBE_LINE.
+    params replace the deck's values, probes, a list of device quantities,
+    go to DECK_devices.dat at the deck's PROBE_LINE, and each BLOCK_LINE
+    becomes the instance lines that it names, taken from blocks.
     """
     lines = text.splitlines()
     body = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
     params = dict(params or {})
     known = set()
     for line in lines[1:]:
+        if line.startswith(BLOCK_LINE):
+            names = line[len(BLOCK_LINE):].lower().split()
+            unknown = [name for name in names if name not in (blocks or {})]
+            if unknown or not names:
+                raise SimulationError(f"{deck}.sp: '{line.strip()}' names {', '.join(unknown) or 'no block'}, "
+                                      "which blocks.spice lacks")
+            body.extend(blocks[name] for name in names)
+            continue
         if line.startswith(".param "):
             pairs = PARAM.findall(line)
             known.update(name for name, _ in pairs)
@@ -89,8 +145,9 @@ def run(corner, deck, params=None, files=None, probes=None):
 
     Returns the folder.
     """
-    text = assemble(deck, (DECKS / f"{deck}.sp").read_text(), corner.header, corner.netlist, params, probes)
-    text = inner_nets(text, corner.netlist.read_text())
+    blocks = block_lines((DECKS / "blocks.spice").read_text(), corner.channel)
+    text = assemble(deck, (DECKS / f"{deck}.sp").read_text(), corner.header, corner.netlist, params, probes, blocks)
+    text = inner_nets(text, corner.netlist.read_text(), corner.channel.regulator)
     folder = corner.folder / deck
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.dat"):
@@ -117,15 +174,15 @@ INNER_NET = re.compile(r"\bxdut\.(x\w+)\.(\w+)")
 BLOCK_INSTANCE = re.compile(r"(?im)^x\S*\s.*\sgelroot_\w+\s*$")
 
 
-def inner_nets(text, netlist):
+def inner_nets(text, netlist, regulator="gelroot_ldo"):
     """A deck's nets inside the regulator's blocks (xdut.xblock.net) named as the netlist has them.
 
-    Where gelroot_ldo was extracted flat, the net is xdut.xblock_net.
+    Where the regulator was extracted flat, the net is xdut.xblock_net.
     """
     cells = {name: body for name, _, body in SUBCKT.findall(netlist)}
-    if "gelroot_ldo" not in cells:
-        raise SimulationError("the netlist lacks gelroot_ldo")
-    if BLOCK_INSTANCE.search(cells["gelroot_ldo"]):
+    if regulator not in cells:
+        raise SimulationError(f"the netlist lacks {regulator}")
+    if BLOCK_INSTANCE.search(cells[regulator]):
         return text
     return INNER_NET.sub(r"xdut.\1_\2", text)
 

@@ -183,6 +183,86 @@ def test_unequal_grids_fail():
         model.supply_transfer(amplifier, loop)
 
 
+# OUTPUT CAPACITOR
+# G beside C in series with R, and a gate current I0 + G (V - 1) + B (V - 1)^2
+
+CAP_C = 500e-12
+CAP_R = 0.3e-3
+CAP_G = 40e-6
+CAP_I0 = 6e-6
+
+
+def capacitor_data(c=CAP_C, r=CAP_R, g=CAP_G, i0=CAP_I0, bend=2e-4):
+    vout = np.linspace(0.9, 1.1, 21)
+    current = i0 + g * (vout - 1.0) + bend * (vout - 1.0) ** 2
+    admittance = g + 1 / (r + 1 / (2j * np.pi * FREQUENCY * c))
+    return vout, current, FREQUENCY, admittance
+
+
+def test_capacitor_known_answer():
+    capacitor = model.Capacitor(*capacitor_data())
+    assert capacitor.leakage() == pytest.approx(CAP_I0, rel=1e-9)
+    assert capacitor.conductance() == pytest.approx(CAP_G, rel=1e-6)
+    assert capacitor.capacitance() == pytest.approx(CAP_C, rel=1e-6)
+    assert capacitor.resistance() == pytest.approx(CAP_R, rel=1e-6)
+    assert capacitor.lumped_error() < 1e-6
+
+
+def test_capacitor_error_at_either_end_of_the_band():
+    vout, current, frequency, admittance = capacitor_data()
+    low, high = admittance.copy(), admittance.copy()
+    low[:3] *= 1.05     # G 5 % off at the lowest frequencies, where it sets |Y|
+    high[-30:-1] *= 0.97  # C 3 % short below the top, whose point sets R
+    assert model.Capacitor(vout, current, frequency, low).lumped_error() == pytest.approx(0.05 / 1.05, rel=1e-3)
+    assert model.Capacitor(vout, current, frequency, high).lumped_error() == pytest.approx(0.03 / 0.97, rel=1e-3)
+
+
+def test_capacitor_leakage_feeds_the_drive(tmp_path):
+    capacitor = model.Capacitor(*capacitor_data(i0=12e-6))
+    control = np.linspace(2, 3, 101)
+    rows = "\n".join(f" {c} {c} {x} {1e-3 * (1 - x)} 0.8" for c, x in zip(control, np.linspace(0.1, 0.9, 101)))
+    (tmp_path / "drive.dat").write_text(" v-sweep control vx inet vg\n" + rows + "\n")
+    assert model_bench.read_drive(tmp_path, capacitor).leakage == pytest.approx(12e-6, rel=1e-9)
+
+
+def write_capacitor(folder, vout, current, frequency, admittance):
+    (folder / "capacitor_dc.dat").write_text(
+        " v-sweep vout current\n" + "\n".join(f" {v} {v} {i}" for v, i in zip(vout, current)) + "\n")
+    (folder / "capacitor_ac.dat").write_text(
+        " frequency admittance admittance\n"
+        + "\n".join(f" {f} {y.real} {y.imag}" for f, y in zip(frequency, admittance)) + "\n")
+
+
+def test_read_capacitor(tmp_path):
+    write_capacitor(tmp_path, *capacitor_data())
+    assert model_bench.read_capacitor(tmp_path).capacitance() == pytest.approx(CAP_C, rel=1e-6)
+
+
+def test_capacitor_with_channel_delay_fails(tmp_path):
+    vout, current, frequency, admittance = capacitor_data()
+    # a channel corner at 2 GHz, which G, C and R cannot follow
+    delayed = CAP_G + 1 / (CAP_R + 1 / (2j * np.pi * frequency * CAP_C) + 0.01 / (1 + 1j * frequency / 2e9))
+    write_capacitor(tmp_path, vout, current, frequency, delayed)
+    with pytest.raises(model.ModelError):
+        model_bench.read_capacitor(tmp_path)
+
+
+def test_garbled_capacitor_fails(tmp_path):
+    vout, current, frequency, admittance = capacitor_data()
+    with pytest.raises(model.ModelError):
+        model.Capacitor(vout, -current, frequency, admittance)           # feeds VOUT
+    with pytest.raises(model.ModelError):
+        model.Capacitor(vout - 0.2, current, frequency, admittance)      # 1.00 V not swept
+    with pytest.raises(model.ModelError):
+        model.Capacitor(vout, current, frequency, admittance.real)       # no susceptance
+    with pytest.raises(model.ModelError):
+        model.Capacitor(vout, current, frequency[:100], admittance[:100])  # stops short of 1 MHz
+    with pytest.raises(model.ModelError):
+        model.Capacitor(vout, current, frequency, np.conj(admittance))   # inductive
+    with pytest.raises(simulate.SimulationError):
+        model_bench.read_capacitor(tmp_path)                             # no files
+
+
 # RANDOM OFFSET
 
 def test_threshold_sigma_known_answer():
@@ -330,3 +410,73 @@ def test_clean_log_passes():
 def test_corner_needs_signoff():
     with pytest.raises(simulate.SimulationError):
         simulate.Corner({"SIGNOFF_DIR": "/tmp"})
+
+
+# CHANNELS
+
+@pytest.mark.parametrize("text, cells", [("1", ("gelroot_ldo", "gelroot_cout")),
+                                         ("2", ("gelroot_ldo_la", "gelroot_cout_la")),
+                                         ("2.0", ("gelroot_ldo_la", "gelroot_cout_la"))])
+def test_channel_names_its_cells(text, cells):
+    channel = simulate.channel(text)
+    assert (channel.regulator, channel.capacitor) == cells
+    assert channel.cell("gelroot_ea") == "gelroot_ea"
+
+
+@pytest.mark.parametrize("text", ["3", "0", "1.5", "two", "", "nan"])
+def test_garbled_channel_fails(text):
+    with pytest.raises(simulate.SimulationError):
+        simulate.channel(text)
+
+
+def test_corner_channel(tmp_path):
+    (tmp_path / "h.spice").write_text("")
+    (tmp_path / "n.spice").write_text("")
+    environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "h.spice"),
+               "SIGNOFF_NETLIST": str(tmp_path / "n.spice"), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2",
+               "SIGNOFF_TEMP": "27"}
+    assert simulate.Corner(environ).channel.number == 1
+    assert simulate.Corner(environ | {"SIGNOFF_CHANNEL": "2"}).channel.number == 2
+    with pytest.raises(simulate.SimulationError):
+        simulate.Corner(environ | {"SIGNOFF_CHANNEL": "4"})
+
+
+def test_blocks_follow_the_channel():
+    text = (simulate.DECKS / "blocks.spice").read_text()
+    first = simulate.block_lines(text, simulate.channel("1"))
+    second = simulate.block_lines(text, simulate.channel("2"))
+    assert first["xcout"].split()[-1] == "gelroot_cout" and second["xcout"].split()[-1] == "gelroot_cout_la"
+    assert first["xdut"].split()[-1] == "gelroot_ldo" and second["xdut"].split()[-1] == "gelroot_ldo_la"
+    assert {name: line for name, line in first.items() if name not in ("xcout", "xdut")} == \
+        {name: line for name, line in second.items() if name not in ("xcout", "xdut")}
+    with pytest.raises(simulate.SimulationError):
+        simulate.block_lines("xa 1 gelroot_pass\nR1 a b 1k\n", simulate.channel("1"))
+
+
+def test_every_deck_takes_its_blocks():
+    blocks = simulate.block_lines((simulate.DECKS / "blocks.spice").read_text(), simulate.channel("2"))
+    for path in sorted(simulate.DECKS.glob("*.sp")):
+        text = simulate.assemble(path.stem, path.read_text(), "h", "n", blocks=blocks)
+        assert simulate.BLOCK_LINE not in text
+        assert not {"gelroot_cout", "gelroot_ldo"} & set(text.split())
+    text = simulate.assemble("capacitor", (simulate.DECKS / "capacitor.sp").read_text(), "h", "n", blocks=blocks)
+    assert "xcout vout 0 gelroot_cout_la" in text.splitlines()
+    params = {"cout_c": "5e-10", "cout_r": "3e-4", "cout_i": "6e-6", "cout_g": "4e-5"}
+    text = simulate.assemble("loop_ac", (simulate.DECKS / "loop_ac.sp").read_text(), "h", "n", params, blocks=blocks)
+    assert "gelroot_cout" not in text and ".param cout_c=5e-10 cout_r=3e-4 cout_i=6e-6 cout_g=4e-5" in text
+
+
+def test_unknown_block_fails():
+    deck = "Title\n* BLOCKS xea xnone\n.end\n"
+    with pytest.raises(simulate.SimulationError):
+        simulate.assemble("d", deck, "h", "n", blocks={"xea": "xea a b gelroot_ea"})
+    with pytest.raises(simulate.SimulationError):
+        simulate.assemble("d", "Title\n* BLOCKS \n.end\n", "h", "n", blocks={"xea": "xea a b gelroot_ea"})
+
+
+def test_inner_nets_of_the_second_channel():
+    deck = ".nodeset v(xdut.xreplica.gate)=0.8\n"
+    flat = ".subckt gelroot_ldo_la VIN VOUT\nX0 vrep xreplica_gate VIN VIN sg13_lv_pmos w=4u l=1u\n.ends\n"
+    assert simulate.inner_nets(deck, flat, "gelroot_ldo_la") == ".nodeset v(xdut.xreplica_gate)=0.8\n"
+    with pytest.raises(simulate.SimulationError):
+        simulate.inner_nets(deck, flat)

@@ -10,12 +10,10 @@ Rref vrefs vref 10k
 Ibias vin ibias 10u
 Rbias vin ibias 1meg
 
-xbias vin ibias vbn vbp vcp 0 gelroot_bias
-xea vin vref vrep vfb vset vbn vbp vcp 0 gelroot_ea
+* BLOCKS xbias xea
 
 * NEXT STAGE ON VSET
-xfvf vout vset x vbn 0 gelroot_fvf
-xreplica vin vset vrep x vbn 0 gelroot_replica
+* BLOCKS xfvf xreplica
 * X sits high enough that the FVF's wind-up clamp stays off, as in regulation.
 Vx x 0 0.8
 

@@ -7,9 +7,7 @@ Rsup vsup vin 0.5
 Ibias vin ibias 10u
 Rbias vin ibias 1meg
 
-xbias vin ibias vbn vbp vcp 0 gelroot_bias
-xfvf vout vset x vbn 0 gelroot_fvf
-xreplica vin vset vrep x vbn 0 gelroot_replica
+* BLOCKS xbias xfvf xreplica
 
 * HELD NODES
 Vout vout 0 1.0

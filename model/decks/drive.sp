@@ -14,16 +14,10 @@ Bsup vsup 0 v = pwl(v(ctl), 0, 0, 1, {vdd}, 3, {vdd})
 Rsup vsup vin 0.5
 Bx x 0 v = pwl(v(ctl), 0, 0.55, 1, 0.55, 2, 0.02, 3, {x_top})
 
-xbuffer vin vout x vg 0 gelroot_buffer
-xpass vin vg vout gelroot_pass
+* BLOCKS xbuffer xpass
 
 * HELD VOUT
 Vout vout 0 1.0
-
-* OUTPUT CAPACITOR
-* on a source of its own, so that its leakage is read apart
-xcout vcout 0 gelroot_cout
-Vcout vcout 0 1.0
 
 .control
 set wr_singlescale
@@ -33,7 +27,6 @@ let control = v(ctl)
 let vx = v(x)
 let inet = i(Vout)
 let vg = v(vg)
-let ileak = i(Vcout)
-wrdata drive.dat control vx inet vg ileak
+wrdata drive.dat control vx inet vg
 .endc
 .end

@@ -1,6 +1,7 @@
 Gelroot model block: fast loop with VSET held
 .param vdd=1.2
 .param iload=0 vset=0.5 vout_hold=1.0 vx_guess=0.6 vg_guess=0.8
+.param cout_c=100p cout_r=0.1m cout_i=0 cout_g=0
 
 * SOURCES
 Vsup vsup 0 dc {vdd} ac 0
@@ -10,19 +11,22 @@ Rbias vin ibias 1meg
 Iload vout 0 dc {iload} ac 0
 Vset vset 0 dc {vset} ac 0
 
-xbias vin ibias vbn vbp vcp 0 gelroot_bias
-xfvf vout vset x vbn 0 gelroot_fvf
-xreplica vin vset vrep x vbn 0 gelroot_replica
-xbuffer vin vout x vg 0 gelroot_buffer
-xpass vin vg vout gelroot_pass
-xcout vout 0 gelroot_cout
+* BLOCKS xbias xfvf xreplica xbuffer xpass
+
+* OUTPUT CAPACITOR
+* The capacitor block's capacitance and series resistance, and its gate
+* current and conductance at 1.00 V, written by the bench.
+Ccout vout ncout {cout_c}
+Rcout ncout 0 {cout_r}
+Bcout vout 0 i = {cout_i} + {cout_g} * (v(vout) - 1.0)
 
 * NEXT STAGE
 * The amplifier loads VREP and VOUT with its input units. Its own output
 * works into the held VSET.
 Vref vrefs 0 1.0
 Rref vrefs vref 10k
-xea vin vref vrep vout vset vbn vbp vcp 0 gelroot_ea
+* BLOCKS xea
+Vsense vfb vout 0
 
 * WIRE LOADS
 * The top level's own wiring, from the drawn regulator, written by the bench.

@@ -14,7 +14,7 @@ Ibias vin ibias 10u
 Rbias vin ibias 1meg
 Iload vout 0 0
 
-xdut vin vout vref ibias 0 gelroot_ldo
+* BLOCKS xdut
 
 .nodeset v(vout)=1.0 v(xdut.x)=0.72 v(xdut.vg)=0.86
 

@@ -18,7 +18,7 @@ Rbias vin ibias 1meg
 Vload load 0 {iload}
 Bload vout 0 i=v(load)*(1-exp(-max(v(vout),0)/0.1))
 
-xdut vin vout vref ibias 0 gelroot_ldo
+* BLOCKS xdut
 
 * OPERATING POINT BY LOAD SWEEP
 * as in the psr bench: the sweep's last point sets the nodesets
