@@ -73,7 +73,7 @@ def rect_box(cell, name, shape):
     return rect(cell, name, shape.left, shape.bottom, shape.right, shape.top)
 
 
-def wire(cell, name, points, width):
+def wire(cell, name, points, width=0.3):
     """Manhattan path of rectangles through the points, each leg width wide."""
     half = width / 2
     legs = []
@@ -81,6 +81,11 @@ def wire(cell, name, points, width):
         legs.append(rect(cell, name, min(x1, x2) - half, min(y1, y2) - half,
                          max(x1, x2) + half, max(y1, y2) + half))
     return legs
+
+
+def centre(shape):
+    point = shape.center()
+    return point.x, point.y
 
 
 def orientation(x, y, rotation=0, mirror=False):
@@ -196,6 +201,31 @@ def tap(top, kind, x, y, w="1u", l="1u"):
     return max(metal, key=lambda item: item.width() * item.height()).transformed(trans)
 
 
+def poly_resistor(top, kind, x, y, w, l, rotation=0):
+    """rppd or rhigh PCell, straight; returns its two Metal1 heads in top coordinates."""
+    params = {"w": w, "l": l, "b": "0"}
+    if kind == "rhigh":
+        params["ps"] = "0.18u"
+    cell, trans = pcell(top, kind, params, x, y, rotation)
+    heads = sorted(_local_boxes(cell, "Metal1"), key=lambda item: item.bottom)
+    return {"minus": heads[0].transformed(trans), "plus": heads[-1].transformed(trans)}
+
+
+def well_tap(top, device, x, y):
+    """ntap under a PMOS, joined to its source bus on Metal1."""
+    metal = tap(top, "ntap", x, y, "1u", "1u")
+    source = device["source"]
+    rect(top, "Metal1", metal.left, metal.top - 0.05, metal.right, source.bottom + 0.01)
+    return metal
+
+
+def ptap_on(top, x, level):
+    """ptap centred on a Metal2 track, joined to it by one Via1."""
+    metal = tap(top, "ptap", x - 0.39, level - 0.39, "0.78u", "0.78u")
+    via_stack(top, "Metal1", "Metal2", x, level)
+    return metal
+
+
 # VIAS
 def via_array(cell, via, x, y, columns=1, rows=1):
     size = VIA_SIZE[via]
@@ -210,6 +240,32 @@ def via_array(cell, via, x, y, columns=1, rows=1):
     width = (columns - 1) * pitch + size
     height = (rows - 1) * pitch + size
     return box(x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def via_row(top, via, x1, x2, y, pitch=0.5):
+    """Single cuts at a fixed pitch along y, centred between x1 and x2."""
+    size = VIA_SIZE[via]
+    count = int((x2 - x1 - size) / pitch) + 1
+    if count < 1:
+        return
+    x0 = (x1 + x2) / 2 - (count - 1) * pitch / 2
+    for index in range(count):
+        cx = x0 + index * pitch
+        rect(top, via, cx - size / 2, y - size / 2, cx + size / 2, y + size / 2)
+
+
+def via_field(top, via, area, pitch):
+    size = VIA_SIZE[via]
+    margin = 0.1
+    columns = int((area.width() - 2 * margin - size) / pitch) + 1
+    rows = int((area.height() - 2 * margin - size) / pitch) + 1
+    cx0 = area.center().x - (columns - 1) * pitch / 2
+    cy0 = area.center().y - (rows - 1) * pitch / 2
+    for column in range(columns):
+        for row in range(rows):
+            cx = cx0 + column * pitch
+            cy = cy0 + row * pitch
+            rect(top, via, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
 
 
 def via_stack(cell, bottom, top_metal, x, y, columns=1, rows=1):
@@ -249,6 +305,41 @@ def port(cell, name, metal, shape, text_at=None):
     cell.shapes(layout.layer(number, PIN_PURPOSE)).insert(shape)
     point = text_at if text_at is not None else shape.center()
     cell.shapes(layout.layer(number, LABEL_PURPOSE)).insert(db.DText(name, db.DTrans(point.x, point.y)))
+
+
+def stub_port(top, name, metal, x, y1, y2, width=0.3):
+    """Vertical stub from y1 to a cell edge at y2, with the pin on its last 0.6 um."""
+    wire(top, metal, [(x, y1), (x, y2)], width)
+    end = y2 - 0.6 if y2 > y1 else y2 + 0.6
+    port(top, name, metal, box(x - width / 2, end, x + width / 2, y2))
+
+
+def edge_port(top, name, metal, shape, side, depth=0.6):
+    """Pin on the last `depth` um of a wire that ends on a cell edge."""
+    if side == "left":
+        pin = box(shape.left, shape.bottom, shape.left + depth, shape.top)
+    elif side == "right":
+        pin = box(shape.right - depth, shape.bottom, shape.right, shape.top)
+    elif side == "bottom":
+        pin = box(shape.left, shape.bottom, shape.right, shape.bottom + depth)
+    else:
+        pin = box(shape.left, shape.top - depth, shape.right, shape.top)
+    port(top, name, metal, pin)
+
+def leaf_pins(cell):
+    """Pin boxes of a drawn block by port name, in the block's own coordinates."""
+    layout = cell.layout()
+    pins = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype != LABEL_PURPOSE:
+            continue
+        boxes = [shape.dbbox() for shape in cell.shapes(layout.layer(info.layer, PIN_PURPOSE)).each()]
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                point = db.DPoint(shape.dtext.x, shape.dtext.y)
+                pins.setdefault(shape.dtext.string, []).extend(item for item in boxes if item.contains(point))
+    return pins
 
 
 def write(layout, top, path, flatten=False):
