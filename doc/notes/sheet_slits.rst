@@ -20,7 +20,7 @@ Cause
   the vias.
 
 Fix
-  ``cut_slits`` in ``layout/gelroot_layout.py`` draws 20 by 3 um slits
+  ``cut_slits`` in ``layout/gelroot_cout.py`` draws 20 by 3 um slits
   (Metal5:slit and TopMetal1:slit, datatype 24) in three rows over every MOS
   row and in one row along each sheet edge, 24 um apart along x. Each slit is
   clipped 1 um inside its metal, 0.6 um from MIM and 0.3 um from Via4 and

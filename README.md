@@ -134,7 +134,7 @@ The regulator has no logic, so the project has no RTL, no Icarus reset test and 
 | `ip/` | one subcircuit a block: `gelroot_bias`, `gelroot_ea`, `gelroot_fvf` (with the wind-up clamp), `gelroot_replica`, `gelroot_buffer`, `gelroot_pass`, `gelroot_cout`, the regulator as drawn `gelroot_ldo`, and `gelroot_loops` (break pairs as ports, wire loads of the floorplan) for the loop benches; for the second output `gelroot_cout_la` (thin-oxide MOS with 4,200 um^2 of MIM), `gelroot_ldo_la` and `gelroot_loops_la` |
 | `model/` | `gelroot_model.py`, the model's equations, `simulate.py`, which assembles and runs the block decks of `model/decks/` on the corner's netlists, `model_bench.py`, the bench `model`, and `grid.toml`, the configuration of `make grid` |
 | `benches/` | ngspice decks `dc`, `load_step`, `psr`, `loop_x`, `loop_rep`, `loop_fb`, `startup` (with a brown-out), `iq`, each for either channel by its parameter `channel`, the block benches `ea`, `replica`, `g1` and `gelroot_*_block`, and `measure.py`, which checks each operating point and reads the loop gains and the output impedance |
-| `layout/` | `gelroot_layout.py`, which draws every block and both regulators with klayout.db and the kit's PCells, its primitives `draw.py`, and `gelroot_png.py` for the pictures |
+| `layout/` | one klayout.db script a drawn cell, named as the cell (`gelroot_cout.py` draws both output capacitors and `gelroot_ldo.py` both regulators), the primitives `draw.py`, the device rows with their Metal2 tracks `tracks.py`, `gelroot_layout.py`, which `make layout` runs to write every cell to `build/gds/`, and `gelroot_png.py` for the pictures |
 | `signoff/` | `gelroot.toml` (kind models), `gelroot_drawn.toml`, `gelroot_ldo_drawn.toml` and `gelroot_ldo_la_drawn.toml` (kind analog), the locked limits and the open list `pending` |
 | `crossings/` | the configuration of the crossings run |
 | `tests/` | unit tests of `measure.py`, of the README's table generator and of the model with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
