@@ -326,10 +326,12 @@ def edge_port(top, name, metal, shape, side, depth=0.6):
         pin = box(shape.left, shape.top - depth, shape.right, shape.top)
     port(top, name, metal, pin)
 
-def leaf_pins(cell):
-    """Pin boxes of a drawn block by port name, in the block's own coordinates."""
+def ports(cell):
+    """Pin boxes of a drawn cell by port name, each with the name of its metal, in the cell's own
+    coordinates."""
     layout = cell.layout()
-    pins = {}
+    metals = {LAYERS[name][0]: name for name in METALS}
+    found = {}
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         if info.datatype != LABEL_PURPOSE:
@@ -338,8 +340,21 @@ def leaf_pins(cell):
         for shape in cell.shapes(index).each():
             if shape.is_text():
                 point = db.DPoint(shape.dtext.x, shape.dtext.y)
-                pins.setdefault(shape.dtext.string, []).extend(item for item in boxes if item.contains(point))
-    return pins
+                found.setdefault(shape.dtext.string, []).extend(
+                    (metals.get(info.layer), item) for item in boxes if item.contains(point))
+    return found
+
+
+def leaf_pins(cell):
+    """Pin boxes of a drawn block by port name, in the block's own coordinates."""
+    return {name: [shape for _, shape in items] for name, items in ports(cell).items()}
+
+
+def clear_ports(layout):
+    """Empties every pin and label layer of every cell in the layout."""
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype in (PIN_PURPOSE, LABEL_PURPOSE):
+            layout.clear_layer(index)
 
 
 def write(layout, top, path, flatten=False):

@@ -78,9 +78,7 @@ def draw_regulator(layout, name, capacitor):
 
     # The blocks' own ports would rename nets once signoff flattens the top (VFB on VOUT, X on
     # the buffer's gate line), so every pin and label layer is emptied before the top's ports.
-    for index in layout.layer_indexes():
-        if layout.get_info(index).datatype in (draw.PIN_PURPOSE, draw.LABEL_PURPOSE):
-            layout.clear_layer(index)
+    draw.clear_ports(layout)
 
     top = layout.create_cell(name)
     places = {capacitor: COUT_PLACE, "gelroot_pass": PASS_PLACE, "gelroot_buffer": BUFFER_PLACE,
