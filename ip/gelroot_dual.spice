@@ -1,0 +1,12 @@
+.subckt gelroot_dual VIN VOUT1 VOUT2 VREF IBIAS1 IBIAS2 VSS
+
+* VREF FILTERS
+* Each channel's 2 pF VREF capacitor in gelroot_ea is the filter's capacitor.
+* l = 15.4 um: 1360 ohm/sq on the 0.46 um effective width is 3.24 kohm/um, plus 0.3 kohm of heads
+XRVREF1 VREF VREF1 VSS rhigh w=0.5u l=15.4u b=0              ; 50.2 kohm at tt
+XRVREF2 VREF VREF2 VSS rhigh w=0.5u l=15.4u b=0              ; 50.2 kohm at tt
+
+* CHANNELS
+xchannel1 VIN VOUT1 VREF1 IBIAS1 VSS gelroot_ldo
+xchannel2 VIN VOUT2 VREF2 IBIAS2 VSS gelroot_ldo_la
+.ends gelroot_dual
