@@ -2,6 +2,7 @@ CONFIG := signoff/gelroot.toml
 DRAWN := signoff/gelroot_drawn.toml
 TOP := signoff/gelroot_ldo_drawn.toml
 TOP_LA := signoff/gelroot_ldo_la_drawn.toml
+DUAL := signoff/gelroot_dual_drawn.toml
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BENCH ?= dc
 CORNER ?= tt
@@ -40,6 +41,7 @@ signoff: layout
 	signoff run $(DRAWN)
 	signoff run $(TOP)
 	signoff run $(TOP_LA)
+	signoff run $(DUAL)
 
 # TESTS
 unit: setup
@@ -52,6 +54,7 @@ test: unit layout
 	signoff run $(DRAWN)
 	signoff run $(TOP)
 	signoff run $(TOP_LA)
+	signoff run $(DUAL)
 
 # ONE BENCH AT ONE CORNER
 bench: layout

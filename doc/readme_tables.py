@@ -15,7 +15,8 @@ RUNS = ROOT / "build" / "signoff"
 # table name, configurations whose rows it lists
 TABLES = {
     "results": ("signoff/gelroot.toml",),
-    "blocks": ("signoff/gelroot_drawn.toml", "signoff/gelroot_ldo_drawn.toml", "signoff/gelroot_ldo_la_drawn.toml"),
+    "blocks": ("signoff/gelroot_drawn.toml", "signoff/gelroot_ldo_drawn.toml", "signoff/gelroot_ldo_la_drawn.toml",
+               "signoff/gelroot_dual_drawn.toml"),
 }
 
 
