@@ -1,10 +1,10 @@
-# Generates doc/CELL.png from build/gds/CELL.gds for each regulator.
+# Generates doc/CELL.png from build/gds/CELL.gds for each regulator and the dual IP.
 import os
 
 import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = ("gelroot_ldo", "gelroot_ldo_la")
+CELLS = ("gelroot_ldo", "gelroot_ldo_la", "gelroot_dual")
 WIDTH = 800
 
 LAYERS = [  # name, layer, datatype, colour, stipple

@@ -1,6 +1,6 @@
 # Gelroot
 
-Gelroot is a capless low-dropout regulator for IHP SG13G2. It takes 1.15 to 1.32 V and gives a 1.00 V rail at up to 5 mA to the transimpedance amplifier of an optical receiver, with about 500 pF on chip (a 100 pF cap_cmim array over 400 pF of thin-oxide MOS capacitance) and no trim. A flipped voltage follower (FVF) carries the load, and a tri-input error amplifier sets its gate level by weighing VREF (4 units) against the replica node VREP (1 unit) and VOUT (3 units), so a replica error reaches VOUT divided by four. A second channel of the same design, `gelroot_ldo_la`, gives VOUT2 for the limiting amplifier with an output capacitor of thin-oxide MOS, so that two channels fit the kit's recommended MIM for a chip.
+Gelroot is a capless low-dropout regulator for IHP SG13G2. It takes 1.15 to 1.32 V and gives a 1.00 V rail at up to 5 mA to the transimpedance amplifier of an optical receiver, with about 500 pF on chip (a 100 pF cap_cmim array over 400 pF of thin-oxide MOS capacitance) and no trim. A flipped voltage follower (FVF) carries the load, and a tri-input error amplifier sets its gate level by weighing VREF (4 units) against the replica node VREP (1 unit) and VOUT (3 units), so a replica error reaches VOUT divided by four. A second channel of the same design, `gelroot_ldo_la`, gives VOUT2 for the limiting amplifier with an output capacitor of thin-oxide MOS, so that two channels fit the kit's recommended MIM for a chip. `gelroot_dual` holds both channels side by side, with one VIN, one VSS and one VREF that reaches each channel through a filter of its own.
 
 ## Block diagram
 
@@ -73,7 +73,7 @@ The tables below are written by `doc/readme_tables.py` from the last `make signo
 
 `loop_x` also prints the margin implied by the peak of the closed-loop output impedance over the line of Cout (`zout_pm_deg`), and the shelf's corner beside the crossover (`doc/notes/loop_x.rst`). Loop 2 never crosses unity, since its gain is 1/3 at DC with the other loops closed, so its bench prints 180 degrees with the peak gain beside it, and `loop_rep_peak` holds that peak. The PSR at 10 GHz leaves out the inductance of the wiring, which the extraction does not give, and is optimistic.
 
-Each drawn block also has a row of its own, judged on its extracted netlist at the five corners, in `signoff/gelroot_drawn.toml`, `signoff/gelroot_ldo_drawn.toml` and `signoff/gelroot_ldo_la_drawn.toml`:
+Each drawn block also has a row of its own, judged on its extracted netlist at the five corners, in `signoff/gelroot_drawn.toml`, `signoff/gelroot_ldo_drawn.toml`, `signoff/gelroot_ldo_la_drawn.toml` and `signoff/gelroot_dual_drawn.toml`:
 
 <!-- BEGIN blocks -->
 | row | cell | limit | tt | worst, where | margin | status | from |
@@ -104,6 +104,19 @@ The output capacitor fills the lower half, with the MOS capacitor under its MIM 
 
 The second output's regulator, `gelroot_ldo_la` (`doc/gelroot_ldo_la.png`), is drawn by the same code with `gelroot_cout_la` in place of the capacitor, and everything above the capacitor is placed as in gelroot_ldo. The capacitor is three rows of 93 thin-oxide fingers of 72 um by 2 um, each gated from both ends, under four cmim cells. Its capacitance, gate current and admittance to 10 GHz are in `doc/notes/mos_output_capacitor.rst`.
 
+![gelroot_dual](doc/gelroot_dual.png)
+
+`gelroot_dual` places gelroot_ldo (VOUT1, mirrored, on the left) and gelroot_ldo_la (VOUT2) with their top edges aligned, so that both VIN entries face the 46 um gap between them. Each pass device has its own TopMetal1 strap, 20 um wide, up the gap, and the two straps meet only at the VIN pin on the top edge. Over each channel's VREF pin stands its filter resistor (rhigh, 0.5 um by 15.4 um, 50.2 kohm at tt), whose capacitor is the 2 pF cap_cmim on VREF inside gelroot_ea. The shared VREF runs on Metal3 over the upper heads of both resistors, and IBIAS1 and IBIAS2 rise on Metal5 to the top edge. A Metal5 bus under both channels joins the bottom-plate sheets of the two output capacitors to the one VSS pin, and VOUT1 and VOUT2 leave at the bottom edge on TopMetal1. The script takes the channels' pins from their labels and places the channels by their outlines, and every channel pin other than VIN, VOUT, VSS and VREF is carried to the top edge with the channel's number added to its name.
+
+| figure | value |
+|---|---|
+| size | 595.52 by 506.08 um (301,381 um^2) |
+| MIM | 131,007 um^2, of which gelroot_ldo holds 96,686 and gelroot_ldo_la 34,321 |
+| VOUT1 at no load | 0.9982 (ff_hot) to 1.0009 V (ff_cold) |
+| VOUT2 at no load | 0.9982 (ff_hot) to 1.0009 V (ff_cold) |
+
+The figures come from `signoff run signoff/gelroot_dual_drawn.toml` on the dual extracted flat from its layout (bench `benches/gelroot_dual_block.sp`, five corners), which ended in SIGNOFF PASS with zero DRC errors in the kit's deck (MIM.gR included) and 250 devices and 7 ports matched by LVS. Both outputs agree with the channels' own no-load rows within 0.01 mV at ff_hot, because the filters carry only the gate and leakage current of VREF.
+
 ## Ports
 
 | port | direction | range | notes |
@@ -112,6 +125,17 @@ The second output's regulator, `gelroot_ldo_la` (`doc/gelroot_ldo_la.png`), is d
 | VOUT | output | 1.00 V, 0 to 5 mA | about 500 pF on chip |
 | VREF | input | 1.00 V | gate load only, with 2 pF on chip |
 | IBIAS | input | 10 uA into the pin | from a source of 1 Mohm or more |
+| VSS | ground | 0 V | |
+
+The dual IP, `gelroot_dual`, has these ports:
+
+| port | direction | range | notes |
+|---|---|---|---|
+| VIN | supply | 1.15 to 1.32 V | one strap to each channel's pass device |
+| VOUT1 | output | 1.00 V, 0 to 5 mA | gelroot_ldo, for the TIA |
+| VOUT2 | output | 1.00 V, 0 to 5 mA | gelroot_ldo_la, for the limiting amplifier |
+| VREF | input | 1.00 V | 50.2 kohm and 2 pF to each channel |
+| IBIAS1, IBIAS2 | input | 10 uA into each pin | one for each channel's bias block |
 | VSS | ground | 0 V | |
 
 ## Set-up and commands
@@ -131,11 +155,11 @@ The regulator has no logic, so the project has no RTL, no Icarus reset test and 
 
 | path | contents |
 |---|---|
-| `ip/` | one subcircuit a block: `gelroot_bias`, `gelroot_ea`, `gelroot_fvf` (with the wind-up clamp), `gelroot_replica`, `gelroot_buffer`, `gelroot_pass`, `gelroot_cout`, the regulator as drawn `gelroot_ldo`, and `gelroot_loops` (break pairs as ports, wire loads of the floorplan) for the loop benches; for the second output `gelroot_cout_la` (thin-oxide MOS with 4,200 um^2 of MIM), `gelroot_ldo_la` and `gelroot_loops_la` |
+| `ip/` | one subcircuit a block: `gelroot_bias`, `gelroot_ea`, `gelroot_fvf` (with the wind-up clamp), `gelroot_replica`, `gelroot_buffer`, `gelroot_pass`, `gelroot_cout`, the regulator as drawn `gelroot_ldo`, and `gelroot_loops` (break pairs as ports, wire loads of the floorplan) for the loop benches; for the second output `gelroot_cout_la` (thin-oxide MOS with 4,200 um^2 of MIM), `gelroot_ldo_la` and `gelroot_loops_la`; `gelroot_dual`, both channels with their VREF filters |
 | `model/` | `gelroot_model.py`, the model's equations, `simulate.py`, which assembles and runs the block decks of `model/decks/` on the corner's netlists, `model_bench.py`, the bench `model`, and `grid.toml`, the configuration of `make grid` |
 | `benches/` | ngspice decks `dc`, `load_step`, `psr`, `loop_x`, `loop_rep`, `loop_fb`, `startup` (with a brown-out), `iq`, each for either channel by its parameter `channel`, the block benches `ea`, `replica`, `g1` and `gelroot_*_block`, and `measure.py`, which checks each operating point and reads the loop gains and the output impedance |
 | `layout/` | one klayout.db script a drawn cell, named as the cell (`gelroot_cout.py` draws both output capacitors and `gelroot_ldo.py` both regulators), the primitives `draw.py`, the device rows with their Metal2 tracks `tracks.py`, `gelroot_layout.py`, which `make layout` runs to write every cell to `build/gds/`, and `gelroot_png.py` for the pictures |
-| `signoff/` | `gelroot.toml` (kind models), `gelroot_drawn.toml`, `gelroot_ldo_drawn.toml` and `gelroot_ldo_la_drawn.toml` (kind analog), the locked limits and the open list `pending` |
+| `signoff/` | `gelroot.toml` (kind models), `gelroot_drawn.toml`, `gelroot_ldo_drawn.toml`, `gelroot_ldo_la_drawn.toml` and `gelroot_dual_drawn.toml` (kind analog), the locked limits and the open list `pending` |
 | `crossings/` | the configuration of the crossings run |
 | `tests/` | unit tests of `measure.py`, of the README's table generator and of the model with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | `datasheet.md` with its table generator `datasheet_tables.py`, `readme_tables.py`, which writes the README's tables, the curves under `curves/` with their generator `curves.py`, `design_review.rst`, `loop1_change.rst`, `windup_change.rst`, `crossings.rst`, the layout pictures and a note for each design failure under `doc/notes/` |
