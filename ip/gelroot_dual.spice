@@ -2,14 +2,17 @@
 * the limiting amplifier. The channels share VIN, VSS and the VREF pin, and
 * nothing else.
 .subckt gelroot_dual VIN VOUT1 VOUT2 VREF IBIAS1 IBIAS2 EN1 EN2 VSS
-xch1 VIN VOUT1 VREF1 IBIAS1 EN1 VSS gelroot_ldo
-xch2 VIN VOUT2 VREF2 IBIAS2 EN2 VSS gelroot_ldo_la
 
 * VREF FILTERS
-* Each amplifier's 2 pF MIM on VREF sits behind its own 49 kohm, 98 ns, so the
-* kick of one amplifier's inputs reaches the other through two poles. Thin
-* oxide on this path would turn its gate current into DC error in the
-* resistor.
-XRF1 VREF VREF1 VSS rhigh w=0.5u l=15u b=0
-XRF2 VREF VREF2 VSS rhigh w=0.5u l=15u b=0
+* Each channel's 2 pF MIM on VREF in gelroot_ea is the filter's capacitor, 100
+* ns with 50 kohm, so the kick of one amplifier's inputs reaches the other
+* through two poles. Thin oxide on this path would turn its gate current into
+* DC error in the resistor.
+* l = 15.4 um: 1360 ohm/sq on the 0.46 um effective width is 3.24 kohm/um, plus 0.3 kohm of heads
+XRVREF1 VREF VREF1 VSS rhigh w=0.5u l=15.4u b=0              ; 50.2 kohm at tt
+XRVREF2 VREF VREF2 VSS rhigh w=0.5u l=15.4u b=0              ; 50.2 kohm at tt
+
+* CHANNELS
+xchannel1 VIN VOUT1 VREF1 IBIAS1 EN1 VSS gelroot_ldo
+xchannel2 VIN VOUT2 VREF2 IBIAS2 EN2 VSS gelroot_ldo_la
 .ends gelroot_dual
