@@ -26,7 +26,8 @@ let x_ff = abs(imag(i(vx))) / (2 * pi * 1e9) * 1e15
 print x_ff
 
 * SINK CURRENT
-* M8 is turned off so that Vx carries the sink alone; nine copies of the unit.
+* M8 is turned off so that Vx carries the sink alone, twelve units under their
+* cascode.
 alter vset dc = 1.0
 op
 let sink_ratio = -i(vx) / 10e-6

@@ -6,9 +6,13 @@
 XM8 X VSET VOUT VOUT sg13_lv_pmos w=33.6u l=0.13u ng=12
 
 * SINK FOR I_F + I_R
-* nine copies of the 2u/1u VBN unit, about 106 uA at the Vds that X sets;
-* still saturated with X at 0.3 V
-XM9 X VBN VSS VSS sg13_lv_nmos w=18u l=1u ng=9
+* Twelve 2u/1u VBN units under a cascode on the same gate, about 103 uA. The
+* cascode, nearly four times as wide, holds N9 at 0.09 to 0.15 V, so the current
+* drops by 2 to 3 % as X falls with load, against 6 to 8 % for plain units,
+* and M8 keeps its ratio to M7. The cascode's finger count and width move the
+* current by several percent, and 23 fingers of 4u centre VREP - VOUT.
+XM9 N9 VBN VSS VSS sg13_lv_nmos w=24u l=1u ng=12              ; VBN units
+XM9C X VBN N9 VSS sg13_lv_nmos w=92u l=1u ng=23               ; cascode, 4u fingers
 
 * GAIN SHELF AT X
 * 8.7k in series with 19.2 pF to VOUT lowers A_x above 0.95 MHz, at least

@@ -22,8 +22,8 @@ XM12 GATE VSET CASCODE VIN sg13_lv_pmos w=2.8u l=0.13u ng=1     ; one M7 finger 
 XM13 GATE CASCODE LEG VSS sg13_lv_nmos w=1u l=1u ng=1           ; holds the stack's drain off VIN
 
 * COPY OF THE SINK
-* Eight VBN units in series draw 1.2 uA and follow the sink's unit within
-* 1.5 % over corners. A single narrow device strays by 30 %.
+* Eight VBN units in series draw 1.2 uA and follow the cascoded sink at X
+* within 0.6 % over corners. A single narrow device strays by 30 %.
 XM14A LEG VBN LEG1 VSS sg13_lv_nmos w=2u l=1u ng=1
 XM14B LEG1 VBN LEG2 VSS sg13_lv_nmos w=2u l=1u ng=1
 XM14C LEG2 VBN LEG3 VSS sg13_lv_nmos w=2u l=1u ng=1

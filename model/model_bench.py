@@ -143,8 +143,9 @@ def core_groups(netlist):
     """
     fvf = simulate.block_devices(netlist, "gelroot_fvf")
     replica = simulate.block_devices(netlist, "gelroot_replica")
+    units = sink_units(fvf)
     found = groups(fvf, {"m8": lambda d: d["kind"] == "p" and d["gate"] == "vset",
-                         "m9": lambda d: d["kind"] == "n" and d["gate"] == "vbn"})
+                         "m9": lambda d: d in units})
 
     def on_vrep(device):
         return "vrep" in (device["drain"], device["source"])
@@ -155,6 +156,18 @@ def core_groups(netlist):
     gates = {device["gate"] for device in found["m10"]}
     found.update(groups(replica, {"m11": lambda d: d["kind"] == "p" and d["gate"] in gates and not on_vrep(d)}))
     return found
+
+
+def sink_units(devices):
+    """The units that set the sink's current: the NMOS on VBN at X, or those under it when it is a cascode.
+
+    A cascode's own threshold error is divided by its gain, so it is left out of the matched group.
+    """
+    on_vbn = [device for device in devices if device["kind"] == "n" and device["gate"] == "vbn"]
+    top = [device for device in on_vbn if "x" in (device["drain"], device["source"])]
+    below = {net for device in top for net in (device["drain"], device["source"])} - {"x", "vss", "0"}
+    units = [device for device in on_vbn if device not in top and below & {device["drain"], device["source"]}]
+    return units or top
 
 
 def probes(found, instances):

@@ -290,6 +290,26 @@ def test_block_devices_known_answer():
         simulate.block_devices(CASES / "model_wiring.spice", "blk9")
 
 
+def mos(name, kind, drain, gate, source):
+    return {"name": name, "kind": kind, "drain": drain, "gate": gate, "source": source, "w": 2e-6, "l": 1e-6}
+
+
+def test_sink_units_plain_and_cascoded():
+    clamp = mos("xms", "n", "l", "vbn", "vss")
+    plain = [mos("xm8", "p", "x", "vset", "vout"), mos("xm9", "n", "x", "vbn", "vss"), clamp]
+    assert [device["name"] for device in model_bench.sink_units(plain)] == ["xm9"]
+    # drain and source of the cascode swapped, as an extraction may write them
+    cascoded = [mos("xm9", "n", "a_1#", "vbn", "vss"), mos("xm9c", "n", "a_1#", "vbn", "x"), clamp]
+    assert [device["name"] for device in model_bench.sink_units(cascoded)] == ["xm9"]
+
+
+def test_missing_sink_fails():
+    devices = [mos("xm8", "p", "x", "vset", "vout"), mos("xms", "n", "l", "vbn", "vss")]
+    assert model_bench.sink_units(devices) == []
+    with pytest.raises(model.ModelError):
+        model_bench.groups(devices, {"m9": lambda d: d in model_bench.sink_units(devices)})
+
+
 def test_inner_nets_follow_the_netlist():
     deck = ".nodeset v(xdut.xreplica.gate)=0.8 v(xdut.vset)=0.5\n"
     hierarchical = ".subckt gelroot_ldo VIN VOUT\nxreplica VIN VSET VREP X VBN VSS gelroot_replica\n.ends\n"
