@@ -171,10 +171,11 @@ it. Rows named here are those of ``signoff/gelroot.limits.toml``.
      - low
      - The source is now a weak-inversion mirror of 16 to 1 from a cascoded
        diode on a copy of the sink's unit, and stays saturated at 1.15 V.
-       VREP - VOUT is at worst -5.6 mV (ff_cold, 1.15 V, no load), against
-       -15.3 mV before. The rest comes from the sink's output conductance, so
-       the 4 mV of the budget is not met (``doc/notes/replica_error.rst``).
-     - ``replica_delta`` (the project's own, listed as out of reach) and
+       The sink at X is cascoded on VBN, so its current no longer follows X.
+       VREP - VOUT is at worst -2.6 mV (ss_hot, 1.15 V, no load, schematic),
+       against -15.3 mV at first, within the budget's 4 mV
+       (``doc/notes/replica_error.rst``).
+     - ``replica_delta`` (the project's own) and
        ``vout_accuracy``; bench ``replica`` in ``doc/crossings.rst``
    * - 19
      - ``psr`` at ss_hot: 16.7 dB against 15, and some loop-1 fixes cost PSR.
@@ -295,10 +296,10 @@ it. Rows named here are those of ``signoff/gelroot.limits.toml``.
      - medium
      - The source is a weak-inversion mirror of 16 to 1 from a cascoded diode
        of its own on a copy of the sink's unit, and stays saturated at 1.15 V
-       (row 18). VREP - VOUT is at worst -5.6 mV against the budget's 4 mV,
-       since the sink's output conductance remains. The row stands in
-       ``signoff/pending`` with four recorded attempts
-       (``doc/notes/replica_error.rst``).
+       (row 18). With the sink at X cascoded on VBN as well, VREP - VOUT is
+       at worst -2.6 mV on the schematic against the budget's 4 mV, after
+       four recorded attempts on the source (``doc/notes/replica_error.rst``).
+       The extracted figure waits for the sink's layout.
      - bench ``replica``, row ``replica_delta`` at 1.15 and 1.32 V;
        ``vout_accuracy``, ``vout_mismatch``
    * - D3
