@@ -38,6 +38,11 @@ xdut vin vout vref ibias en 0 gelroot_ldo
 .control
 run
 meas tran vout_off avg v(vout) from=4u to=5u
+
+* STATE AT THE LAST RISING EDGE
+* After fast toggles VOUT and VSET may not have reached VSS.
+meas tran vout_start find v(vout) at=$&t_on
+meas tran vset_start find v(xdut.vset) at=$&t_on
 meas tran vout_20us find v(vout) at=$&t_read
 meas tran vout_final avg v(vout) from=$&t_read to=$&t_end
 let settle_error_pct = abs(vout_20us - vout_final) / vout_final * 100

@@ -33,6 +33,15 @@ meas tran vout_before avg v(vout) from=1.5u to=2u
 meas tran vout_low min v(vout) from=2u to=4u
 meas tran vout_loaded avg v(vout) from=3.5u to=4u
 meas tran vout_high max v(vout) from=4u to=6u
+
+* CLAMP ON THE STEP
+* X dips on the edge; the clamp must not hold for it, so VSET moves only as
+* loop 3 moves it.
+meas tran x_min min v(xdut.x) from=2u to=2.1u
+meas tran vset_before find v(xdut.vset) at=2u
+meas tran vset_after find v(xdut.vset) at=2.1u
+let vset_step_mv = (vset_after - vset_before) * 1000
+print vset_step_mv
 let undershoot_mv = (vout_before - vout_low) * 1000
 let overshoot_mv = (vout_high - vout_loaded) * 1000
 print undershoot_mv

@@ -15,8 +15,8 @@ XN2 VG N1 VSS VSS sg13_lv_nmos w=54u l=0.2u ng=9
 * b1s alone pulls the pass device past 5 mA with X at 0 V and VOUT at 0.5 V,
 * at ss and both temperatures
 XB1S S X SW VIN sg13_lv_pmos w=1.2u l=0.13u ng=1
-* source switch, twice b1s so that it costs b1s little drive
-XMSW SW ENB VIN VIN sg13_lv_pmos w=2.4u l=0.13u ng=1
+* source switch, ten times b1s, so that b1s keeps about 0.9 of its gm
+XMSW SW ENB VIN VIN sg13_lv_pmos w=12u l=0.13u ng=4
 * start mirror input, wide enough to leave b1s 0.4 V at 1.15 V
 XN3 S S VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 * 14 units against XN3
@@ -39,6 +39,6 @@ XD1 VG VG VIN VIN sg13_lv_pmos w=208u l=0.13u ng=26
 XMSD S ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMND N1 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMGU VG EN VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1
-XMOD VOUT ENB VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1          ; 500 pF in about 1 us
+XMOD VOUT ENB VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2          ; 500 pF to 20 mV in under 1 us at ss_hot
 
 .ends gelroot_buffer

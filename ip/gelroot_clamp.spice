@@ -8,8 +8,12 @@ XMD D VBN X VSS sg13_lv_nmos w=1u l=1u ng=1                  ; half a sink unit
 XMU D VSS VIN VIN sg13_lv_pmos w=0.15u l=8u ng=1             ; weak pull-up
 
 * HOLD LOGIC
+* H rises slowly through a weak PMOS into a gate capacitor and falls fast, so
+* the few nanoseconds that X dips on a load step never reach the cascode,
+* while a collapse that lasts holds within about 100 ns even at 0.7 V.
 XIH1 H D VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XIH2 H D VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1
+XIH2 H D VIN VIN sg13_lv_pmos w=0.15u l=6u ng=1
+XCH H VSS VSS VSS sg13_lv_nmos w=2u l=2u ng=1                ; delay capacitor
 XIR1 R H VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XIR2 R H VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1
 
@@ -24,7 +28,7 @@ XMH VCB R VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1
 * Off, VSET goes to VSS, so the channel starts with VSET under its regulated
 * level. The device is thick-oxide, because a thin-oxide one with its gate at
 * VSS leaks 3 to 7 nA at ff_hot whatever its length, most of the 10 nA that
-* VSET may take in regulation. This one leaks about 10 pA there and still
-* sinks about 10 uA at ss_cold with VIN on its gate.
-XMVD VSET ENB VSS VSS sg13_hv_nmos w=0.6u l=1u ng=1
+* VSET may take in regulation. This one leaks about 20 pA there and still
+* sinks 12 uA or more at ss_hot with VIN on its gate.
+XMVD VSET ENB VSS VSS sg13_hv_nmos w=1.2u l=1u ng=1
 .ends gelroot_clamp
