@@ -69,9 +69,9 @@ Sequences, on the schematic with this change:
 - Dip of VIN from the regulated point to 0, 0.5, 0.7, 0.8, 0.85 or 0.9 V in
   100 ns, held 1 us, back in 100 ns. X collapses, the amplifier stops
   charging VSET, and VSET moves by 0.6 to 6 mV at ss_cold over the dip. When
-  VIN returns, loop 1 brings VOUT back to VSET + Vsg8. Worst VOUT peak over
-  the five corners, both loads and every depth: 1.0065 V (ss_cold, no load,
-  0.85 V). At deep dips at tt and ff_hot VSET falls by up to 0.38 V while the
+  VIN returns, loop 1 brings VOUT back to VSET + Vsg8. In the first version
+  the worst VOUT peak over the five corners, both loads and every depth was
+  1.0065 V (ss_cold, no load, 0.85 V). At deep dips at tt and ff_hot VSET falls by up to 0.38 V while the
   amplifier's supply is gone, and VOUT then comes back from below.
 - Start-up on a 10 us ramp. VSET starts at VSS. Whenever VIN is too low for
   VOUT to reach VSET + Vsg8, X collapses and VSET waits. VSET thus rises with
@@ -90,12 +90,12 @@ what                        device                                      block
 bias off                    VBN to VSS (NMOS 1u/0.13u, sinks IBIAS if   gelroot_bias
                             it stays on), VBP and VCP to VIN (PMOS)
 replica source off          its gate to VIN (PMOS 0.5u/0.13u)           gelroot_replica
-start path opened           PMOS switch 2.4u/0.13u in b1s's source      gelroot_buffer
+start path opened           PMOS switch 12u/0.13u in b1s's source       gelroot_buffer
 start and main mirrors      S and N1 to VSS (NMOS 0.3u/0.13u)           gelroot_buffer
 pass device off             VG to VIN (PMOS 2u/0.13u)                   gelroot_buffer
-output discharged           VOUT to VSS (NMOS 4u/0.5u, about 1 us for   gelroot_buffer
-                            500 pF)
-VSET at VSS                 thick-oxide NMOS 0.6u/1u                    gelroot_clamp
+output discharged           VOUT to VSS (NMOS 8u/0.5u, under 1 us for   gelroot_buffer
+                            500 pF at ss_hot)
+VSET at VSS                 thick-oxide NMOS 1.2u/1u                    gelroot_clamp
 ==========================  ==========================================  ===================
 
 Nothing pulls X. With VOUT at VSS and the sink off, X floats at or below
@@ -118,7 +118,7 @@ value, no overshoot, at every corner and both loads, and the same after EN
 toggles 1 us high and 1 us low ten times.
 
 With EN tied to VIN the channel is today's: the series switch in b1s's source
-conducts with VIN on its gate, and every other added device is off.
+conducts with its gate on ENB at VSS, and every other added device is off.
 
 Off current. With both channels off (dual IP, bias currents still flowing
 into their pins and routed to VSS, VOUT starting at 0 V), the IP draws 85 nA
@@ -223,3 +223,45 @@ The new block and the devices added to the others, as simulated:
    * gelroot_buffer: start path
    XB1S S X SW VIN sg13_lv_pmos w=1.2u l=0.13u ng=1
    XMSW SW ENB VIN VIN sg13_lv_pmos w=2.4u l=0.13u ng=1
+
+
+Review
+------
+
+One reviewer read the specification and the first version of this change,
+and worked it at the five corners on decks of its own with the kit's models.
+Its findings, each with what was done (all three are rows E1 to E3 of
+``doc/design_review.rst``):
+
+- E1, medium. The series switch in b1s's source was 2.4u, twice b1s, and
+  cost b1s a third of its gm at ss_cold in regulation, and of its current
+  with X at VSS, so X at 5 mA would have had to fall toward 0.28 V. The
+  switch is now 12u in four fingers (b1s keeps about 0.9 of its gm).
+  ``x_headroom`` at ss_cold reads 0.326 V on the schematic.
+- E2, low. With a fast hold, an X dip of a few nanoseconds to VSS would hold
+  the amplifier while its mirror still pulls VSET down, and the release would
+  kick VCP. The first inverter's PMOS is now 0.15u/6u with a 2u/2u gate
+  capacitor on H, so the hold asserts after 19 to 42 ns at the corner supplies
+  and lets go as fast as before. On the regulator X never comes near the hold
+  level on a load step: its minimum is 0.277 V at ss_cold for 50 uA to 5 mA
+  in 1 ns and also for 0 to 5 mA in 100 ps (schematic). The load-step bench
+  prints X's minimum and VSET's move over the first 100 ns. The slower hold
+  lets the amplifier wind VSET up a little more before it holds, and the
+  worst brown-out peak rises from 1.021 to 1.030 V (ss_hot, no load, 0.5 V).
+- E3, low. The off-state timing in the first version held at tt and ss_cold
+  only. The VOUT pull-down is now 8u/0.5u and the VSET pull-down 1.2u/1u, and
+  the ``enable`` bench prints VOUT and VSET at the last rising edge of the
+  toggles.
+
+Checked and found sound by the reviewer: the hold level at every corner and at
+0.5 to 0.85 V of supply, the detector's levels at 0.7 V and ss_cold, the pass
+device passing VCP within 61 uV, the clamp's current into VSET (0.35 nA at
+ff_hot), the thick-oxide pull-down's leakage, the VBN pull-down with IBIAS
+still on, MD's current into X at 0.3 V, the enable's leakage in regulation,
+the absence of a latched state, and the current drawn with EN high and low.
+
+The start-up ramp also peaks a little higher than before: 1.033 V at ff_cold
+with no load (schematic). During a ramp the hold keeps X near its hold level
+rather than at VSS, so VSET follows VOUT less Vsg8 while VOUT follows VIN, and
+when VIN passes 1.00 V plus the dropout, VSET stands 15 mV above its final
+level until loop 3 pulls it back.

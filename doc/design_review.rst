@@ -7,7 +7,10 @@ reading of the plan added case 10, and the first transistor-level circuit
 showed case 11. Rows 12 to 31 come from the first cut, the change to loop 1
 and the layout, and row 32 from the model. Rows D1 to D8 are the findings of
 the review of the drawn regulator, and rows W1 to W4 the two reviews of the
-wind-up clamp (``doc/windup_change.rst``). The table keeps the failing case,
+first wind-up clamp (``doc/windup_change.rst``). Rows R1 to R5 are the review
+of the second output and the repairs, C1 to C4 the review of the planned
+replacement clamp, and E1 to E3 the review of the clamp and enable that were
+built (``doc/clamp_enable_change.rst``). The table keeps the failing case,
 how bad it was, what was done, and the row, bench or test that now covers
 it. Rows named here are those of ``signoff/gelroot.limits.toml``.
 
@@ -372,15 +375,108 @@ it. Rows named here are those of ``signoff/gelroot.limits.toml``.
        while VOUT stays above about 0.79 V, so a brown-out to 0.86 V or lower
        brings the wind-up back (1.070 V on the reviewer's stand-in at 0.9 V).
      - medium
-     - Open. On the regulator a brown-out to 0.85 V at ss_cold with 5 mA
-       overshoots to 1.096 V and one to 0.7 V to 1.094 V (schematic), while
-       0.9 V peaks at 1.000 V. It stands in ``signoff/pending``.
-     - ``brownout_peak`` at 0.9 V; ``startup`` with ``--at vbrown=0.85``
+     - Closed by the clamp of row R2, which replaced this one.
+     - ``brownout_peak`` at six depths
    * - W4
      - Second clamp, ss_hot with 5 mA: MI lifts L to about 0.1 V across MS,
        so MP draws 0.14 uA (0.31 uA at +3 sigma) from VSET and VOUT falls by
        1.4 mV (3.1 mV).
      - low
-     - None. Load regulation is 1.8 mV at ss_hot against 12 mV, and the
-       mismatch run holds the random part.
-     - ``load_regulation``, ``vout_mismatch``
+     - None at the time. The clamp was replaced (row R1), and the new one
+       takes no current from VSET.
+     - ``load_regulation``, ``vout_mismatch``, ``clamp_vset_current``
+   * - R1
+     - The first wind-up clamp conducted in regulation at hot corners: at
+       ff_hot, 1.15 V, 5 mA its node L sat at 42 mV and MP's leakage cost
+       2.3 mV of VOUT and of load regulation.
+     - high
+     - The clamp is replaced by conditional integration in a block of its
+       own, gelroot_clamp, with no device on VSET in regulation but a
+       thick-oxide off-state pull-down. Load regulation at ff_hot, 1.15 V
+       with and without the clamp is in ``doc/notes/startup_overshoot.rst``.
+     - ``clamp_vset_current`` (bench ``clamp``, 10 nA at every corner, 0 and
+       5 mA, 1.15 and 1.32 V); ``load_regulation``
+   * - R2
+     - Brown-outs to 0.70 to 0.85 V at ss_cold with 5 mA overshot to 1.09 to
+       1.10 V, because the clamp's detector needed VOUT above about 0.79 V.
+     - high
+     - The detector keys on X against the sink's own saturation voltage
+       (MD, gate on VBN, source on X), which works at any depth of dip, and
+       stops the amplifier from charging VSET while X is collapsed.
+     - ``brownout_peak`` and ``vout2_brownout_peak`` (bench ``brownout``: 0,
+       0.5, 0.7, 0.8, 0.85, 0.9 V, both loads, every corner);
+       ``startup_peak``; the planted fault
+       ``tests/faults/clamp_cascode_gate_on_vcp.patch``
+   * - R3
+     - ``replica_delta`` carried ``out_of_reach`` while the sink at X, the term
+       left, had not been tried.
+     - medium
+     - The sink is cascoded within X's headroom (twelve VBN units under 23
+       cascode fingers on VBN), its current falls by 2 to 3 % over the load
+       against 6 to 8 %, and the row is met. Loop 1's margin at ff_hot is read
+       beside it in ``doc/notes/replica_error.rst``.
+     - ``replica_delta``, ``pm_loop_x``, ``x_headroom``
+   * - R4
+     - The idle current left 8 uA of the dual IP's 400 uA for the enables.
+     - medium
+     - The enable is CMOS logic and switches only, with no static current
+       with EN high or low. Each channel's share is printed by its own iq row.
+     - ``quiescent_current``, ``vout2_quiescent_current``,
+       ``dual_idle_current``, ``off_current``
+   * - R5
+     - The model left out the clamp's pull on VSET (1.23 mV at ff_hot) and did
+       not run on VOUT2.
+     - medium
+     - The clamp no longer pulls VSET. The model bench runs on either channel
+       and takes the output capacitor from its own block run.
+     - ``model_agreement``, ``vout2_model_agreement``, ``vout2_model_vout``
+   * - C1
+     - VSET moves 20 to 40 mV with load, so a fixed clamp level either lets
+       the no-load recovery overshoot or acts at 5 mA.
+     - high
+     - No level on VSET is used. The clamp keys on loop 1's saturation (X
+       collapsed) and stops integration.
+     - ``brownout_peak`` at both loads; ``load_regulation``
+   * - C2
+     - A copy of M8 fed from VREF would draw current through the shared
+       10 kohm.
+     - medium
+     - Nothing of the clamp touches VREF.
+     - ``cross_regulation``, ``enable_cross``
+   * - C3
+     - A pull-down with gain on VSET forms a local loop through Cc with too
+       little margin.
+     - high
+     - The clamp has no loop of its own: it switches a cascode gate, and its
+       level is set by X and VBN, which VSET does not reach while it holds.
+     - ``brownout_peak``; ``clamp_hold_level``
+   * - C4
+     - A pull-down strong enough at ss_cold leaks more than 10 nA at ff_hot.
+     - high
+     - The amplifier stops charging VSET instead, so no path from VSET to VSS
+       exists in regulation. The off-state pull-down is thick-oxide (about
+       20 pA at ff_hot); a thin-oxide one leaked 3 to 7 nA.
+     - ``clamp_vset_current``
+   * - E1
+     - The enable's series switch in b1s's source (2.4u) cost b1s a third of
+       its gm at ss_cold, which would take X at 5 mA toward 0.28 V.
+     - medium
+     - The switch is 12u in four fingers.
+     - ``x_headroom``, ``pm_loop_x``, ``undershoot``
+   * - E2
+     - A hold that asserts within nanoseconds would act on a short dip of X,
+       while the amplifier's mirror still pulls VSET down, and kick VCP on
+       release.
+     - low
+     - The hold asserts through a weak PMOS into a gate capacitor (19 to 42
+       ns) and lets go fast. On the regulator X stays at 0.277 V or more on
+       the load step, so the hold never acts there.
+     - ``load_step`` prints ``x_min`` and ``vset_step_mv``; ``undershoot``
+   * - E3
+     - VOUT and VSET were not discharged within 1 us at ss_hot, so fast EN
+       toggles start from partly charged nodes.
+     - low
+     - Wider pull-downs; the ``enable`` bench prints VOUT and VSET at the
+       last rising edge, and the start is from below in every case.
+     - ``enable_settling``, ``enable_vout`` and ``enable_peak`` with ten
+       toggles

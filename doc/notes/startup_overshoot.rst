@@ -46,13 +46,68 @@ Attempts
   the same with a 20 uA MS                                every peak at or under 1.019 V       yes
   ======================================================  ===================================  ====
 
-Open
-  The clamp needs VOUT above about 0.79 V at ss_cold to outrun the
-  amplifier. A deeper brown-out at ss_cold with 5 mA still overshoots:
-  1.096 V for VIN at 0.85 V and 1.094 V at 0.7 V, against 1.000 V at 0.9 V
-  (``signoff sim signoff/gelroot.toml startup --corner ss_cold --at
-  iload=0.005 --at vbrown=0.85``, schematic). At tt the same holds down to
-  0.8 V, and 0.7 V gives 1.096 V. A clamp that holds VSET under VOUT less
-  the source-gate voltage of an M8 copy would not need that headroom, but
-  the copy tried first leaked too much at ff_hot. The case stands in
-  ``signoff/pending``.
+Faults of that clamp
+  It conducted in regulation at hot corners (node L at 36 to 49 mV at ff_hot,
+  1.15 V, 5 mA, so MP pulled VSET and cost 2.3 mV of VOUT), and its detector
+  keyed on VOUT - X, which b1 sees at 0.67 V in regulation at ss_cold with
+  5 mA and at only about 0.6 V in a dip to 0.7 V. Dips to 0.70 to 0.85 V at
+  ss_cold with 5 mA still overshot to 1.09 to 1.10 V. A pull-down strong
+  enough to out-sink the amplifier at ss_cold leaks more than the 10 nA that
+  VSET may take at ff_hot.
+
+Second fix
+  Conditional integration (``doc/clamp_enable_change.rst``). A new block,
+  gelroot_clamp, detects X's collapse with MD, an NMOS with its gate on VBN
+  and its source on X, which conducts only once X falls under the sink's own
+  saturation voltage. While X is collapsed it turns off the amplifier's
+  output cascode on the charging side (XMCB's gate goes from VCP to VIN), so
+  the amplifier cannot wind VSET up, while its mirror can still pull VSET
+  down. No clamp device touches VSET in regulation. Of the plan's two
+  designs this is the one that needs no reference level, and it holds at
+  any depth of dip because X collapses at any depth.
+
+  The hold acts on the charging side alone. A hold of both sides keeps VSET
+  wherever it was when X collapsed, and a VSET above its regulated level with
+  X collapsed (Cc charged at power-up, or an enable rising onto an undefined
+  VSET) then never lets go while VOUT rides at VIN. With the discharging side
+  free, VOUT above VREF pulls VSET down until M8 conducts.
+
+Attempts on the second clamp
+  Each with ``signoff sim`` of the benches named, schematic, five corners.
+
+  ==========================================  =====================================  ====
+  variant                                     result                                 kept
+  ==========================================  =====================================  ====
+  fast hold (inverters of 0.6u/0.13u), VSET   brown-out peak 1.0065 V at worst;      no
+  pull-down of thin oxide 0.3u/6u             ``clamp`` 5.6 nA into VSET at
+                                              ff_hot from the pull-down's leakage
+  pull-down of two thin-oxide 0.3u/4u in      3.6 nA at ff_hot; the middle node      no
+  series                                      rises only 30 mV
+  pull-down of thick oxide 0.6u/1u            0.5 nA at ff_hot, the rest being the   no
+                                              cascode's gate path
+  as above with the review's mends (slow      brown-out 1.030 V (ss_hot, no load,    yes
+  hold with a 2u/2u capacitor on H, 12u       0.5 V), ramp 1.033 V (ff_cold, no
+  start-path switch, thick-oxide pull-down    load), ``clamp`` 0.52 nA
+  1.2u/1u)
+  the same without the capacitor on H         brown-out 1.021 V, ramp 1.031 V        no
+  ==========================================  =====================================  ====
+
+  The capacitor on H was kept although the hold without it peaks 9 mV lower,
+  because it keeps a dip of X of a few nanoseconds from holding the amplifier
+  while its mirror pulls VSET down (review row E2). On the load step X does
+  not come below 0.277 V (ss_cold, 0 to 5 mA in 100 ps), against a hold level
+  of 82 to 186 mV.
+
+Load regulation with and without the clamp
+  At ff_hot and 1.15 V, where the first clamp cost 2.3 mV. Without the clamp
+  means XMCB's gate tied to VCP in a copy of the netlist.
+
+  ==================  =============  ================
+  view                with clamp     without clamp
+  ==================  =============  ================
+  schematic           0.5953 mV      0.5952 mV
+  ==================  =============  ================
+
+  (``signoff sim signoff/gelroot.toml dc --corner ff_hot --at vdd=1.15
+  --schematic --samples 0``, and the same on a copy of ip/ with the fault
+  ``tests/faults/clamp_cascode_gate_on_vcp.patch`` applied by hand.)
