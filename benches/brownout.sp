@@ -41,5 +41,10 @@ meas tran vset_before find v(xdut.vset) at=2u
 meas tran vset_return find v(xdut.vset) at=3.1u
 let vset_drift_mv = (vset_return - vset_before) * 1000
 print vset_drift_mv
+
+* CURVE
+set wr_singlescale
+set wr_vecnames
+wrdata brownout.dat v(vin) v(vout)
 .endc
 .end

@@ -54,5 +54,10 @@ let v_low = vout_final * 0.98
 meas tran t_reach when v(vout)=v_low rise=last
 let reach_us = (t_reach - $&t_on) * 1e6
 print reach_us
+
+* CURVE
+set wr_singlescale
+set wr_vecnames
+wrdata enable.dat v(en) v(vout)
 .endc
 .end

@@ -10,6 +10,8 @@ from pathlib import Path
 import matplotlib.pyplot as plt
 import numpy as np
 
+import run_folders
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "gelroot.limits.toml"
 DEFAULT_RUNS = ROOT / "build" / "signoff" / "gelroot" / "spec"
@@ -221,6 +223,42 @@ def load_bench_curves(runs, supply):
     return curves
 
 
+def folder_parameters(name):
+    try:
+        return run_folders.folder_parameters(name)
+    except ValueError as error:
+        raise CurveError(str(error)) from None
+
+
+def find_run(runs, bench, corner, **parameters):
+    """The one run folder of a bench at a corner whose parameters are those given, and no others."""
+    folder = runs / bench
+    if not folder.is_dir():
+        raise CurveError(f"{folder} is missing")
+    found = [entry for entry in folder.iterdir()
+             if folder_parameters(entry.name) == (corner, {key: float(value) for key, value in parameters.items()})]
+    if len(found) != 1:
+        raise CurveError(f"{folder} holds {len(found)} runs at {corner} with {parameters}")
+    return found[0]
+
+
+def load_dual_curves(runs):
+    curves = {"cross": {}, "enable": {}, "toggles": {}}
+    for stepped in (1, 2):
+        for other, label in ((0, "no load"), (0.005, "5 mA")):
+            path = find_run(runs, "cross", TYPICAL, iother=other, stepped=stepped) / "cross.dat"
+            table = read_wrdata(path, ("time", "v(vout1)", "v(vout2)"))
+            check_rising(path, table["time"], "time")
+            curves["cross"][(stepped, label)] = table
+    for load, label in ((0, "0 mA"), (0.005, "5 mA")):
+        for toggles, key in ((0, "enable"), (10, "toggles")):
+            path = find_run(runs, "enable", TYPICAL, iload=load, toggles=toggles) / "enable.dat"
+            table = read_wrdata(path, ("time", "v(en)", "v(vout)"))
+            check_rising(path, table["time"], "time")
+            curves[key][label] = table
+    return curves
+
+
 def load_model_curves(runs):
     curves = {"noise": {}, "dc": {}}
     for corner in CORNERS:
@@ -334,7 +372,35 @@ def plot_startup(curves, note, path):
         ax.plot(time_us, table["v(vout)"], color=colour, label=f"VOUT, {label}")
     ax.set_xlabel("time (us)")
     ax.set_ylabel("voltage (V)")
-    finish(figure, [ax], f"Start-up on a 10 us supply ramp and a brown-out to 0.9 V, {TYPICAL}", note, path)
+    finish(figure, [ax], f"Start-up on a 10 us supply ramp, {TYPICAL}", note, path)
+
+
+def plot_cross(curves, note, path):
+    figure, (loud, quiet) = new_figure(2)
+    for ((stepped, label), table), colour in zip(curves.items(), ("black", "tab:blue", "tab:red", "tab:orange")):
+        other = 2 if stepped == 1 else 1
+        time_us = table["time"] * 1e6
+        settled = table[f"v(vout{other})"][np.searchsorted(table["time"], 4.9e-6)]
+        loud.plot(time_us, table[f"v(vout{stepped})"], color=colour, label=f"VOUT{stepped} stepped, VOUT{other} at {label}")
+        quiet.plot(time_us, (table[f"v(vout{other})"] - settled) * 1e3, color=colour,
+                   label=f"VOUT{other} at {label}, VOUT{stepped} stepped")
+    loud.set_ylabel("stepped output (V)")
+    quiet.set_ylabel("other output (mV from settled)")
+    quiet.set_xlabel("time (us)")
+    finish(figure, [loud, quiet], f"Cross-regulation: 50 uA to 5 mA in 1 ns at 5 us and back at 10 us, {TYPICAL}",
+           note, path)
+
+
+def plot_enable(curves, title, note, path):
+    figure, (ax,) = new_figure()
+    for (label, table), colour in zip(curves.items(), ("black", "tab:blue")):
+        time_us = table["time"] * 1e6
+        ax.plot(time_us, table["v(vout)"], color=colour, label=f"VOUT, {label}")
+    first = next(iter(curves.values()))
+    ax.plot(first["time"] * 1e6, first["v(en)"], color="tab:gray", linestyle="--", linewidth=1, label="EN")
+    ax.set_xlabel("time (us)")
+    ax.set_ylabel("voltage (V)")
+    finish(figure, [ax], title, note, path)
 
 
 def plot_model_noise(curves, note, path):
@@ -375,6 +441,7 @@ def main(argv=None):
     try:
         supply, vout_limits, psr_limit = read_limits(LIMITS)
         bench = load_bench_curves(options.runs, supply)
+        dual = load_dual_curves(options.runs)
         model = None if options.no_model else load_model_curves(options.runs)
     except CurveError as error:
         print(f"curves.py: {error}", file=sys.stderr)
@@ -393,6 +460,10 @@ def main(argv=None):
         ("zout.png", plot_zout, (bench["zout"], blocks)),
         ("load_step.png", plot_load_step, (bench["load_step"], regulator)),
         ("startup.png", plot_startup, (bench["startup"], regulator)),
+        ("cross.png", plot_cross, (dual["cross"], f"{run}, dual IP extracted")),
+        ("enable.png", plot_enable, (dual["enable"], f"VOUT1 switched on by EN1, {TYPICAL}", regulator)),
+        ("enable_toggles.png", plot_enable,
+         (dual["toggles"], f"VOUT1 after ten EN1 toggles of 1 us high and 1 us low, {TYPICAL}", regulator)),
     ]
     if model is not None:
         plots += [

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+import run_folders
+
 ROOT = Path(__file__).resolve().parent.parent
 DATASHEET = ROOT / "doc" / "datasheet.md"
 RUNS = ROOT / "build" / "signoff" / "gelroot" / "spec"
@@ -81,7 +83,8 @@ CHANNELS = {
         "psr": "psr", "psr_10ghz": "psr_10ghz", "pm_loop_x": "pm_loop_x", "pm_loop_fb": "pm_loop_fb",
         "loop_rep_peak": "loop_rep_peak", "shelf_clearance": "shelf_clearance",
         "startup_settling": "startup_settling", "startup_vout": "startup_vout", "startup_peak": "startup_peak",
-        "brownout_peak": "brownout_peak", "quiescent_current": "quiescent_current"},
+        "brownout_peak": "brownout_peak", "quiescent_current": "quiescent_current",
+        "enable_settling": "enable_settling", "enable_vout": "enable_vout", "enable_peak": "enable_peak"},
 }
 CHANNELS[2] = {role: "vout2_" + name.replace("vout_", "") for role, name in CHANNELS[1].items()}
 
@@ -93,6 +96,13 @@ def run_folder(bench_folder, corner, channel):
         if (bench_folder / (corner + tag)).is_dir():
             return bench_folder / (corner + tag)
     raise TableError(f"{bench_folder} has no run at {corner}, channel {channel}")
+
+
+def folder_parameters(name):
+    try:
+        return run_folders.folder_parameters(name)
+    except ValueError as error:
+        raise TableError(str(error)) from None
 
 
 def characteristics(runs, channel=1):
@@ -131,8 +141,69 @@ def characteristics(runs, channel=1):
     add("start-up, error 20 us after the ramp", "0 and 5 mA", rows("startup_settling"), "%", digits=3)
     add("start-up, final VOUT", "0 and 5 mA", rows("startup_vout"), "V", digits=5)
     add("start-up, peak VOUT", "10 us ramp, 0 and 5 mA", rows("startup_peak"), "V", digits=4)
-    add("brown-out, peak VOUT", "VIN to 0.9 V for 1 us, 5 mA", rows("brownout_peak"), "V", digits=4)
+    add("brown-out, peak VOUT", "VIN to 0 to 0.9 V for 1 us, 0 and 5 mA", rows("brownout_peak"), "V", digits=4)
+    add("enable, error 20 us after EN rises", "0 and 5 mA, once and after ten toggles", rows("enable_settling"), "%",
+        digits=3)
+    add("enable, VOUT 20 us after EN rises", "0 and 5 mA, once and after ten toggles", rows("enable_vout"), "V",
+        digits=5)
+    add("enable, peak VOUT", "0 and 5 mA, once and after ten toggles", rows("enable_peak"), "V", digits=4)
+    reach = []
+    for folder in sorted((runs / "enable").iterdir()):
+        corner, parameters = folder_parameters(folder.name)
+        if parameters.get("channel", 1.0) == channel and parameters.get("toggles") == 0.0:
+            reach.append((corner, figures(folder)["reach_us"][-1]))
+    if not reach:
+        raise TableError(f"{runs / 'enable'} holds no single switch-on of channel {channel}")
+    add("enable, time to within 2 % of the final VOUT", "0 and 5 mA", reach, "us", digits=3)
     add("quiescent current", "tt, 1.20 V, 27 C, no load", rows("quiescent_current"), "uA", digits=4)
+    return "\n".join(lines)
+
+
+def dual_table(runs):
+    values = row_values(runs)
+    lines = ["| parameter | conditions | min | typ | max | unit |", "|---|---|---|---|---|---|"]
+
+    def add(name, conditions, row, unit, digits=4, keep=lambda where: True):
+        if row not in values:
+            raise TableError(f"the run has no values of row {row}")
+        entries = [(where, value) for where, value in values[row] if keep(where)]
+        low, typ, high = span(entries, 1.0, digits)
+        lines.append(f"| {name} | {conditions} | {low} | {typ} | {high} | {unit} |")
+
+    add("VOUT1 and VOUT2", "both loads 0 to 5 mA, VIN 1.15 to 1.32 V", "dual_vout", "V", digits=5)
+    for other, label in (("0", "no load"), ("0.005", "5 mA")):
+        add("cross-regulation", f"50 uA to 5 mA in 1 ns on one output, the other at {label}", "cross_regulation",
+            "mV", digits=3, keep=lambda where, other=other: f"iother={other}" in where.split())
+    add("move of one output at 5 mA", "the other channel switched on and off", "enable_cross", "mV", digits=3)
+    add("idle current, both channels on", "tt, 1.20 V, 27 C, no load", "dual_idle_current", "uA", digits=4)
+    add("current with both channels off", "VOUT from 0 V, bias currents routed to VSS", "off_current_corners", "uA",
+        digits=3)
+    add("MIM area of the drawn IP", "from the GDS", "dual_mim_area", "um^2", digits=6)
+    return "\n".join(lines)
+
+
+def brownout_table(runs):
+    """Worst VOUT peak over both loads and both channels, for each depth and corner."""
+    values = row_values(runs)
+    peaks = {}
+    for row in ("brownout_peak", "vout2_brownout_peak"):
+        if row not in values:
+            raise TableError(f"the run has no values of row {row}")
+        for where, value in values[row]:
+            depth = [field.partition("=")[2] for field in where.split() if field.startswith("vbrown=")]
+            if not depth:
+                raise TableError(f"row {row} has a value without its depth: {where}")
+            key = (float(depth[0]), corner_of(where))
+            peaks[key] = max(peaks.get(key, value), value)
+    depths = sorted({depth for depth, _ in peaks})
+    lines = ["| VIN during the dip (V) | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for depth in depths:
+        cells = []
+        for corner in CORNERS:
+            if (depth, corner) not in peaks:
+                raise TableError(f"no brown-out peak at {depth:g} V, {corner}")
+            cells.append(f"{peaks[(depth, corner)]:.4f}")
+        lines.append(f"| {depth:g} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
@@ -238,6 +309,7 @@ def main(argv=None):
         tables = {"characteristics": characteristics(arguments.runs),
                   "characteristics_vout2": characteristics(arguments.runs, channel=2),
                   "model": model_table(arguments.runs),
+                  "dual": dual_table(arguments.runs), "brownout": brownout_table(arguments.runs),
                   "grid_typical": grid_typical(arguments.grid), "grid_summary": grid_summary(arguments.grid)}
         DATASHEET.write_text(fill(DATASHEET.read_text(), tables))
     except (TableError, OSError, KeyError) as error:
