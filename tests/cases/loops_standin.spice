@@ -2,13 +2,14 @@
 * without the PDK. Each break pair closes a loop of ideal transconductors and
 * R-C nodes whose gain tests/test_measure.py computes in closed form from the
 * values below, so every value stays a plain number.
-.subckt gelroot_loops VIN VOUT VREF IBIAS VSS X XBUF VREP VREPEA VFB
+.subckt gelroot_loops VIN VOUT VREF IBIAS EN VSS X XBUF VREP VREPEA VFB
 
 * REFERENCES
 Eone one VSS VREF VSS 1
 Vhalf half VSS 0.5
 Rin VIN VSS 1e5
 Rbias IBIAS VSS 5e4
+Ren EN VSS 1e5
 
 * FAST LOOP
 * VOUT and VSET steer the X current as the common-gate device does, so the
@@ -45,8 +46,9 @@ Gr one VREP w half 6.66666666667e-05
 
 * PROBED INNER NETS
 * The loop benches set nodesets on inner nets of the buffer, the FVF, the
-* amplifier and the replica, so the stand-in carries nets of those names, each
-* on a resistor.
+* amplifier and the replica, and on the clamp's output VCB, so the stand-in
+* carries nets of those names, each on a resistor.
+Rprobe9 vcb VSS 1e3
 xbuffer VSS standin_buffer
 xfvf X VSS standin_fvf
 xea VSS standin_ea
@@ -64,7 +66,6 @@ Rprobe2 s VSS 1e3
 Ecopy xcopy VSS X VSS 1
 Rshelf xcopy xrc 10e3
 Cshelf xrc VSS 10e-12
-Rprobe8 l VSS 1e3
 .ends standin_fvf
 
 .subckt standin_ea VSS
