@@ -87,6 +87,59 @@ def draw_gelroot_bias(layout):
     well = mp2["outline"] + mp1["outline"] + ntap
     draw.rect_box(top, "NWell", well.enlarged(0.6, 0.6))
 
+    # ENABLE
+    # The pull-ups and the inverter's PMOS fill the VIN well under MP2, the NMOS sit to its right.
+    row_y = -1.3
+    mbp = draw.mos(top, "pmos", 21.0, row_y, "0.5u", "0.13u", 1)
+    ie2 = draw.mos(top, "pmos", 24.0, row_y, "0.6u", "0.13u", 1)
+    mcp = draw.mos(top, "pmos", 30.5, row_y, "0.5u", "0.13u", 1)
+    ie1 = draw.mos(top, "nmos", 35.5, row_y, "0.3u", "0.13u", 1)
+    mbn = draw.mos(top, "nmos", 38.0, row_y, "1u", "0.13u", 1)
+
+    # VIN and VSS straps along the sources
+    strap_bottom, strap_top = mbp["source"].bottom, mbp["source"].top
+    draw.rect(top, "Metal1", ntap.right - 0.2, strap_bottom, mcp["source"].right, strap_top)
+    ptap = draw.tap(top, "ptap", 39.5, -2.99, "0.78u", "0.78u")
+    draw.rect(top, "Metal1", ie1["source"].left, strap_bottom, ptap.right, strap_top)
+
+    # pull-ups onto VBP and VCP
+    for device, x in ((mbp, g1x), (mcp, d2x)):
+        ux, uy = draw.centre(device["drain"])
+        draw.via_stack(top, "Metal1", "Metal2", ux, uy)
+        draw.wire(top, "Metal2", [(ux, uy), (x, uy)])
+
+    # EN to every gate but XMBN's
+    en_y = draw.centre(mbp["gate"])[1]
+    for device in (mbp, ie2, mcp, ie1):
+        draw.via_stack(top, "Metal1", "Metal3", draw.centre(device["gate"])[0], en_y)
+    ex = draw.centre(ie1["gate"])[0]
+    draw.wire(top, "Metal3", [(draw.centre(mbp["gate"])[0], en_y), (ex, en_y)], 0.4)
+    draw.stub_port(top, "EN", "Metal2", ex, en_y, bottom)
+
+    # ENB from both drains to XMBN's gate
+    px, py = draw.centre(ie2["drain"])
+    nx, ny = draw.centre(ie1["drain"])
+    gx, gy = draw.centre(mbn["gate"])
+    draw.via_stack(top, "Metal1", "Metal3", px, py)
+    draw.via_stack(top, "Metal1", "Metal3", nx, ny)
+    draw.wire(top, "Metal3", [(px, py), (nx, py), (nx, ny)], 0.4)
+    draw.wire(top, "Metal1", [(nx, ny), (gx, ny), (gx, gy)], 0.2)
+    draw.via_stack(top, "Metal1", "Metal2", gx, gy)
+    draw.stub_port(top, "ENB", "Metal2", gx, gy, bottom)
+
+    # VBN and VSS from the left group
+    # They cross on Metal4, because the level above lands Metal3 vias on the pins along the bottom edge.
+    vbn_y = -1.2
+    bx, by = draw.centre(mbn["drain"])
+    draw.via_stack(top, "Metal2", "Metal4", dx, vbn_y)
+    draw.via_stack(top, "Metal1", "Metal4", bx, by)
+    draw.wire(top, "Metal4", [(dx, vbn_y), (bx, vbn_y), (bx, by)], 0.4)
+    tx, ty = draw.centre(ptap)
+    vss_x = vss.left + 1.15
+    draw.via_stack(top, "Metal2", "Metal4", vss_x, ty)
+    draw.via_stack(top, "Metal1", "Metal4", tx, ty)
+    draw.wire(top, "Metal4", [(vss_x, ty), (tx, ty)], 0.4)
+
     # RCP RESISTOR
     # Drawn straight over the whole cell, because a bent rppd extracts longer than its PCell's l.
     ry = 6.2

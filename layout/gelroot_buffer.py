@@ -62,9 +62,30 @@ def draw_gelroot_buffer(layout):
     via_grid(top, "Via3", vin, 0.6, 0.515, -4.65)
     draw.edge_port(top, "VIN", "Metal4", vin, "bottom")
     bottom = vin.bottom
+
+    # START SWITCH
+    # XMSW lies on its side under d1's source strap, its drain bus right under b1s's source,
+    # which keeps SW to one short Metal1 link. Its gate pad faces the bottom edge.
     sx, sy = draw.centre(b1s["source"])
-    draw.rect(top, "Metal1", sx - 0.08, -1.8, sx + 0.08, sy)
-    draw.via_stack(top, "Metal1", "Metal3", sx, -1.6)
+    switch = draw.mos(top, "pmos", sx - 3.45, STRAP_SOURCE[0] - 2.5, "12u", "0.13u", 4, rotation=90, mirror=True)
+    draw.rect(top, "Metal1", sx - 0.08, switch["drain"].center().y, sx + 0.08, sy)
+    feed = switch["source"]
+    draw.rect(top, "Metal1", feed.left, feed.top - 0.05, feed.right, STRAP_SOURCE[0] + 0.05)
+    enb_x, enb_y = draw.centre(switch["gate"])
+    draw.via_stack(top, "Metal1", "Metal2", enb_x, enb_y)
+    enb = draw.rect(top, "Metal2", enb_x - 0.15, bottom, enb_x + 0.15, enb_y)
+    draw.edge_port(top, "ENB", "Metal2", enb, "bottom")
+
+    # VG pull-up, under the left end of d1 and on its gate pad
+    pull_up = draw.mos(top, "pmos", 2.8, STRAP_SOURCE[0] - 1.0, "2u", "0.13u", 1, rotation=90)
+    pad, drain_end, feed = d1["gate"], pull_up["drain"], pull_up["source"]
+    draw.rect(top, "Metal1", pad.left, drain_end.bottom, drain_end.right, drain_end.top)
+    draw.rect(top, "Metal1", pad.left, drain_end.bottom, pad.right, pad.bottom)
+    draw.rect(top, "Metal1", feed.left, feed.bottom, feed.right, STRAP_SOURCE[0] + 0.05)
+    en_x, en_y = draw.centre(pull_up["gate"])
+    draw.via_stack(top, "Metal1", "Metal2", en_x, en_y)
+    en = draw.rect(top, "Metal2", en_x - 0.15, bottom, en_x + 0.15, en_y)
+    draw.edge_port(top, "EN", "Metal2", en, "bottom")
 
     # X to both gates
     xs, ys = draw.centre(b1s["gate"])
@@ -124,6 +145,34 @@ def draw_gelroot_buffer(layout):
     vss_x = vout_x + 1.4
     vss = riser(top, vss_x, [mirror.track("VSS"), start.track("VSS")], bottom + 0.2)
     draw.edge_port(top, "VSS", "Metal3", vss, "bottom")
+
+    # OFF-STATE PULL-DOWNS
+    # In the free end of the mirror row, each drain on the riser or track of its own node.
+    # XMOD's drain lands on the VOUT riser.
+    mnd = draw.mos(top, "nmos", n1_x - 0.66, mirror_y, "0.3u", "0.13u", 1)
+    mod = draw.mos(top, "nmos", vout_x - 1.03, mirror_y, "8u", "0.5u", 2)
+    msd = draw.mos(top, "nmos", 25.64, mirror_y, "0.3u", "0.13u", 1)
+    for device in (mnd, mod, msd):
+        mirror.stub(device["source"], "VSS", False)
+        draw.via_stack(top, "Metal1", "Metal2", *draw.centre(device["gate"]))
+    dx, dy = draw.centre(mnd["drain"])
+    draw.via_stack(top, "Metal1", "Metal3", dx, dy)
+    draw.rect(top, "Metal3", dx - 0.2, mirror.track("N1"), dx + 0.2, dy)
+    draw.via_stack(top, "Metal1", "Metal3", *draw.centre(mod["drain"]))
+    dx, dy = draw.centre(msd["drain"])
+    draw.via_stack(top, "Metal1", "Metal3", dx, dy)
+    riser(top, dx, [start.track("S")], dy)
+
+    # ENB from the switch to the pull-downs
+    # The Metal3 jog over the X pin stays well above the bottom edge, clear of the Metal3 riser
+    # that the level above lands on that pin.
+    pull_down_y = draw.centre(mnd["gate"])[1]
+    jog_x, climb_x = 17.2, 19.0
+    draw.wire(top, "Metal2", [(enb_x, enb_y), (jog_x, enb_y), (jog_x, -3.0)])
+    draw.via_stack(top, "Metal2", "Metal3", jog_x, -3.0)
+    draw.wire(top, "Metal3", [(jog_x, -3.0), (climb_x, -3.0), (climb_x, pull_down_y)], 0.4)
+    draw.via_stack(top, "Metal2", "Metal3", climb_x, pull_down_y)
+    draw.wire(top, "Metal2", [(climb_x, pull_down_y), (draw.centre(msd["gate"])[0], pull_down_y)])
 
     # FLOOR RESISTOR
     # Five segments of 11 um in series, which LVS merges into the one 55 um device. They run

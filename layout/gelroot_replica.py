@@ -95,6 +95,19 @@ def draw_gelroot_replica(layout):
     level = DIODE_ROW + 5.8
     draw.wire(top, "Metal2", [(d12x, d12y), (d12x, level), (gate_x, level)])
 
+    # ENABLE
+    # the pull-up sits over the second well tap, its source on the tap's strap
+    pull_up = draw.mos(top, "pmos", 9.2, DIODE_ROW + 2.4, "0.5u", "0.13u", 1)
+    source = pull_up["source"]
+    draw.rect(top, "Metal1", source.left, tap_high.top - 0.05, source.right, source.bottom + 0.01)
+    ux, uy = draw.centre(pull_up["drain"])
+    draw.via_stack(top, "Metal1", "Metal2", ux, uy)
+    draw.wire(top, "Metal2", [(ux, uy), (ux, level), (d12x, level)])
+    ex, ey = draw.centre(pull_up["gate"])
+    draw.via_stack(top, "Metal1", "Metal3", ex, ey)
+    enable = draw.wire(top, "Metal3", [(ex, ey), (13.0, ey)], 0.4)[0]
+    draw.edge_port(top, "EN", "Metal3", enable, "right")
+
     # CASCODE
     d11x, d11y = draw.centre(m11["drain"])
     s12x, s12y = draw.centre(m12["source"])
