@@ -1,5 +1,4 @@
 import draw
-from tracks import Row, riser
 
 SHELF_SIDE = 56.6
 SHELF_GAP = 3.0  # wide enough for a TopMetal1 strap between plates to keep MIM.e and TM1.b
@@ -9,7 +8,7 @@ def draw_gelroot_fvf(layout):
     """M8 sits at the right edge at rotation 0, so that the replica's M7 can sit on its right.
 
     X and VSET leave on Metal2 at that edge. The shelf capacitors lie above the device strip,
-    and the shelf resistor runs along the strip with its X head over the gap between M9 and M8.
+    and the shelf resistor runs along the strip with its X head over the gap between M9C and M8.
     """
     top = layout.create_cell("gelroot_fvf")
     cap_y = 6.0
@@ -28,10 +27,15 @@ def draw_gelroot_fvf(layout):
     edge = plate.right
 
     # DEVICES
+    # The cascode sits 0.6 um under M8 so that its drain bus clears the shelf resistor's far head.
+    # M9 is turned through 180 degrees, which puts its drain bus level with the cascode's source
+    # bus and its gate beside the cascode's.
     x8 = edge - 0.6 - 6.42
-    x9 = x8 - 15.1
+    x9c = x8 - 34.42
+    x9 = x9c - 2.4
     m8 = draw.mos(top, "pmos", x8, 0.0, "33.6u", "0.13u", 12)
-    m9 = draw.mos(top, "nmos", x9, 0.0, "18u", "1u", 9)
+    m9c = draw.mos(top, "nmos", x9c, -0.6, "92u", "1u", 23)
+    m9 = draw.mos(top, "nmos", x9, 0.85, "24u", "1u", 12, rotation=180)
 
     # well on VOUT
     s8 = m8["source"]
@@ -40,11 +44,11 @@ def draw_gelroot_fvf(layout):
     draw.rect_box(top, "NWell", well)
 
     # NODE X
-    # M9, M8 and the resistor head meet on Metal1 over the gap between the two devices.
-    d8, d9 = m8["drain"], m9["drain"]
-    draw.rect(top, "Metal1", d9.right - 0.2, d9.bottom, d9.right, d8.top)
+    # The cascode, M8 and the resistor head meet on Metal1 over the gap between the two devices.
+    d8, d9 = m8["drain"], m9c["drain"]
+    draw.rect(top, "Metal1", d9.right - 0.2, d8.bottom, d9.right, d9.top)
     draw.rect(top, "Metal1", d9.right - 0.2, d8.bottom, d8.left, d8.top)
-    head_x = (m9["active"].right + m8["outline"].left) / 2
+    head_x = (m9c["active"].right + m8["outline"].left) / 2
     shelf = draw.poly_resistor(top, "rppd", head_x - 0.25, 4.2, "0.5u", "16.5u", rotation=90)
     near = shelf["minus"]
     draw.rect(top, "Metal1", near.left, d8.bottom, near.right, near.top)
@@ -75,66 +79,26 @@ def draw_gelroot_fvf(layout):
     draw.port(top, "VOUT", "Metal5", draw.box(edge - 2.0, cap_y, edge, cap_y + width))
 
     # SINK
+    # N9 runs along the bottom of both devices, and VBN joins the two gates in the gap above it
+    # before it drops to the bottom edge on Metal2.
     bottom = -3.8
-    s9 = m9["source"]
-    taps = []
-    for x in (s9.left + 1.5, s9.right - 2.0):
-        metal = draw.tap(top, "ptap", x - 0.39, -3.0, "0.78u", "0.78u")
-        draw.rect(top, "Metal1", x - 0.25, metal.top - 0.05, x + 0.25, s9.bottom + 0.01)
-        taps.append(metal)
-    rail = draw.rect(top, "Metal1", taps[0].left, -2.91, taps[1].right, -2.31)
-    vss = draw.rect(top, "Metal2", rail.left, bottom, rail.left + 3.0, rail.top)
-    draw.via_row(top, "Via1", vss.left, vss.right, rail.center().y)
-    draw.edge_port(top, "VSS", "Metal2", vss, "bottom")
-
+    n9, s9c = m9["drain"], m9c["source"]
+    draw.rect(top, "Metal1", n9.left, n9.bottom, s9c.left + 0.3, n9.top)
     g9x, g9y = draw.centre(m9["gate"])
-    draw.via_stack(top, "Metal1", "Metal2", g9x, g9y)
-    vbn = draw.wire(top, "Metal2", [(g9x, g9y), (g9x, -1.8), (g9x - 2.0, -1.8), (g9x - 2.0, bottom + 0.2)], 0.4)[-1]
+    gcx, gcy = draw.centre(m9c["gate"])
+    draw.wire(top, "Metal1", [(g9x, g9y), (g9x, gcy), (gcx, gcy)], 0.4)
+    drop_x = (g9x + gcx) / 2
+    draw.via_stack(top, "Metal1", "Metal2", drop_x, gcy)
+    vbn = draw.wire(top, "Metal2", [(drop_x, gcy), (drop_x, bottom + 0.2)], 0.4)[0]
     draw.edge_port(top, "VBN", "Metal2", vbn, "bottom")
 
-    # WIND-UP CLAMP
-    # MP, NL and MS in one row left of the sink, MI in a well of its own on VOUT
-    # further left. VSET and VSS cross the VBN riser on Metal3.
-    right = head_x - 16.5 - 4.0
-    clamp = Row(top, 0.0, ["VBN", "L", "VSS"], ["VSET", "L"], right - 17.0, right)
-    clamp.place(right - 16.0, "4u", "2u", "L", "VSS", "VSET")
-    clamp.place(right - 10.5, "2u", "2u", "L", "VSS", None, diode=True)
-    clamp.place(right - 5.0, "4u", "1u", "VBN", "VSS", "L")
-    clamp.finish()
-    level = clamp.track("VBN")
-    draw.rect(top, "Metal2", right - 0.2, level - 0.2, g9x - 1.8, level + 0.2)
-    draw.ptap_on(top, right - 1.0, clamp.track("VSS"))
-    draw.ptap_on(top, right - 15.0, clamp.track("VSS"))
-    vss_y = clamp.track("VSS")
-    draw.via_stack(top, "Metal2", "Metal3", right - 0.4, vss_y)
-    draw.wire(top, "Metal3", [(right - 0.4, vss_y), (vss.left + 1.5, vss_y)], 0.4)
-    draw.via_stack(top, "Metal2", "Metal3", vss.left + 1.5, vss_y)
-
-    vset_x = right - 0.6
-    riser(top, vset_x, [clamp.track("VSET")], -1.0)
-    draw.wire(top, "Metal3", [(vset_x, -1.0), (gx, -1.0)], 0.4)
-    draw.via_stack(top, "Metal2", "Metal3", gx, -1.0)
-
-    mi = draw.mos(top, "pmos", right - 22.0, 0.0, "1u", "0.13u", 1)
-    tap_mi = draw.well_tap(top, mi, mi["source"].center().x - 0.5, -3.0)
-    draw.rect_box(top, "NWell", (mi["outline"] + tap_mi).enlarged(0.6, 0.6))
-    l_x = clamp.left + 0.3
-    riser(top, l_x, clamp.tracks["L"])
-    mdx, mdy = draw.centre(mi["drain"])
-    draw.via_stack(top, "Metal1", "Metal3", mdx, mdy)
-    draw.wire(top, "Metal3", [(mdx, mdy), (l_x, mdy)], 0.4)
-
-    # X along the middle of the row to MI's gate
-    mgx, mgy = draw.centre(mi["gate"])
-    x_level = d9.center().y
-    draw.via_stack(top, "Metal1", "Metal2", d9.left + 0.2, x_level)
-    draw.via_stack(top, "Metal1", "Metal2", mgx, mgy)
-    draw.wire(top, "Metal2", [(d9.left + 0.2, x_level), (mgx, x_level), (mgx, mgy)], 0.4)
-
-    # VOUT from MI's source up to the bottom plates
-    source = mi["source"]
-    vout_x = mi["outline"].left - 1.2
-    draw.rect(top, "Metal1", vout_x - 0.2, source.bottom, source.left + 0.1, source.top)
-    draw.rect(top, "Metal1", vout_x - 0.2, source.bottom, vout_x + 0.2, cap_y - 0.1)
-    draw.via_stack(top, "Metal1", "Metal5", vout_x, cap_y - 0.3)
+    # VSS rail on ptaps under both devices, reached from M9's source bus round its left end
+    s9 = m9["source"]
+    taps = [draw.tap(top, "ptap", x - 0.39, -3.0, "0.78u", "0.78u")
+            for x in (s9.left + 0.2, s9.left + 8.4, s9.right - 0.4, x9c + 10.0, x9c + 20.0, x9c + 30.0)]
+    rail = draw.rect(top, "Metal1", taps[0].left, -2.91, taps[-1].right, -2.31)
+    draw.rect(top, "Metal1", rail.left, rail.bottom, s9.left + 0.23, s9.top)
+    vss = draw.rect(top, "Metal2", x9c + 20.5, bottom, x9c + 23.5, rail.top)
+    draw.via_row(top, "Via1", vss.left, vss.right, rail.center().y)
+    draw.edge_port(top, "VSS", "Metal2", vss, "bottom")
     return top
