@@ -13,11 +13,11 @@ CC_COLUMNS = 3  # six 4 pF units of Cc
 
 RISERS = {  # Metal3 riser of every net, x in um
     "VIN": 2.0, "VREF": 3.6, "VREP": 5.2, "VFB": 6.8, "VSET": 8.4,
-    "VBN": 10.0, "VBP": 11.6, "VCP": 13.2, "VSS": 14.8,
+    "VBN": 10.0, "VBP": 11.6, "VCP": 13.2, "VSS": 14.8, "VCB": 16.4,
     "TAIL": 18.4, "FA": 20.0, "FB": 21.6, "MA": 23.2, "MB": 24.8,
     "SA": 26.4, "SB": 28.0,
 }
-PORTS = ["VIN", "VREF", "VREP", "VFB", "VSET", "VBN", "VBP", "VCP", "VSS"]
+PORTS = ["VIN", "VREF", "VREP", "VFB", "VSET", "VBN", "VBP", "VCP", "VCB", "VSS"]
 
 
 def dummy_tie(top, device, ptap_side):
@@ -104,8 +104,8 @@ def draw_gelroot_ea(layout):
 
     # CASCODES
     y = stacked(upper, 3, 1.2)
-    cascode = pair_band(top, "pmos", y, "4u", "0.5u", 2.6, ("VCP", "FA", "MA"), ("VCP", "FB", "VSET"),
-                        ["VCP", "FA", "FB"], ["MA", "VSET"], left, right)
+    cascode = pair_band(top, "pmos", y, "4u", "0.5u", 2.6, ("VCP", "FA", "MA"), ("VCB", "FB", "VSET"),
+                        ["VCP", "FA", "FB", "VCB"], ["MA", "VSET"], left, right)
     cascode.finish()
 
     # FOLDING SOURCES
