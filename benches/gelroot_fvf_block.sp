@@ -5,6 +5,10 @@ Gelroot FVF block: shelf capacitance and C_X at X, sink current
 Vsup vsup 0 {vdd}
 Ibn vsup vbn 10u
 XMbn vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
+* VBN is held at AC. Through the diode's impedance the cascode's gate-drain
+* capacitance at X would come back multiplied by the sink's mirror ratio and
+* read as 0.6 pF of shelf. The loop benches see that path in the regulator.
+Cbn vbn 0 1u
 
 * X is held where the loop keeps it, with M8 on and VOUT at its target.
 xfvf vout vset x vbn 0 gelroot_fvf

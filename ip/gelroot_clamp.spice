@@ -13,7 +13,7 @@ XMU D VSS VIN VIN sg13_lv_pmos w=0.15u l=8u ng=1             ; weak pull-up
 * while a collapse that lasts holds within about 100 ns even at 0.7 V.
 XIH1 H D VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XIH2 H D VIN VIN sg13_lv_pmos w=0.15u l=6u ng=1
-XCH H VSS VSS VSS sg13_lv_nmos w=2u l=2u ng=1                ; delay capacitor
+XCH VSS H VSS VSS sg13_lv_nmos w=2u l=2u ng=1                ; delay capacitor, gate on H
 XIR1 R H VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XIR2 R H VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1
 

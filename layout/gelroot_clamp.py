@@ -53,8 +53,10 @@ def draw_gelroot_clamp(layout):
     h_level = 2.95
     draw.wire(top, "Metal1", [(1.6, draw.centre(ih1["drain"])[1]), (1.6, h_level), (7.6, h_level)], 0.3)
     tab(top, ih1["drain"], 1.6)
-    drain = ch["drain"]
-    draw.rect(top, "Metal1", drain.left, drain.bottom, drain.right, h_level)
+    gx, gy = draw.centre(ch["gate"])
+    draw.via_stack(top, "Metal1", "Metal2", gx, gy)
+    draw.wire(top, "Metal2", [(gx, gy), (gx, h_level)], 0.4)
+    draw.via_stack(top, "Metal1", "Metal2", gx, h_level)
     draw.wire(top, "Metal1", [(7.6, draw.centre(ir1["gate"])[1]), (7.6, draw.centre(ir2["gate"])[1])], 0.4)
     tab(top, ih2["drain"], 7.6)
 
@@ -70,8 +72,11 @@ def draw_gelroot_clamp(layout):
     for device in (mvd, ih1, ch, ir1):
         source = device["source"]
         draw.rect(top, "Metal1", source.left, rail.top - 0.01, source.right, source.bottom)
-    gate = ch["gate"]
-    draw.rect(top, "Metal1", gate.left, rail.top - 0.01, gate.right, gate.bottom)
+    # the delay capacitor's drain joins its source at the rail, round its right side
+    drain = ch["drain"]
+    side = ch["outline"].right + 0.4
+    draw.wire(top, "Metal1", [(drain.right - 0.2, drain.center().y), (side, drain.center().y), (side, rail.center().y)],
+              0.3)
     gx, gy = draw.centre(mu["gate"])
     draw.wire(top, "Metal1", [(gx, rail.center().y), (gx, gy)], 0.4)
     vss = draw.rect(top, "Metal2", 3.0, BOTTOM, 5.0, rail.top)

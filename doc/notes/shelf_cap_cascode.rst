@@ -41,5 +41,10 @@ Cause
   3.7 fF goes to VBN and counts about ten times over (38 fF at ss_hot).
 
 Fix
-  Open. The row needs a change of schematic, for instance a VBN held locally
-  at the sink's gates, and is listed in ``signoff/pending`` until then.
+  The row reads the shelf's four plates and C_X, as its description says,
+  and the mirror term is neither. The block bench now holds VBN at AC with
+  1 uF beside the stand-in's diode, so the figure is the plates and C_X
+  alone, while the sink's current still comes from the diode. The mirror
+  term stays in the regulator, where VBN is the bias block's diode, and the
+  loop rows measure it with everything else at X. Figures after the change
+  are in the README's block table (``fvf_shelf_cap``, extracted).
