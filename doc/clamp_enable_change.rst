@@ -240,14 +240,14 @@ Its findings, each with what was done (all three are rows E1 to E3 of
   ``x_headroom`` at ss_cold reads 0.326 V on the schematic.
 - E2, low. With a fast hold, an X dip of a few nanoseconds to VSS would hold
   the amplifier while its mirror still pulls VSET down, and the release would
-  kick VCP. The first inverter's PMOS is now 0.15u/6u with a 2u/2u gate
-  capacitor on H, so the hold asserts after 19 to 42 ns at the corner supplies
-  and lets go as fast as before. On the regulator X never comes near the hold
-  level on a load step: its minimum is 0.277 V at ss_cold for 50 uA to 5 mA
-  in 1 ns and also for 0 to 5 mA in 100 ps (schematic). The load-step bench
-  prints X's minimum and VSET's move over the first 100 ns. The slower hold
-  lets the amplifier wind VSET up a little more before it holds, and the
-  worst brown-out peak rises from 1.021 to 1.030 V (ss_hot, no load, 0.5 V).
+  kick VCP. The first inverter's PMOS is now 0.15u/6u with a gate capacitor
+  on H, so the hold asserts 8 to 16 ns after X collapses (bench
+  ``clamp_block``, schematic) and lets go within 7 to 14 ns. The reviewer's
+  2u/2u capacitor (19 to 42 ns) raised the worst brown-out peak to 1.037 V,
+  so the built one is 1u/1u (1.029 V). On the regulator X never comes near
+  the hold level on a load step: its minimum is 0.277 V at ss_cold for
+  50 uA to 5 mA in 1 ns and also for 0 to 5 mA in 100 ps (schematic). The
+  load-step bench prints X's minimum and VSET's move over the first 100 ns.
 - E3, low. The off-state timing in the first version held at tt and ss_cold
   only. The VOUT pull-down is now 8u/0.5u and the VSET pull-down 1.2u/1u, and
   the ``enable`` bench prints VOUT and VSET at the last rising edge of the
@@ -260,7 +260,7 @@ ff_hot), the thick-oxide pull-down's leakage, the VBN pull-down with IBIAS
 still on, MD's current into X at 0.3 V, the enable's leakage in regulation,
 the absence of a latched state, and the current drawn with EN high and low.
 
-The start-up ramp also peaks a little higher than before: 1.033 V at ff_cold
+The start-up ramp also peaks a little higher than before: 1.030 V at ff_cold
 with no load (schematic). During a ramp the hold keeps X near its hold level
 rather than at VSS, so VSET follows VOUT less Vsg8 while VOUT follows VIN, and
 when VIN passes 1.00 V plus the dropout, VSET stands 15 mV above its final

@@ -468,10 +468,11 @@ it. Rows named here are those of ``signoff/gelroot.limits.toml``.
        while the amplifier's mirror still pulls VSET down, and kick VCP on
        release.
      - low
-     - The hold asserts through a weak PMOS into a gate capacitor (19 to 42
-       ns) and lets go fast. On the regulator X stays at 0.277 V or more on
-       the load step, so the hold never acts there.
-     - ``load_step`` prints ``x_min`` and ``vset_step_mv``; ``undershoot``
+     - The hold asserts through a weak PMOS into a gate capacitor, 8 to 16 ns
+       after X collapses. On the regulator X stays at 0.277 V or more on the
+       load step, so the hold never acts there.
+     - ``load_step`` prints ``x_min`` and ``vset_step_mv``; ``clamp_block``
+       prints ``hold_delay_ns``; ``undershoot``
    * - E3
      - VOUT and VSET were not discharged within 1 us at ss_hot, so fast EN
        toggles start from partly charged nodes.

@@ -8,12 +8,13 @@ XMD D VBN X VSS sg13_lv_nmos w=1u l=1u ng=1                  ; half a sink unit
 XMU D VSS VIN VIN sg13_lv_pmos w=0.15u l=8u ng=1             ; weak pull-up
 
 * HOLD LOGIC
-* H rises slowly through a weak PMOS into a gate capacitor and falls fast, so
-* the few nanoseconds that X dips on a load step never reach the cascode,
-* while a collapse that lasts holds within about 100 ns even at 0.7 V.
+* H rises through a weak PMOS into a gate capacitor and falls fast, so the
+* hold asserts 8 to 16 ns after X collapses and a shorter dip of X never
+* reaches the cascode. A larger capacitor lets the amplifier wind VSET up
+* further before a brown-out holds.
 XIH1 H D VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XIH2 H D VIN VIN sg13_lv_pmos w=0.15u l=6u ng=1
-XCH VSS H VSS VSS sg13_lv_nmos w=2u l=2u ng=1                ; delay capacitor, gate on H
+XCH VSS H VSS VSS sg13_lv_nmos w=1u l=1u ng=1                ; delay capacitor, gate on H
 XIR1 R H VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XIR2 R H VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1
 

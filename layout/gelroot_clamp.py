@@ -34,7 +34,7 @@ def draw_gelroot_clamp(layout):
     mvd = draw.mos(top, "nmosHV", -6.2, 0.0, "1.2u", "1u")
     md = draw.mos(top, "nmos", -2.2, 0.0, "1u", "1u")
     ih1 = draw.mos(top, "nmos", 0.5, 0.0, "0.3u", "0.13u")
-    ch = draw.mos(top, "nmos", 2.4, 0.0, "2u", "2u")
+    ch = draw.mos(top, "nmos", 2.4, 0.0, "1u", "1u")
     ir1 = draw.mos(top, "nmos", 8.1, 0.0, "0.3u", "0.13u")
     mg = draw.mos(top, "nmos", 9.8, 0.0, "0.6u", "0.13u")
     mu = draw.mos(top, "pmos", -9.17, PMOS_ROW, "0.15u", "8u", mirror=True)

@@ -85,16 +85,20 @@ Attempts on the second clamp
   series                                      rises only 30 mV
   pull-down of thick oxide 0.6u/1u            0.5 nA at ff_hot, the rest being the   no
                                               cascode's gate path
-  as above with the review's mends (slow      brown-out 1.030 V (ss_hot, no load,    yes
-  hold with a 2u/2u capacitor on H, 12u       0.5 V), ramp 1.033 V (ff_cold, no
-  start-path switch, thick-oxide pull-down    load), ``clamp`` 0.52 nA
-  1.2u/1u)
+  as above with the review's mends (slow      brown-out 1.037 V (ss_cold, no load,   no
+  hold with a 2u/2u gate capacitor on H,      0.7 V), ramp 1.029 V (tt, no load)
+  12u start-path switch, thick-oxide
+  pull-down 1.2u/1u)
+  the same with a 1u/1u capacitor on H        brown-out 1.029 V (ff_cold, no load,   yes
+                                              0.7 V); hold after 8 to 16 ns
   the same without the capacitor on H         brown-out 1.021 V, ramp 1.031 V        no
   ==========================================  =====================================  ====
 
-  The capacitor on H was kept although the hold without it peaks 9 mV lower,
+  A capacitor on H was kept although the hold without it peaks 8 mV lower,
   because it keeps a dip of X of a few nanoseconds from holding the amplifier
-  while its mirror pulls VSET down (review row E2). On the load step X does
+  while its mirror pulls VSET down (review row E2). The first drawing had the
+  capacitor's gate on VSS and its drain on H, a junction capacitor only; it
+  now has its gate on H. On the load step X does
   not come below 0.277 V (ss_cold, 0 to 5 mA in 100 ps), against a hold level
   of 82 to 186 mV.
 
