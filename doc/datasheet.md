@@ -54,7 +54,7 @@ From `signoff run signoff/gelroot.toml` (the run of `make signoff` whose SIGNOFF
 | quiescent current | tt, 1.20 V, 27 C, no load | 194.9 (tt) | 194.9 | 194.9 (tt) | uA |
 <!-- END characteristics -->
 
-Loop 2 (VREP) has no unity crossing at any corner or load, since its gain is 1/3 at DC with the other two loops closed. The PSR at 10 GHz leaves out the inductance of the wiring, which the extraction does not give, and is optimistic. The start-up peak is read over the ramp and the 38 us after it, the brown-out peak over the 10 us after VIN falls to 0.9 V (`benches/startup.sp`). A wind-up clamp in the FVF block holds both (`doc/windup_change.rst`). The ff crossing at 1.15 V and 125 C with no load gives 53.9 degrees at X (`doc/crossings.rst`, schematic).
+Loop 2 (VREP) has no unity crossing at any corner or load, since its gain is 1/3 at DC with the other two loops closed. The PSR at 10 GHz leaves out the inductance of the wiring, which the extraction does not give, and is optimistic. The start-up peak is read over the ramp and the 40 us after it (`benches/startup.sp`), the brown-out peak over the 8 us after VIN starts to fall (`benches/brownout.sp`). The wind-up clamp, `gelroot_clamp`, stops the amplifier from charging VSET while X has collapsed (`doc/clamp_enable_change.rst`). The ff crossing at 1.15 V and 125 C with no load gives 53.9 degrees at X (`doc/crossings.rst`, schematic, before the clamp and the cascoded sink).
 
 ## Second output, VOUT2
 
@@ -83,6 +83,34 @@ VOUT2 feeds the limiting amplifier. Its channel, `gelroot_ldo_la`, holds the blo
 | brown-out, peak VOUT | VIN to 0.9 V for 1 us, 5 mA | 0.9956 (ff_hot channel=2 iload=0.005) | 0.9994 | 0.9999 (ff_cold channel=2 iload=0.005) | V |
 | quiescent current | tt, 1.20 V, 27 C, no load | 197.1 (tt channel=2) | 197.1 | 197.1 (tt channel=2) | uA |
 <!-- END characteristics_vout2 -->
+
+## Dual IP
+
+`gelroot_dual` is the IP that the receiver places: VOUT1 (`gelroot_ldo`) for the transimpedance amplifier and VOUT2 (`gelroot_ldo_la`) for the limiting amplifier. The channels share VIN, VSS and the VREF pin and no loop node. Each channel has its own bias block and IBIAS pin, and each amplifier takes VREF through its own 50 kohm rhigh resistor into its 2 pF MIM capacitor.
+
+| port | direction | range | notes |
+|---|---|---|---|
+| VIN | supply | 1.15 to 1.32 V | one strap for each pass device, joined at the pin |
+| VOUT1 | output | 1.00 V, 0 to 5 mA | about 500 pF on chip (MIM over thin-oxide MOS) |
+| VOUT2 | output | 1.00 V, 0 to 5 mA | about 510 pF on chip (thin-oxide MOS with 4,200 um^2 of MIM) |
+| VREF | input | 1.00 V | two gate loads, each behind 50 kohm and 2 pF |
+| IBIAS1, IBIAS2 | input | 10 uA into each pin | from a source of 1 Mohm or more |
+| EN1, EN2 | input | VSS or VIN | high turns the channel on; no static current either way |
+| VSS | ground | 0 V | |
+
+With EN low a channel opens its start path at b1s's source, holds the start and main mirror inputs at VSS, pulls VG to VIN, VOUT and VSET to VSS, and turns its bias off (VBN to VSS, which also takes IBIAS if it stays on). Nothing pulls X. When EN rises, VOUT comes up from below: loop 1 first catches it at VSET plus M8's source-gate voltage, and the amplifier then raises VSET at its slew rate.
+
+From the same `signoff run signoff/gelroot.toml`, the dual IP extracted flat for its own rows and each channel extracted for the enable rows. Typ is the tt corner.
+
+<!-- BEGIN dual -->
+<!-- END dual -->
+
+VOUT's peak after a brown-out from the regulated point (VIN to the depth in 100 ns, held 1 us, back in 100 ns), worst over 0 and 5 mA and both channels, in V:
+
+<!-- BEGIN brownout -->
+<!-- END brownout -->
+
+The off current at the hot corners is the pass devices' leakage. The MIM area is read from the GDS by `benches/mim_area.py`.
 
 ## Error budget by the model
 
@@ -172,8 +200,12 @@ Made by `doc/curves.py` (`make curves`) from the run folders of the signoff run 
 | ![loop 1](curves/loop_x.png) | ![loop 2](curves/loop_rep.png) |
 | ![loop 3](curves/loop_fb.png) | ![output impedance](curves/zout.png) |
 | ![load step](curves/load_step.png) | ![start-up](curves/startup.png) |
+| ![cross-regulation](curves/cross.png) | ![enable](curves/enable.png) |
+| ![enable after toggles](curves/enable_toggles.png) | |
 
 ![layout](gelroot_ldo.png)
+
+![layout of the dual IP](gelroot_dual.png)
 
 The layout is 274.76 by 473.70 um (130,154 um^2). The picture is made by `make png` from the GDS that `make layout` writes.
 
