@@ -11,7 +11,7 @@ Rbias1 vin ibias1 1meg
 Ibias2 vin ibias2 10u
 Rbias2 vin ibias2 1meg
 
-xdut vin vout1 vout2 vref ibias1 ibias2 0 gelroot_dual
+xdut vin vout1 vout2 vref ibias1 ibias2 vin vin 0 gelroot_dual
 
 .nodeset v(vout1)=1.0 v(xdut.xchannel1.x)=0.72 v(xdut.xchannel1.vg)=0.86
 .nodeset v(vout2)=1.0 v(xdut.xchannel2.x)=0.72 v(xdut.xchannel2.vg)=0.86

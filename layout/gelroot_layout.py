@@ -3,15 +3,14 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw
-from gelroot_clamp import draw_gelroot_clamp
 from gelroot_dual import draw_gelroot_dual
 from gelroot_ldo import BLOCKS, draw_gelroot_ldo, draw_gelroot_ldo_la
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "gds")
 
-CELLS = dict(BLOCKS, gelroot_clamp=draw_gelroot_clamp, gelroot_ldo=draw_gelroot_ldo,
-             gelroot_ldo_la=draw_gelroot_ldo_la, gelroot_dual=draw_gelroot_dual)
+CELLS = dict(BLOCKS, gelroot_ldo=draw_gelroot_ldo, gelroot_ldo_la=draw_gelroot_ldo_la,
+             gelroot_dual=draw_gelroot_dual)
 
 if __name__ == "__main__":
     os.makedirs(OUT, exist_ok=True)

@@ -3,6 +3,7 @@ import klayout.db as db
 import draw
 from gelroot_bias import draw_gelroot_bias
 from gelroot_buffer import draw_gelroot_buffer
+from gelroot_clamp import draw_gelroot_clamp
 from gelroot_cout import draw_gelroot_cout, draw_gelroot_cout_la
 from gelroot_ea import draw_gelroot_ea
 from gelroot_fvf import draw_gelroot_fvf
@@ -15,6 +16,7 @@ BLOCKS = {
     "gelroot_fvf": draw_gelroot_fvf,
     "gelroot_replica": draw_gelroot_replica,
     "gelroot_buffer": draw_gelroot_buffer,
+    "gelroot_clamp": draw_gelroot_clamp,
     "gelroot_pass": draw_gelroot_pass,
     "gelroot_cout": draw_gelroot_cout,
     "gelroot_cout_la": draw_gelroot_cout_la,
@@ -27,13 +29,16 @@ PASS_PLACE = db.DTrans(0, True, 41.995, 296.85)     # mirrored about x
 BUFFER_PLACE = PASS_PLACE * db.DTrans(62.4, 0.0)    # d1 in the fifth slot of the pass array
 FVF_PLACE = db.DTrans(0, False, 4.6, 311.0)
 REPLICA_PLACE = db.DTrans(0, False, 124.6, 311.0)   # M7 at the fvf's M8, wells 1.88 um apart
-EA_PLACE = db.DTrans(1, True, 145.0, 266.0)         # M45, ports on the left edge
+EA_PLACE = db.DTrans(1, True, 156.0, 266.0)         # M45, ports on the left edge
 BIAS_PLACE = db.DTrans(3, False, 129.7, 460.0)      # R270, ports on the left edge
+CLAMP_PLACE = db.DTrans(3, False, 146.0, 322.81)    # R270, ports facing the column, X level with the fvf's X
 
 X_RISER = 122.34
 CHANNEL = {"VIN": 302.6, "VSS": 303.4, "VBN": 304.2, "VSET": 305.8}
 COLUMN = {"VIN": 138.0, "VREF": 138.8, "VREP": 139.6, "VSS": 140.4, "VCP": 141.2,
           "VBP": 142.0, "VBN": 142.8, "VSET": 143.6}
+ENABLE = {"EN": 144.4, "ENB": 145.2}             # column lines right of VSET's
+ENABLE_TRACK = {"EN": 305.0, "ENB": 306.6}       # Metal4 over the channel to the buffer
 GAP = {"VSS": 122.4, "VBN": 123.2, "VBP": 124.0, "VCP": 124.8}
 JOG = {"VSS": 359.8, "VBN": 360.6, "VBP": 361.4, "VCP": 362.2}  # over the replica, under the bias block
 VREP_LEVEL = 316.0  # the replica's VREP pin
@@ -69,8 +74,8 @@ def draw_regulator(layout, name, capacitor):
     """The regulator with one of the output capacitors, whose top edge sits where gelroot_cout's
     does, so that every block and wire above it is the same for both."""
     blocks, pins = {}, {}
-    for block in ("gelroot_bias", "gelroot_ea", "gelroot_fvf", "gelroot_replica", "gelroot_buffer",
-                  "gelroot_pass", capacitor):
+    for block in ("gelroot_bias", "gelroot_ea", "gelroot_clamp", "gelroot_fvf", "gelroot_replica",
+                  "gelroot_buffer", "gelroot_pass", capacitor):
         cell = BLOCKS[block](layout)
         pins[block] = draw.leaf_pins(cell)
         cell.name = block + "_core"
@@ -83,7 +88,7 @@ def draw_regulator(layout, name, capacitor):
     top = layout.create_cell(name)
     places = {capacitor: COUT_PLACE, "gelroot_pass": PASS_PLACE, "gelroot_buffer": BUFFER_PLACE,
               "gelroot_fvf": FVF_PLACE, "gelroot_replica": REPLICA_PLACE, "gelroot_ea": EA_PLACE,
-              "gelroot_bias": BIAS_PLACE}
+              "gelroot_bias": BIAS_PLACE, "gelroot_clamp": CLAMP_PLACE}
     for block, place in places.items():
         top.insert(db.DCellInstArray(blocks[block].cell_index(), place))
 
@@ -134,7 +139,8 @@ def draw_regulator(layout, name, capacitor):
 
     # CHANNEL
     # Metal4 tracks between the pass device and the fvf row, reached by Metal2 drops. VIN takes
-    # the lowest track and VSET the highest, with the bias lines between them.
+    # the lowest track and VSET the highest, with the bias lines between them. EN and ENB take
+    # the two tracks left above VBN and VSET.
     starts = {"VIN": 112.0}
     drops = {"VSET": replica_vset, "VBN": pin("gelroot_fvf", "VBN"), "VSS": pin("gelroot_fvf", "VSS")}
     for net, end in drops.items():
@@ -183,7 +189,8 @@ def draw_regulator(layout, name, capacitor):
     ea_left = EA_PLACE.disp.x
     vin_tap = 380.0
     ground = cout_top + 3.9
-    highs = {"VIN": vin_tap, "VREF": cell_top - 1.1, "VREP": VREP_LEVEL, "VSET": CHANNEL["VSET"]}
+    highs = {"VIN": vin_tap, "VREF": cell_top - 1.1, "VREP": VREP_LEVEL,
+             "VSET": pin("gelroot_clamp", "VSET").center().y}
     for net, x in COLUMN.items():
         level = pin("gelroot_ea", net).center().y
         low = ground if net == "VSS" else level
@@ -191,12 +198,54 @@ def draw_regulator(layout, name, capacitor):
         draw.via_stack(top, "Metal2", "Metal3", x, level)
         draw.wire(top, "Metal3", [(x, level), (ea_left + 0.4, level)], WIDE)
 
-    # bias supply, and the two DC inputs at the top edge
+    # ENABLE
+    # EN and ENB cross the bias block on Metal5 to column lines of their own. Both reach the
+    # buffer on the channel's Metal4, and EN also the replica and the top edge.
+    for net, x in ENABLE.items():
+        end = pin("gelroot_bias", net)
+        ex, ey = end.left + 0.3, end.center().y
+        draw.via_stack(top, "Metal2", "Metal5", ex, ey)
+        draw.wire(top, "Metal5", [(ex, ey), (x, ey)], WIDE)
+        draw.via_stack(top, "Metal2", "Metal5", x, ey)
+        level = ENABLE_TRACK[net]
+        high = cell_top - 1.1 if net == "EN" else ey
+        draw.wire(top, "Metal2", [(x, level), (x, high)], WIDE)
+        draw.via_stack(top, "Metal2", "Metal4", x, level)
+        buffer_end = pin("gelroot_buffer", net)
+        bx = buffer_end.center().x
+        draw.wire(top, "Metal4", [(bx, level), (x, level)], WIDE)
+        draw.via_stack(top, "Metal2", "Metal4", bx, level)
+        draw.rect(top, "Metal2", buffer_end.left, buffer_end.bottom, buffer_end.right, level)
+    replica_en = pin("gelroot_replica", "EN")
+    draw.wire(top, "Metal3", [(replica_en.left, replica_en.center().y), (ENABLE["EN"], replica_en.center().y)], WIDE)
+    draw.via_stack(top, "Metal2", "Metal3", ENABLE["EN"], replica_en.center().y)
+
+    # WIND-UP CLAMP
+    # Between the column and the amplifier, its ports facing the column. X crosses the replica
+    # and the column on Metal4 straight from the top of the X riser, and VIN passes over the
+    # clamp on Metal3 from its far edge.
+    sources = dict(COLUMN, **ENABLE)
+    for net in ("VCP", "VSS", "VBN", "VSET", "ENB", "VIN"):
+        end = pin("gelroot_clamp", net).center()
+        draw.via_stack(top, "Metal2", "Metal3", end.x, end.y)
+        draw.wire(top, "Metal3", [(sources[net], end.y), (end.x, end.y)], WIDE)
+        draw.via_stack(top, "Metal2", "Metal3", sources[net], end.y)
+    clamp_x = pin("gelroot_clamp", "X").center()
+    draw.via_stack(top, "Metal3", "Metal4", X_RISER, fvf_x.y)
+    draw.wire(top, "Metal4", [(X_RISER, fvf_x.y), (clamp_x.x, clamp_x.y)], WIDE)
+    draw.via_stack(top, "Metal2", "Metal4", clamp_x.x, clamp_x.y)
+    vcb = pin("gelroot_clamp", "VCB")
+    vcb_level = pin("gelroot_ea", "VCB").center().y
+    draw.wire(top, "Metal2", [(vcb.center().x, vcb.center().y), (vcb.center().x, vcb_level)], WIDE)
+    draw.via_stack(top, "Metal2", "Metal3", vcb.center().x, vcb_level)
+    draw.wire(top, "Metal3", [(vcb.center().x, vcb_level), (ea_left + 0.4, vcb_level)], WIDE)
+
+    # bias supply, and the three inputs at the top edge
     draw.wire(top, "Metal3", [(pin("gelroot_bias", "VIN").left, vin_tap), (COLUMN["VIN"], vin_tap)], WIDE)
     draw.via_stack(top, "Metal2", "Metal3", COLUMN["VIN"], vin_tap)
     ibias = pin("gelroot_bias", "IBIAS").center()
     draw.wire(top, "Metal2", [(ibias.x, ibias.y), (ibias.x, cell_top - 1.1)], WIDE)
-    for net, x in (("IBIAS", ibias.x), ("VREF", COLUMN["VREF"])):
+    for net, x in (("IBIAS", ibias.x), ("VREF", COLUMN["VREF"]), ("EN", ENABLE["EN"])):
         pad = draw.via_stack(top, "Metal2", "Metal5", x, cell_top - 1.1)["Metal5"]
         draw.rect(top, "Metal5", pad.left, pad.bottom, pad.right, cell_top)
         draw.port(top, net, "Metal5", draw.box(pad.left, cell_top - 0.6, pad.right, cell_top))
