@@ -100,22 +100,22 @@ On 8 cores `.ci/run` took 15 min 50 s in all on a clean clone with `../shared` b
 
 ![gelroot_ldo](doc/gelroot_ldo.png)
 
-The output capacitor fills the lower half, with the MOS capacitor under its MIM plates and the sense wire leaving its centre. The pass device and the buffer sit on its upper edge, with d1 in the fifth slot of the pass array. The FVF with its shelf capacitors and wind-up clamp is on the left, the replica beside M8, the bias in the middle column and the amplifier with its Cc array on the right. `make png` redraws the pictures from the GDS that `make layout` writes (`layout/gelroot_png.py`).
+The output capacitor fills the lower half, with the MOS capacitor under its MIM plates and the sense wire leaving its centre. The pass device and the buffer sit on its upper edge, with d1 in the fifth slot of the pass array. The FVF with its shelf capacitors is on the left, the replica beside M8, the bias in the middle column and the amplifier with its Cc array on the right. The wind-up clamp stands on its side between the column of bias lines and the amplifier, beside the amplifier's VCB port, and X reaches it on Metal4 across the replica and the column (`doc/notes/clamp_placement.rst`). EN leaves at the top edge beside VREF and IBIAS. `make png` redraws the pictures from the GDS that `make layout` writes (`layout/gelroot_png.py`).
 
 The second output's regulator, `gelroot_ldo_la` (`doc/gelroot_ldo_la.png`), is drawn by the same code with `gelroot_cout_la` in place of the capacitor, and everything above the capacitor is placed as in gelroot_ldo. The capacitor is three rows of 93 thin-oxide fingers of 72 um by 2 um, each gated from both ends, under four cmim cells. Its capacitance, gate current and admittance to 10 GHz are in `doc/notes/mos_output_capacitor.rst`.
 
 ![gelroot_dual](doc/gelroot_dual.png)
 
-`gelroot_dual` places gelroot_ldo (VOUT1, mirrored, on the left) and gelroot_ldo_la (VOUT2) with their top edges aligned, so that both VIN entries face the 46 um gap between them. Each pass device has its own TopMetal1 strap, 20 um wide, up the gap, and the two straps meet only at the VIN pin on the top edge. Over each channel's VREF pin stands its filter resistor (rhigh, 0.5 um by 15.4 um, 50.2 kohm at tt), whose capacitor is the 2 pF cap_cmim on VREF inside gelroot_ea. The shared VREF runs on Metal3 over the upper heads of both resistors, and IBIAS1 and IBIAS2 rise on Metal5 to the top edge. A Metal5 bus under both channels joins the bottom-plate sheets of the two output capacitors to the one VSS pin, and VOUT1 and VOUT2 leave at the bottom edge on TopMetal1. The script takes the channels' pins from their labels and places the channels by their outlines, and every channel pin other than VIN, VOUT, VSS and VREF is carried to the top edge with the channel's number added to its name.
+`gelroot_dual` places gelroot_ldo (VOUT1, mirrored, on the left) and gelroot_ldo_la (VOUT2) with their top edges aligned, so that both VIN entries face the 46 um gap between them. Each pass device has its own TopMetal1 strap, 20 um wide, up the gap, and the two straps meet only at the VIN pin on the top edge. Over each channel's VREF pin stands its filter resistor (rhigh, 0.5 um by 15.4 um, 50.2 kohm at tt), whose capacitor is the 2 pF cap_cmim on VREF inside gelroot_ea. The shared VREF runs on Metal3 over the upper heads of both resistors, and IBIAS1, IBIAS2, EN1 and EN2 rise on Metal5 to the top edge. A Metal5 bus under both channels joins the bottom-plate sheets of the two output capacitors to the one VSS pin, and VOUT1 and VOUT2 leave at the bottom edge on TopMetal1. The script takes the channels' pins from their labels and places the channels by their outlines, and every channel pin other than VIN, VOUT, VSS and VREF is carried to the top edge with the channel's number added to its name.
 
 | figure | value |
 |---|---|
 | size | 595.52 by 506.08 um (301,381 um^2) |
 | MIM | 131,007 um^2, of which gelroot_ldo holds 96,686 and gelroot_ldo_la 34,321 |
-| VOUT1 at no load | 0.9982 (ff_hot) to 1.0009 V (ff_cold) |
-| VOUT2 at no load | 0.9982 (ff_hot) to 1.0009 V (ff_cold) |
+| VOUT1 at no load | 0.9990 (ff_hot) to 1.0006 V (ss_hot) |
+| VOUT2 at no load | 0.9990 (ff_hot) to 1.0006 V (ss_hot) |
 
-The figures come from `signoff run signoff/gelroot_dual_drawn.toml` on the dual extracted flat from its layout (bench `benches/gelroot_dual_block.sp`, five corners), which ended in SIGNOFF PASS with zero DRC errors in the kit's deck (MIM.gR included) and 250 devices and 7 ports matched by LVS. Both outputs agree with the channels' own no-load rows within 0.01 mV at ff_hot, because the filters carry only the gate and leakage current of VREF.
+The figures come from `signoff run signoff/gelroot_dual_drawn.toml` on the dual extracted flat from its layout (bench `benches/gelroot_dual_block.sp`, five corners), which ended in SIGNOFF PASS with zero DRC errors in the kit's deck (MIM.gR included) and 286 devices and 9 ports matched by LVS. Both outputs agree with the channels' own no-load rows within 0.01 mV at ff_hot, because the filters carry only the gate and leakage current of VREF.
 
 ## Ports
 
@@ -125,6 +125,7 @@ The figures come from `signoff run signoff/gelroot_dual_drawn.toml` on the dual 
 | VOUT | output | 1.00 V, 0 to 5 mA | about 500 pF on chip |
 | VREF | input | 1.00 V | gate load only, with 2 pF on chip |
 | IBIAS | input | 10 uA into the pin | from a source of 1 Mohm or more |
+| EN | input | 0 V or VIN | high turns the regulator on, gate load only |
 | VSS | ground | 0 V | |
 
 The dual IP, `gelroot_dual`, has these ports:
@@ -136,6 +137,7 @@ The dual IP, `gelroot_dual`, has these ports:
 | VOUT2 | output | 1.00 V, 0 to 5 mA | gelroot_ldo_la, for the limiting amplifier |
 | VREF | input | 1.00 V | 50.2 kohm and 2 pF to each channel |
 | IBIAS1, IBIAS2 | input | 10 uA into each pin | one for each channel's bias block |
+| EN1, EN2 | input | 0 V or VIN | one for each channel |
 | VSS | ground | 0 V | |
 
 ## Set-up and commands
