@@ -17,14 +17,15 @@ xcout VOUT VSS gelroot_cout
 * blocks bring their own wiring when they are extracted. VG is abutted.
 xcw_vout VOUT VSS cparasitic c=29f
 xcw_vfb VFB VSS cparasitic c=2f
-xcw_x X VSS cparasitic c=0.5f
+xcw_x X VSS cparasitic c=3.8f
 xcw_xbuf XBUF VSS cparasitic c=1f
 xcw_vg VG VSS cparasitic c=1f
-xcw_vset VSET VSS cparasitic c=8f
-xcw_vrep VREP VSS cparasitic c=5f
+xcw_vset VSET VSS cparasitic c=15f
+xcw_vrep VREP VSS cparasitic c=12f
 xcw_vrepea VREPEA VSS cparasitic c=8f
-xcw_vbn VBN VSS cparasitic c=53f
+xcw_vbn VBN VSS cparasitic c=56f
 xcw_vbp VBP VSS cparasitic c=46f
-xcw_vcp VCP VSS cparasitic c=29f
-xcw_vref VREF VSS cparasitic c=29f
+xcw_vcp VCP VSS cparasitic c=34f
+xcw_vcb VCB VSS cparasitic c=2f
+xcw_vref VREF VSS cparasitic c=30f
 .ends gelroot_loops
