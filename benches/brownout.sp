@@ -1,15 +1,22 @@
-Gelroot brown-out from the regulated point
+Gelroot brown-outs from the regulated point, one depth after another
 .param vdd=1.2
 .param channel=1
 * .if takes no braces, so the channel reaches it through a parameter of its own.
 .param selected={channel}
 .param iload=0
-.param vbrown=0.8
 
 * SOURCES
-* VIN falls to vbrown in 100 ns at 2 us, stays there for 1 us and comes back
-* in 100 ns.
-Vsup vsup 0 pwl(0 {vdd} 2u {vdd} 2.1u {vbrown} 3.1u {vbrown} 3.2u {vdd})
+* Six dips, 5 us apart from 2 us on: VIN falls to each depth in 100 ns, stays
+* there for 1 us and comes back in 100 ns. The deepest comes last, since it
+* takes VSET furthest from its regulated level.
+.param d1=0.9 d2=0.85 d3=0.8 d4=0.7 d5=0.5 d6=0
+Vsup vsup 0 pwl(0 {vdd}
++ 2u {vdd} 2.1u {d1} 3.1u {d1} 3.2u {vdd}
++ 7u {vdd} 7.1u {d2} 8.1u {d2} 8.2u {vdd}
++ 12u {vdd} 12.1u {d3} 13.1u {d3} 13.2u {vdd}
++ 17u {vdd} 17.1u {d4} 18.1u {d4} 18.2u {vdd}
++ 22u {vdd} 22.1u {d5} 23.1u {d5} 23.2u {vdd}
++ 27u {vdd} 27.1u {d6} 28.1u {d6} 28.2u {vdd})
 Rsup vsup vin 0.5
 Vref vrefs 0 1.0
 Rref vrefs vref 10k
@@ -26,21 +33,31 @@ xdut vin vout vref ibias vin 0 gelroot_ldo_la
 xdut vin vout vref ibias vin 0 gelroot_ldo
 .endif
 
-.nodeset v(vout)=1.0 v(xdut.x)=0.6 v(xdut.vg)=0.8
-.tran 5n 10u 0 10n
+.nodeset v(vout)=1.0 v(xdut.x)=0.6 v(xdut.vg)=0.8 v(xdut.vset)=0.5 v(xdut.xclamp.d)={vdd} v(xdut.xclamp.h)=0 v(xdut.xclamp.r)={vdd}
+.tran 5n 32u 0 10n
 
 .control
 run
-meas tran vout_before avg v(vout) from=1.5u to=2u
-meas tran vout_peak max v(vout) from=2u to=10u
-meas tran vout_end avg v(vout) from=9.5u to=10u
 
-* HOLD
-* VSET's move between the start of the dip and VIN's return
-meas tran vset_before find v(xdut.vset) at=2u
-meas tran vset_return find v(xdut.vset) at=3.1u
-let vset_drift_mv = (vset_return - vset_before) * 1000
-print vset_drift_mv
+* EACH DEPTH
+* The peak is read over the 4.8 us from the start of each dip, and VOUT just
+* before each dip shows that it starts from the regulated point.
+let start = 2u
+let vout_peak = 0
+let start_error_mv = 0
+meas tran vout_first avg v(vout) from=1.5u to=2u
+foreach depth 900 850 800 700 500 0
+  let from = start - 0.5u
+  meas tran before avg v(vout) from=$&from to=$&start
+  let until = start + 4.8u
+  meas tran peak max v(vout) from=$&start to=$&until
+  let peak_$depth = peak
+  print peak_$depth
+  let vout_peak = max(vout_peak, peak)
+  let start_error_mv = max(start_error_mv, abs(before - vout_first) * 1000)
+  let start = start + 5u
+end
+print vout_peak start_error_mv
 
 * CURVE
 set wr_singlescale

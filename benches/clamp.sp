@@ -11,8 +11,7 @@ Ibias vin ibias 10u
 Rbias vin ibias 1meg
 Iload vout 0 0
 xdut vin vout vref ibias vin 0 gelroot_ldo
-.nodeset v(vout)=1.0 v(xdut.x)=0.6 v(xdut.vg)=0.8
-
+.nodeset v(vout)=1.0 v(xdut.x)=0.6 v(xdut.vg)=0.8 v(xdut.vset)=0.5 v(xdut.xclamp.d)={vdd} v(xdut.xclamp.h)=0 v(xdut.xclamp.r)={vdd}
 * AMPLIFIER PAIR
 * Two amplifiers on one bias block, each with VSET held at the regulator's.
 * Amplifier a has the clamp on its output cascode and on VSET, amplifier b

@@ -15,8 +15,8 @@ Ibias2 vin ibias2 10u
 Rbias2 vin ibias2 1meg
 
 * ENABLES
-* The switched channel's EN rises at 2 us and falls at 22 us, 10 ns edges.
-Vsw ens 0 pwl(0 0 2u 0 2.01u {vdd} 22u {vdd} 22.01u 0)
+* The switched channel's EN rises at 2 us and falls at 10 us, 10 ns edges.
+Vsw ens 0 pwl(0 0 2u 0 2.01u {vdd} 10u {vdd} 10.01u 0)
 Ven_on enh 0 {vdd}
 .if (selected == 2)
 Ren1 enh en1 1k
@@ -33,7 +33,7 @@ Rload2 vout2 0 200
 
 xdut vin vout1 vout2 vref ibias1 ibias2 en1 en2 0 gelroot_dual
 
-.tran 2n 30u 0 5n
+.tran 2n 14u 0 5n
 
 .csparam switched={switched}
 
@@ -45,8 +45,8 @@ else
   let vquiet = v(vout2)
 end
 meas tran quiet_before avg vquiet from=1.5u to=2u
-meas tran quiet_high max vquiet from=2u to=30u
-meas tran quiet_low min vquiet from=2u to=30u
+meas tran quiet_high max vquiet from=2u to=14u
+meas tran quiet_low min vquiet from=2u to=14u
 let enable_cross_mv = max(quiet_high - quiet_before, quiet_before - quiet_low) * 1000
 print enable_cross_mv
 .endc

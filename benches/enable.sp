@@ -7,17 +7,17 @@ Gelroot channel switched on by its enable
 .param toggles=0
 
 * SOURCES
-* The channel starts off, with VOUT at 0 V. EN rises at 5 us, with 10 ns
+* The channel starts off, with VOUT at 0 V. EN rises at 2 us, with 10 ns
 * edges, or first toggles 1 us high and 1 us low {toggles} times, so its
-* last rising edge comes at 5 us + 2 us * toggles.
-.param t_on={5u + 2u * toggles}
+* last rising edge comes at 2 us + 2 us * toggles.
+.param t_on={2u + 2u * toggles}
 Vsup vsup 0 {vdd}
 Rsup vsup vin 0.5
 Vref vrefs 0 1.0
 Rref vrefs vref 10k
 Ibias vin ibias 10u
 Rbias vin ibias 1meg
-Vtoggle ent 0 pulse(0 {toggles > 0 ? vdd : 0} 5u 10n 10n {1u - 10n} 2u {max(toggles, 1)})
+Vtoggle ent 0 pulse(0 {toggles > 0 ? vdd : 0} 2u 10n 10n {1u - 10n} 2u {max(toggles, 1)})
 Ven ens ent pwl(0 0 {t_on} 0 {t_on + 10n} {vdd})
 Ren ens en 1k
 Rload vout 0 {1 / max(iload, 1e-9)}
@@ -32,12 +32,12 @@ xdut vin vout vref ibias en 0 gelroot_ldo
 
 .csparam t_on={t_on}
 .csparam t_read={t_on + 20u}
-.csparam t_end={t_on + 30u}
-.tran 10n {5u + 2u * toggles + 30u} 0 20n
+.csparam t_end={t_on + 23u}
+.tran 10n {2u + 2u * toggles + 23u} 0 20n
 
 .control
 run
-meas tran vout_off avg v(vout) from=4u to=5u
+meas tran vout_off avg v(vout) from=1u to=2u
 
 * STATE AT THE LAST RISING EDGE
 * After fast toggles VOUT and VSET may not have reached VSS.
@@ -47,7 +47,7 @@ meas tran vout_20us find v(vout) at=$&t_read
 meas tran vout_final avg v(vout) from=$&t_read to=$&t_end
 let settle_error_pct = abs(vout_20us - vout_final) / vout_final * 100
 print settle_error_pct
-meas tran vout_peak max v(vout) from=5u to=$&t_end
+meas tran vout_peak max v(vout) from=2u to=$&t_end
 
 * TIME TO 2 %
 let v_low = vout_final * 0.98

@@ -20,8 +20,7 @@ xdut vin vout vref ibias vin 0 gelroot_ldo_la
 xdut vin vout vref ibias vin 0 gelroot_ldo
 .endif
 
-.nodeset v(vout)=1.0 v(xdut.x)=0.72 v(xdut.vg)=0.86
-
+.nodeset v(vout)=1.0 v(xdut.x)=0.72 v(xdut.vg)=0.86 v(xdut.vset)=0.5 v(xdut.xclamp.d)={vdd} v(xdut.xclamp.h)=0 v(xdut.xclamp.r)={vdd}
 * The current is averaged over a settled stretch of a transient, because an
 * operating point can sit in a state the circuit never reaches by itself.
 .tran 10n 20u 0 50n

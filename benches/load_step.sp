@@ -21,9 +21,8 @@ xdut vin vout vref ibias vin 0 gelroot_ldo_la
 xdut vin vout vref ibias vin 0 gelroot_ldo
 .endif
 
-.nodeset v(vout)=1.0 v(xdut.x)=0.72 v(xdut.vg)=0.86
-
-.tran 0.2n 6u 0 0.2n
+.nodeset v(vout)=1.0 v(xdut.x)=0.72 v(xdut.vg)=0.86 v(xdut.vset)=0.5 v(xdut.xclamp.d)={vdd} v(xdut.xclamp.h)=0 v(xdut.xclamp.r)={vdd}
+.tran 0.2n 6u 0 1n
 
 .control
 * A current source's own current is kept only when saved by name.

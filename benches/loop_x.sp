@@ -29,10 +29,14 @@ Bload vout 0 i=v(load)*(1-exp(-max(v(vout),0)/0.1))
 * At ss_cold with 5 mA Newton iteration from ngspice's own start fails, and
 * the transient fallback is refused. The load is swept up from zero, and
 * the sweep's last point sets the nodesets of the operating point. The
-* replica's stack nodes are among them, since gmin stepping stalls on them.
+* replica's stack nodes are among them, since gmin stepping stalls on them,
+* and the clamp's logic nodes. The sweep's first point may itself need the
+* transient fallback (ss_hot, with the clamp); the operating point that the
+* figures come from must then be found by Newton iteration from the
+* nodesets, or the bench's check voids it.
 .dc Vload 0 {iload + 1u} {iload/20 + 0.1u}
-.param ns0=0 ns1=0 ns2=0 ns3=0 ns4=0 ns5=0 ns6=0 ns7=0 ns8=0 ns9=0 ns10=0 ns11=0 ns12=0 ns13=0 ns14=0 ns15=0 ns16=0 ns17=0 ns18=0 ns19=0 ns20=0 ns21=0 ns22=0 ns23=0
-.nodeset v(vout)={ns0} v(x)={ns1} v(xbuf)={ns2} v(vrep)={ns3} v(xdut.vg)={ns4} v(xdut.vset)={ns5} v(xdut.xbuffer.n1)={ns6} v(xdut.xbuffer.s)={ns7} v(xdut.xfvf.xrc)={ns8} v(xdut.xea.fa)={ns9} v(xdut.xea.fb)={ns10} v(xdut.xea.tail)={ns11} v(xdut.xea.ma)={ns12} v(xdut.xreplica.gate)={ns13} v(xdut.xreplica.cascode)={ns14} v(xdut.xreplica.leg)={ns15} v(xdut.xreplica.leg1)={ns16} v(xdut.xreplica.leg2)={ns17} v(xdut.xreplica.leg3)={ns18} v(xdut.xreplica.leg4)={ns19} v(xdut.xreplica.leg5)={ns20} v(xdut.xreplica.leg6)={ns21} v(xdut.xreplica.leg7)={ns22} v(xdut.vcb)={ns23}
+.param ns0=0 ns1=0 ns2=0 ns3=0 ns4=0 ns5=0 ns6=0 ns7=0 ns8=0 ns9=0 ns10=0 ns11=0 ns12=0 ns13=0 ns14=0 ns15=0 ns16=0 ns17=0 ns18=0 ns19=0 ns20=0 ns21=0 ns22=0 ns23=0 ns24={vdd} ns25=0 ns26={vdd}
+.nodeset v(vout)={ns0} v(x)={ns1} v(xbuf)={ns2} v(vrep)={ns3} v(xdut.vg)={ns4} v(xdut.vset)={ns5} v(xdut.xbuffer.n1)={ns6} v(xdut.xbuffer.s)={ns7} v(xdut.xfvf.xrc)={ns8} v(xdut.xea.fa)={ns9} v(xdut.xea.fb)={ns10} v(xdut.xea.tail)={ns11} v(xdut.xea.ma)={ns12} v(xdut.xreplica.gate)={ns13} v(xdut.xreplica.cascode)={ns14} v(xdut.xreplica.leg)={ns15} v(xdut.xreplica.leg1)={ns16} v(xdut.xreplica.leg2)={ns17} v(xdut.xreplica.leg3)={ns18} v(xdut.xreplica.leg4)={ns19} v(xdut.xreplica.leg5)={ns20} v(xdut.xreplica.leg6)={ns21} v(xdut.xreplica.leg7)={ns22} v(xdut.vcb)={ns23} v(xdut.xclamp.d)={ns24} v(xdut.xclamp.h)={ns25} v(xdut.xclamp.r)={ns26}
 
 * BREAK AT X
 * Vbreak carries the voltage injection into the buffer side, Ibreak the
@@ -67,17 +71,19 @@ xdut vin vout vref ibias vin 0 x xbuf vrep vrep vout gelroot_loops
 .endif
 
 .control
-save v(vout) v(x) v(xbuf) i(vbreak) i(vcout) v(vrep) v(xdut.vg) v(xdut.vset) v(xdut.xbuffer.n1) v(xdut.xbuffer.s) v(xdut.xfvf.xrc) v(xdut.xea.fa) v(xdut.xea.fb) v(xdut.xea.tail) v(xdut.xea.ma) v(xdut.xreplica.gate) v(xdut.xreplica.cascode) v(xdut.xreplica.leg) v(xdut.xreplica.leg1) v(xdut.xreplica.leg2) v(xdut.xreplica.leg3) v(xdut.xreplica.leg4) v(xdut.xreplica.leg5) v(xdut.xreplica.leg6) v(xdut.xreplica.leg7) v(xdut.vcb)
+save v(vout) v(x) v(xbuf) i(vbreak) i(vcout) v(vrep) v(xdut.vg) v(xdut.vset) v(xdut.xbuffer.n1) v(xdut.xbuffer.s) v(xdut.xfvf.xrc) v(xdut.xea.fa) v(xdut.xea.fb) v(xdut.xea.tail) v(xdut.xea.ma) v(xdut.xreplica.gate) v(xdut.xreplica.cascode) v(xdut.xreplica.leg) v(xdut.xreplica.leg1) v(xdut.xreplica.leg2) v(xdut.xreplica.leg3) v(xdut.xreplica.leg4) v(xdut.xreplica.leg5) v(xdut.xreplica.leg6) v(xdut.xreplica.leg7) v(xdut.vcb) v(xdut.xclamp.d) v(xdut.xclamp.h) v(xdut.xclamp.r)
 
 * NODESETS FROM THE SWEEP
 run
 let k = 0
-foreach net vout x xbuf vrep xdut.vg xdut.vset xdut.xbuffer.n1 xdut.xbuffer.s xdut.xfvf.xrc xdut.xea.fa xdut.xea.fb xdut.xea.tail xdut.xea.ma xdut.xreplica.gate xdut.xreplica.cascode xdut.xreplica.leg xdut.xreplica.leg1 xdut.xreplica.leg2 xdut.xreplica.leg3 xdut.xreplica.leg4 xdut.xreplica.leg5 xdut.xreplica.leg6 xdut.xreplica.leg7 xdut.vcb
+foreach net vout x xbuf vrep xdut.vg xdut.vset xdut.xbuffer.n1 xdut.xbuffer.s xdut.xfvf.xrc xdut.xea.fa xdut.xea.fb xdut.xea.tail xdut.xea.ma xdut.xreplica.gate xdut.xreplica.cascode xdut.xreplica.leg xdut.xreplica.leg1 xdut.xreplica.leg2 xdut.xreplica.leg3 xdut.xreplica.leg4 xdut.xreplica.leg5 xdut.xreplica.leg6 xdut.xreplica.leg7 xdut.vcb xdut.xclamp.d xdut.xclamp.h xdut.xclamp.r
   let last = v($net)[length(v($net)) - 1]
   alterparam ns$&k = $&last
   let k = k + 1
 end
 reset
+* The sweep only seeds the nodesets, so a fallback in it voids nothing.
+echo seed_end
 
 * OPERATING POINT
 op

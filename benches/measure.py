@@ -27,6 +27,7 @@ VOUT_LINE = re.compile(r"(?m)^\s*vout_op\s*=\s*(\S+)")
 RING_LINE = re.compile(r"(?m)^\s*ring_(early|late)\s*=\s*(\S+)")
 RING_DECAY = 0.1           # late over early swing of a settling closed loop
 HEADER = re.compile(r"[A-Za-z_][\w()#.,]*")
+SEED_END = re.compile(r"(?m)^seed_end\s*$")  # echoed by a bench after the analyses that only seed its nodesets
 
 
 class MeasureError(Exception):
@@ -43,6 +44,15 @@ def read_log(folder):
 
 
 def check_operating_point(text):
+    """Fails on a failed or fallback operating point in the analyses that give the figures.
+
+    A bench that first seeds its nodesets from a sweep echoes seed_end after it. Only the
+    analyses after the last seed_end count, since the seed's solution is a starting guess
+    that Newton iteration must then confirm.
+    """
+    seeds = list(SEED_END.finditer(text))
+    if seeds:
+        text = text[seeds[-1].end():]
     failed = OP_FAILED.search(text)
     if failed:
         raise MeasureError(f"an operating point failed (run.log: '{failed[0]}')")

@@ -26,10 +26,14 @@ Bload vout 0 i=v(load)*(1-exp(-max(v(vout),0)/0.1))
 * At ss_cold with 5 mA Newton iteration from ngspice's own start fails, and
 * the transient fallback is refused. The load is swept up from zero, and
 * the sweep's last point sets the nodesets of the operating point. The
-* replica's stack nodes are among them, since gmin stepping stalls on them.
+* replica's stack nodes are among them, since gmin stepping stalls on them,
+* and the clamp's logic nodes. The sweep's first point may itself need the
+* transient fallback (ss_hot, with the clamp); the operating point that the
+* figures come from must then be found by Newton iteration from the
+* nodesets, or the bench's check voids it.
 .dc Vload 0 5m 0.25m
-.param ns0=0 ns1=0 ns2=0 ns3=0 ns4=0 ns5=0 ns6=0 ns7=0 ns8=0 ns9=0 ns10=0 ns11=0 ns12=0 ns13=0 ns14=0 ns15=0 ns16=0 ns17=0 ns18=0 ns19=0 ns20=0 ns21=0 ns22=0
-.nodeset v(vout)={ns0} v(xdut.x)={ns1} v(xdut.vrep)={ns2} v(xdut.vg)={ns3} v(xdut.vset)={ns4} v(xdut.xbuffer.n1)={ns5} v(xdut.xbuffer.s)={ns6} v(xdut.xfvf.xrc)={ns7} v(xdut.xea.fa)={ns8} v(xdut.xea.fb)={ns9} v(xdut.xea.tail)={ns10} v(xdut.xea.ma)={ns11} v(xdut.xreplica.gate)={ns12} v(xdut.xreplica.cascode)={ns13} v(xdut.xreplica.leg)={ns14} v(xdut.xreplica.leg1)={ns15} v(xdut.xreplica.leg2)={ns16} v(xdut.xreplica.leg3)={ns17} v(xdut.xreplica.leg4)={ns18} v(xdut.xreplica.leg5)={ns19} v(xdut.xreplica.leg6)={ns20} v(xdut.xreplica.leg7)={ns21} v(xdut.vcb)={ns22}
+.param ns0=0 ns1=0 ns2=0 ns3=0 ns4=0 ns5=0 ns6=0 ns7=0 ns8=0 ns9=0 ns10=0 ns11=0 ns12=0 ns13=0 ns14=0 ns15=0 ns16=0 ns17=0 ns18=0 ns19=0 ns20=0 ns21=0 ns22=0 ns23={vdd} ns24=0 ns25={vdd}
+.nodeset v(vout)={ns0} v(xdut.x)={ns1} v(xdut.vrep)={ns2} v(xdut.vg)={ns3} v(xdut.vset)={ns4} v(xdut.xbuffer.n1)={ns5} v(xdut.xbuffer.s)={ns6} v(xdut.xfvf.xrc)={ns7} v(xdut.xea.fa)={ns8} v(xdut.xea.fb)={ns9} v(xdut.xea.tail)={ns10} v(xdut.xea.ma)={ns11} v(xdut.xreplica.gate)={ns12} v(xdut.xreplica.cascode)={ns13} v(xdut.xreplica.leg)={ns14} v(xdut.xreplica.leg1)={ns15} v(xdut.xreplica.leg2)={ns16} v(xdut.xreplica.leg3)={ns17} v(xdut.xreplica.leg4)={ns18} v(xdut.xreplica.leg5)={ns19} v(xdut.xreplica.leg6)={ns20} v(xdut.xreplica.leg7)={ns21} v(xdut.vcb)={ns22} v(xdut.xclamp.d)={ns23} v(xdut.xclamp.h)={ns24} v(xdut.xclamp.r)={ns25}
 
 * CHANNEL
 * channel 2 is VOUT2's, with its MOS output capacitor
@@ -43,12 +47,14 @@ xdut vin vout vref ibias vin 0 gelroot_ldo
 * NODESETS FROM THE SWEEP
 run
 let k = 0
-foreach net vout xdut.x xdut.vrep xdut.vg xdut.vset xdut.xbuffer.n1 xdut.xbuffer.s xdut.xfvf.xrc xdut.xea.fa xdut.xea.fb xdut.xea.tail xdut.xea.ma xdut.xreplica.gate xdut.xreplica.cascode xdut.xreplica.leg xdut.xreplica.leg1 xdut.xreplica.leg2 xdut.xreplica.leg3 xdut.xreplica.leg4 xdut.xreplica.leg5 xdut.xreplica.leg6 xdut.xreplica.leg7 xdut.vcb
+foreach net vout xdut.x xdut.vrep xdut.vg xdut.vset xdut.xbuffer.n1 xdut.xbuffer.s xdut.xfvf.xrc xdut.xea.fa xdut.xea.fb xdut.xea.tail xdut.xea.ma xdut.xreplica.gate xdut.xreplica.cascode xdut.xreplica.leg xdut.xreplica.leg1 xdut.xreplica.leg2 xdut.xreplica.leg3 xdut.xreplica.leg4 xdut.xreplica.leg5 xdut.xreplica.leg6 xdut.xreplica.leg7 xdut.vcb xdut.xclamp.d xdut.xclamp.h xdut.xclamp.r
   let last = v($net)[length(v($net)) - 1]
   alterparam ns$&k = $&last
   let k = k + 1
 end
 reset
+* The sweep only seeds the nodesets, so a fallback in it voids nothing.
+echo seed_end
 
 * OPERATING POINT
 op

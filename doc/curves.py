@@ -380,14 +380,14 @@ def plot_cross(curves, note, path):
     for ((stepped, label), table), colour in zip(curves.items(), ("black", "tab:blue", "tab:red", "tab:orange")):
         other = 2 if stepped == 1 else 1
         time_us = table["time"] * 1e6
-        settled = table[f"v(vout{other})"][np.searchsorted(table["time"], 1.9e-6)]
+        settled = table[f"v(vout{other})"][np.searchsorted(table["time"], 0.9e-6)]
         loud.plot(time_us, table[f"v(vout{stepped})"], color=colour, label=f"VOUT{stepped} stepped, VOUT{other} at {label}")
         quiet.plot(time_us, (table[f"v(vout{other})"] - settled) * 1e3, color=colour,
                    label=f"VOUT{other} at {label}, VOUT{stepped} stepped")
     loud.set_ylabel("stepped output (V)")
     quiet.set_ylabel("other output (mV from settled)")
     quiet.set_xlabel("time (us)")
-    finish(figure, [loud, quiet], f"Cross-regulation: 50 uA to 5 mA in 1 ns at 2 us and back at 4 us, {TYPICAL}",
+    finish(figure, [loud, quiet], f"Cross-regulation: 50 uA to 5 mA in 1 ns at 1 us and back at 2 us, {TYPICAL}",
            note, path)
 
 

@@ -182,28 +182,32 @@ def dual_table(runs):
     return "\n".join(lines)
 
 
+DEPTHS_MV = (900, 850, 800, 700, 500, 0)  # the brown-out bench's dips, in its order
+
+
 def brownout_table(runs):
     """Worst VOUT peak over both loads and both channels, for each depth and corner."""
-    values = row_values(runs)
     peaks = {}
-    for row in ("brownout_peak", "vout2_brownout_peak"):
-        if row not in values:
-            raise TableError(f"the run has no values of row {row}")
-        for where, value in values[row]:
-            depth = [field.partition("=")[2] for field in where.split() if field.startswith("vbrown=")]
-            if not depth:
-                raise TableError(f"row {row} has a value without its depth: {where}")
-            key = (float(depth[0]), corner_of(where))
-            peaks[key] = max(peaks.get(key, value), value)
-    depths = sorted({depth for depth, _ in peaks})
+    folder = runs / "brownout"
+    if not folder.is_dir():
+        raise TableError(f"{folder} is missing")
+    for run in sorted(folder.iterdir()):
+        corner, _ = folder_parameters(run.name)
+        found = figures(run)
+        for depth in DEPTHS_MV:
+            name = f"peak_{depth}"
+            if name not in found:
+                raise TableError(f"{run} printed no {name}")
+            key = (depth, corner)
+            peaks[key] = max(peaks.get(key, found[name][-1]), found[name][-1])
     lines = ["| VIN during the dip (V) | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-    for depth in depths:
+    for depth in DEPTHS_MV:
         cells = []
         for corner in CORNERS:
             if (depth, corner) not in peaks:
-                raise TableError(f"no brown-out peak at {depth:g} V, {corner}")
+                raise TableError(f"no brown-out peak at {depth} mV, {corner}")
             cells.append(f"{peaks[(depth, corner)]:.4f}")
-        lines.append(f"| {depth:g} | " + " | ".join(cells) + " |")
+        lines.append(f"| {depth / 1000:g} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 

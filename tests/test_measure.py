@@ -610,3 +610,57 @@ def test_opcheck_passes_on_standin(tmp_path):
             tmp_path)
     rc, figures, error = measure("opcheck", tmp_path)
     assert rc == 0 and not figures and not error
+
+
+# SEEDED OPERATING POINTS
+
+SEEDED_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+Note: Transient op started
+Note: Transient op finished successfully
+seed_end
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+vout_op = 1.0
+"""
+
+
+def opcheck_log(folder, text):
+    (folder / "run.log").write_text(text)
+    return measure("opcheck", folder)
+
+
+def test_fallback_before_the_seed_end_is_allowed(tmp_path):
+    rc, figures, error = opcheck_log(tmp_path, SEEDED_LOG)
+    assert rc == 0, error
+
+
+def test_fallback_after_the_seed_end_fails(tmp_path):
+    text = SEEDED_LOG + "Note: Transient op started\nNote: Transient op finished successfully\n"
+    rc, figures, error = opcheck_log(tmp_path, text)
+    assert rc != 0 and "transient fallback" in error
+
+
+def test_only_the_last_seed_end_counts(tmp_path):
+    text = SEEDED_LOG + "Note: Transient op started\nseed_end\nDoing analysis at TEMP = 27\n"
+    rc, figures, error = opcheck_log(tmp_path, text)
+    assert rc == 0, error
+    text = "seed_end\n" + SEEDED_LOG.split("seed_end\n")[1] + "Note: Transient op started\n"
+    rc, figures, error = opcheck_log(tmp_path, text)
+    assert rc != 0 and "transient fallback" in error
+
+
+def test_seed_end_without_a_later_analysis_fails(tmp_path):
+    text = SEEDED_LOG.split("seed_end\n")[0] + "seed_end\n"
+    rc, figures, error = opcheck_log(tmp_path, text)
+    assert rc != 0 and "no analysis" in error
+
+
+def test_failure_after_the_seed_end_fails(tmp_path):
+    text = SEEDED_LOG + "Error: The operating point could not be simulated successfully.\n"
+    rc, figures, error = opcheck_log(tmp_path, text)
+    assert rc != 0 and "failed" in error
+
+
+def test_seed_end_inside_a_line_does_not_count(tmp_path):
+    text = SEEDED_LOG.replace("seed_end\n", "print seed_end later\n")
+    rc, figures, error = opcheck_log(tmp_path, text)
+    assert rc != 0 and "transient fallback" in error

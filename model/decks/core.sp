@@ -24,7 +24,7 @@ Bservo vset 0 v = 0.5 + 0.45 * tanh(1e8 * i(Vx))
 .control
 set wr_singlescale
 set wr_vecnames
-dc Vx 0.1 0.98 0.01
+dc Vx 0.2 0.98 0.01
 let vx = v(x)
 let vset = v(vset)
 let vrep = v(vrep)

@@ -1,27 +1,31 @@
 # Gelroot
 
-Gelroot is a capless low-dropout regulator for IHP SG13G2. It takes 1.15 to 1.32 V and gives a 1.00 V rail at up to 5 mA to the transimpedance amplifier of an optical receiver, with about 500 pF on chip (a 100 pF cap_cmim array over 400 pF of thin-oxide MOS capacitance) and no trim. A flipped voltage follower (FVF) carries the load, and a tri-input error amplifier sets its gate level by weighing VREF (4 units) against the replica node VREP (1 unit) and VOUT (3 units), so a replica error reaches VOUT divided by four. A second channel of the same design, `gelroot_ldo_la`, gives VOUT2 for the limiting amplifier with an output capacitor of thin-oxide MOS, so that two channels fit the kit's recommended MIM for a chip. `gelroot_dual` holds both channels side by side, with one VIN, one VSS and one VREF that reaches each channel through a filter of its own.
+Gelroot is a capless low-dropout regulator for IHP SG13G2. It takes 1.15 to 1.32 V and gives a 1.00 V rail at up to 5 mA to the transimpedance amplifier of an optical receiver, with about 500 pF on chip (a 100 pF cap_cmim array over 400 pF of thin-oxide MOS capacitance) and no trim. A flipped voltage follower (FVF) carries the load, and a tri-input error amplifier sets its gate level by weighing VREF (4 units) against the replica node VREP (1 unit) and VOUT (3 units), so a replica error reaches VOUT divided by four. A second channel of the same design, `gelroot_ldo_la`, gives VOUT2 for the limiting amplifier with an output capacitor of thin-oxide MOS, so that two channels fit the kit's recommended MIM for a chip. `gelroot_dual`, the IP that the receiver places, holds both channels side by side, with one VIN, one VSS and one VREF that reaches each channel through a filter of its own, and an enable for each channel (EN1, EN2).
 
 ## Block diagram
 
 ```
- IBIAS -> gelroot_bias -> VBN, VBP, VCP to every sink and source
+ IBIAS, EN -> gelroot_bias -> VBN, VBP, VCP to every sink and source; ENB to the off-state switches
 
  VREF  (x4) -+
  VREP  (x1) -+- gelroot_ea -- VSET -+-> gelroot_replica: M7 (W/4), source VREP, drain X
  VFB   (x3) -+    (Cc 24 pF)        +-> gelroot_fvf: M8, source VOUT, drain X
-   ^      ^                                   X: sink 106 uA, 8.7 kohm + 19.2 pF to VOUT
-   |      +-- wind-up clamp (MI from VOUT, gate X) pulls VSET down while X has collapsed
+   ^      ^ VCB                               X: cascoded sink 103 uA, 8.7 kohm + 19.2 pF to VOUT
+   |      +-- gelroot_clamp: while X sits under the sink's saturation voltage,
+   |          VCB turns off the amplifier's output cascode that charges VSET
    |                                          |
    |            gelroot_buffer: b1 (gate X, source VOUT) -> NMOS mirror 1:9 --+
-   |                            b1s (gate X, source VIN) -> own mirror -------+-> VG
+   |                            b1s (gate X, source VIN, switched by EN) -----+-> VG
    |                            d1 diode from VIN at VG                      |
    |                                                                         v
    |                            gelroot_pass: 4 x d1, VIN -> VOUT <----------+
    +---- VOUT sensed at the array centre -- gelroot_cout, 100 pF MIM over 400 pF MOS
+
+ gelroot_dual: VREF -> 50 kohm -> gelroot_ldo (VOUT1, EN1, IBIAS1)
+               VREF -> 50 kohm -> gelroot_ldo_la (VOUT2, EN2, IBIAS2), sharing VIN and VSS
 ```
 
-Loop 1 (VOUT, M8, X, buffer, VG, pass device) is the fast loop, with its dominant pole at VOUT. Loop 2 (VSET, M7, VREP, amplifier) and loop 3 (VSET, M8, VOUT, amplifier) share the pole at VSET and set the DC level. The changes to loop 1 since the first cut, and the two reviews of them, are in `doc/loop1_change.rst`. The datasheet, with min, typ and max over the corners, the model's grid of supply, temperature and load, and the curves, is `doc/datasheet.md`.
+Loop 1 (VOUT, M8, X, buffer, VG, pass device) is the fast loop, with its dominant pole at VOUT. Loop 2 (VSET, M7, VREP, amplifier) and loop 3 (VSET, M8, VOUT, amplifier) share the pole at VSET and set the DC level. The changes to loop 1 since the first cut, and the two reviews of them, are in `doc/loop1_change.rst`. The wind-up clamp and the enable, and their review, are in `doc/clamp_enable_change.rst`. The datasheet, with min, typ and max over the corners, the model's grid of supply, temperature and load, and the curves, is `doc/datasheet.md`.
 
 ## Results
 
@@ -157,14 +161,14 @@ The regulator has no logic, so the project has no RTL, no Icarus reset test and 
 
 | path | contents |
 |---|---|
-| `ip/` | one subcircuit a block: `gelroot_bias`, `gelroot_ea`, `gelroot_fvf` (with the wind-up clamp), `gelroot_replica`, `gelroot_buffer`, `gelroot_pass`, `gelroot_cout`, the regulator as drawn `gelroot_ldo`, and `gelroot_loops` (break pairs as ports, wire loads of the floorplan) for the loop benches; for the second output `gelroot_cout_la` (thin-oxide MOS with 4,200 um^2 of MIM), `gelroot_ldo_la` and `gelroot_loops_la`; `gelroot_dual`, both channels with their VREF filters |
+| `ip/` | one subcircuit a block: `gelroot_bias`, `gelroot_ea`, `gelroot_fvf`, `gelroot_clamp` (the wind-up clamp and the off-state pull-down on VSET), `gelroot_replica`, `gelroot_buffer`, `gelroot_pass`, `gelroot_cout`, the regulator as drawn `gelroot_ldo`, and `gelroot_loops` (break pairs as ports, wire loads of the floorplan) for the loop benches; for the second output `gelroot_cout_la` (thin-oxide MOS with 4,200 um^2 of MIM), `gelroot_ldo_la` and `gelroot_loops_la`; `gelroot_dual`, both channels with their VREF filters |
 | `model/` | `gelroot_model.py`, the model's equations, `simulate.py`, which assembles and runs the block decks of `model/decks/` on the corner's netlists, `model_bench.py`, the bench `model`, and `grid.toml`, the configuration of `make grid` |
-| `benches/` | ngspice decks `dc`, `load_step`, `psr`, `loop_x`, `loop_rep`, `loop_fb`, `startup` (with a brown-out), `iq`, each for either channel by its parameter `channel`, the block benches `ea`, `replica`, `g1` and `gelroot_*_block`, and `measure.py`, which checks each operating point and reads the loop gains and the output impedance |
+| `benches/` | ngspice decks `dc`, `load_step`, `psr`, `loop_x`, `loop_rep`, `loop_fb`, `startup`, `brownout`, `enable`, `iq`, each for either channel by its parameter `channel`, `clamp` (the clamp's current into VSET), the dual IP's `dual_dc`, `cross`, `dual_enable`, `dual_iq` and `dual_off`, `mim_area.py` (MIM area from the GDS), the block benches `ea`, `replica`, `g1` and `gelroot_*_block`, and `measure.py`, which checks each operating point and reads the loop gains and the output impedance |
 | `layout/` | one klayout.db script a drawn cell, named as the cell (`gelroot_cout.py` draws both output capacitors and `gelroot_ldo.py` both regulators), the primitives `draw.py`, the device rows with their Metal2 tracks `tracks.py`, `gelroot_layout.py`, which `make layout` runs to write every cell to `build/gds/`, and `gelroot_png.py` for the pictures |
 | `signoff/` | `gelroot.toml` (kind models), `gelroot_drawn.toml`, `gelroot_ldo_drawn.toml`, `gelroot_ldo_la_drawn.toml` and `gelroot_dual_drawn.toml` (kind analog), the locked limits and the open list `pending` |
 | `crossings/` | the configuration of the crossings run |
-| `tests/` | unit tests of `measure.py`, of the README's table generator and of the model with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | `datasheet.md` with its table generator `datasheet_tables.py`, `readme_tables.py`, which writes the README's tables, the curves under `curves/` with their generator `curves.py`, `design_review.rst`, `loop1_change.rst`, `windup_change.rst`, `crossings.rst`, the layout pictures and a note for each design failure under `doc/notes/` |
+| `tests/` | unit tests of `measure.py`, `mim_area.py`, the run-folder names, the README's table generator and the model with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | `datasheet.md` with its table generator `datasheet_tables.py`, `readme_tables.py`, which writes the README's tables, the curves under `curves/` with their generator `curves.py`, `design_review.rst`, `loop1_change.rst`, `windup_change.rst`, `clamp_enable_change.rst`, `crossings.rst`, the layout pictures and a note for each design failure under `doc/notes/` |
 
 The benches feed VIN from the corner's supply through 0.5 ohm, VREF from 1.00 V through 10 kohm and IBIAS from a 10 uA source with 1 Mohm beside it. Every DC and AC bench voids its figures when ngspice reached an operating point only by its transient fallback, and the AC benches print nothing when VOUT sits more than 100 mV from 1.00 V. The loop and PSR benches reach their operating point by a sweep of the load from zero.
 
@@ -201,9 +205,10 @@ Over the datasheet's grid (`make grid`: VIN 1.15, 1.20, 1.26 and 1.32 V, -40, 27
 
 ## Planted faults
 
-Four planted faults are checked in every run of `make test`:
+Five planted faults are checked in every run of `make test`:
 
 - `tests/faults/start_path_gate_on_vin.patch` ties the gate of b1s to VIN and must fail startup_vout.
 - `tests/faults/input_array_typo.patch` mistypes one half of the amplifier's input array in the layout and must fail LVS of gelroot_ea.
 - `tests/faults/reference_unit_on_wrong_drain.patch` puts the drain of one VREF unit on FB, in the schematic and the layout. The model's amplifier offset moves by 30 to 60 mV, and model_vout must fail.
-- `tests/faults/windup_clamp_gate_on_vss.patch` ties the gate of the wind-up clamp's pull-down to VSS, in the schematic and the layout, and must fail startup_peak.
+- `tests/faults/clamp_cascode_gate_on_vcp.patch` puts the gate of the amplifier's charging cascode on VCP instead of VCB, in the schematic and the layout, so the wind-up clamp no longer reaches the amplifier, and must fail brownout_peak.
+- `tests/faults/enable_start_switch_on.patch` ties the gate of the switch in b1s's source to VSS, in the schematic and the layout, so the start path stays connected with the channel off, and must fail off_current.
