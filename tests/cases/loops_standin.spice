@@ -46,13 +46,14 @@ Gr one VREP w half 6.66666666667e-05
 
 * PROBED INNER NETS
 * The loop benches set nodesets on inner nets of the buffer, the FVF, the
-* amplifier and the replica, and on the clamp's output VCB, so the stand-in
+* amplifier, the replica and the clamp, and on the clamp's output VCB, so the stand-in
 * carries nets of those names, each on a resistor.
 Rprobe9 vcb VSS 1e3
 xbuffer VSS standin_buffer
 xfvf X VSS standin_fvf
 xea VSS standin_ea
 xreplica VSS standin_replica
+xclamp VSS standin_clamp
 .ends gelroot_loops
 
 .subckt standin_buffer VSS
@@ -67,6 +68,12 @@ Ecopy xcopy VSS X VSS 1
 Rshelf xcopy xrc 10e3
 Cshelf xrc VSS 10e-12
 .ends standin_fvf
+
+.subckt standin_clamp VSS
+Rprobe10 d VSS 1e3
+Rprobe11 h VSS 1e3
+Rprobe12 r VSS 1e3
+.ends standin_clamp
 
 .subckt standin_ea VSS
 Rprobe4 fa VSS 1e3
