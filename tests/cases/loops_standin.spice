@@ -46,8 +46,8 @@ Gr one VREP w half 6.66666666667e-05
 
 * PROBED INNER NETS
 * The loop benches set nodesets on inner nets of the buffer, the FVF, the
-* amplifier, the replica and the clamp, and on the clamp's output VCB, so the stand-in
-* carries nets of those names, each on a resistor.
+* amplifier, the replica and the clamp, and on the clamp's output VCB, so
+* the stand-in carries nets of those names, each on a resistor.
 Rprobe9 vcb VSS 1e3
 xbuffer VSS standin_buffer
 xfvf X VSS standin_fvf
