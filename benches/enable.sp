@@ -20,7 +20,9 @@ Rbias vin ibias 1meg
 Vtoggle ent 0 pulse(0 {toggles > 0 ? vdd : 0} 2u 10n 10n {1u - 10n} 2u {max(toggles, 1)})
 Ven ens ent pwl(0 0 {t_on} 0 {t_on + 10n} {vdd})
 Ren ens en 1k
-Rload vout 0 {1 / max(iload, 1e-9)}
+* The load draws {iload} at any VOUT above about 0.3 V, which is harder on the
+* start path than a resistor, and fades to nothing at 0 V.
+Bload vout 0 i={iload}*(1-exp(-max(v(vout),0)/0.1))
 
 * CHANNEL
 * channel 2 is VOUT2's, with its MOS output capacitor

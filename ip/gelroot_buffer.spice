@@ -13,8 +13,11 @@ XN2 VG N1 VSS VSS sg13_lv_nmos w=54u l=0.2u ng=9
 
 * START PATH
 * b1s alone pulls the pass device past 5 mA with X at 0 V and VOUT at 0.5 V,
-* at ss and both temperatures
-XB1S S X SW VIN sg13_lv_pmos w=1.2u l=0.13u ng=1
+* at ss and both temperatures. It is 1.8u, not 1.2u, because the wind-up
+* clamp holds X at its hold level, not at 0 V, while VSET starts from VSS, and
+* a 1.2u b1s left a constant 5 mA load at 0.5 V at ss_cold and ss_hot. 1.8u
+* starts 6 mA at both.
+XB1S S X SW VIN sg13_lv_pmos w=1.8u l=0.13u ng=1
 * source switch, ten times b1s, so that b1s keeps about 0.9 of its gm
 XMSW SW ENB VIN VIN sg13_lv_pmos w=12u l=0.13u ng=4
 * start mirror input, wide enough to leave b1s 0.4 V at 1.15 V

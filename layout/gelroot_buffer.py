@@ -31,7 +31,7 @@ def draw_gelroot_buffer(layout):
 
     # PMOS ROW
     d1 = draw.mos(top, "pmos", 0.0, 0.0, "208u", "0.13u", 26)
-    b1s = draw.mos(top, "pmos", PASS_PITCH, 0.0, "1.2u", "0.13u", 1)
+    b1s = draw.mos(top, "pmos", PASS_PITCH, 0.0, "1.8u", "0.13u", 1)
     b1 = draw.mos(top, "pmos", 20.2, 0.0, "32u", "0.13u", 4)
 
     # d1 straps as in the pass array
