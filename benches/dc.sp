@@ -40,6 +40,7 @@ xdut vin vout vref ibias vin 0 gelroot_ldo
 
 .control
 * NODESETS FROM A FIRST OPERATING POINT
+echo seed_start
 op
 let k = 0
 foreach net vout xdut.x xdut.vrep xdut.vg xdut.vset xdut.xbuffer.n1 xdut.xbuffer.s xdut.xfvf.xrc xdut.xea.fa xdut.xea.fb xdut.xea.tail xdut.xea.ma xdut.xreplica.gate xdut.xreplica.cascode xdut.vcb xdut.xclamp.d xdut.xclamp.h xdut.xclamp.r

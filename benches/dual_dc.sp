@@ -30,6 +30,7 @@ xdut vin vout1 vout2 vref ibias1 ibias2 vin vin 0 gelroot_dual
 
 .control
 * NODESETS FROM A FIRST OPERATING POINT
+echo seed_start
 op
 let k = 0
 foreach net vout1 vout2 xdut.xchannel1.x xdut.xchannel1.vg xdut.xchannel1.vset xdut.xchannel1.vcb xdut.xchannel1.xclamp.d xdut.xchannel1.xclamp.h xdut.xchannel1.xclamp.r xdut.xchannel2.x xdut.xchannel2.vg xdut.xchannel2.vset xdut.xchannel2.vcb xdut.xchannel2.xclamp.d xdut.xchannel2.xclamp.h xdut.xchannel2.xclamp.r

@@ -74,6 +74,7 @@ xdut vin vout vref ibias vin 0 x xbuf vrep vrep vout gelroot_loops
 save v(vout) v(x) v(xbuf) i(vbreak) i(vcout) v(vrep) v(xdut.vg) v(xdut.vset) v(xdut.xbuffer.n1) v(xdut.xbuffer.s) v(xdut.xfvf.xrc) v(xdut.xea.fa) v(xdut.xea.fb) v(xdut.xea.tail) v(xdut.xea.ma) v(xdut.xreplica.gate) v(xdut.xreplica.cascode) v(xdut.xreplica.leg) v(xdut.xreplica.leg1) v(xdut.xreplica.leg2) v(xdut.xreplica.leg3) v(xdut.xreplica.leg4) v(xdut.xreplica.leg5) v(xdut.xreplica.leg6) v(xdut.xreplica.leg7) v(xdut.vcb) v(xdut.xclamp.d) v(xdut.xclamp.h) v(xdut.xclamp.r)
 
 * NODESETS FROM THE SWEEP
+echo seed_start
 run
 let k = 0
 foreach net vout x xbuf vrep xdut.vg xdut.vset xdut.xbuffer.n1 xdut.xbuffer.s xdut.xfvf.xrc xdut.xea.fa xdut.xea.fb xdut.xea.tail xdut.xea.ma xdut.xreplica.gate xdut.xreplica.cascode xdut.xreplica.leg xdut.xreplica.leg1 xdut.xreplica.leg2 xdut.xreplica.leg3 xdut.xreplica.leg4 xdut.xreplica.leg5 xdut.xreplica.leg6 xdut.xreplica.leg7 xdut.vcb xdut.xclamp.d xdut.xclamp.h xdut.xclamp.r

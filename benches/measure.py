@@ -27,7 +27,7 @@ VOUT_LINE = re.compile(r"(?m)^\s*vout_op\s*=\s*(\S+)")
 RING_LINE = re.compile(r"(?m)^\s*ring_(early|late)\s*=\s*(\S+)")
 RING_DECAY = 0.1           # late over early swing of a settling closed loop
 HEADER = re.compile(r"[A-Za-z_][\w()#.,]*")
-SEED_END = re.compile(r"(?m)^seed_end\s*$")  # echoed by a bench after the analyses that only seed its nodesets
+SEED_MARK = re.compile(r"(?m)^seed_(start|end)\s*$")  # echoed by a bench around analyses that only seed its nodesets
 
 
 class MeasureError(Exception):
@@ -43,16 +43,29 @@ def read_log(folder):
     return path.read_text(errors="replace")
 
 
-def check_operating_point(text):
-    """Fails on a failed or fallback operating point in the analyses that give the figures.
+def measured_part(text):
+    """The log less every span from a seed_start line to the next seed_end line.
 
-    A bench that first seeds its nodesets from a sweep echoes seed_end after it. Only the
-    analyses after the last seed_end count, since the seed's solution is a starting guess
-    that Newton iteration must then confirm.
+    A bench echoes these around analyses whose solution only seeds the nodesets of the
+    analyses that give its figures, which Newton iteration must then confirm.
     """
-    seeds = list(SEED_END.finditer(text))
-    if seeds:
-        text = text[seeds[-1].end():]
+    kept, start, opened = [], 0, False
+    for mark in SEED_MARK.finditer(text):
+        if (mark[1] == "start") == opened:
+            raise MeasureError(f"run.log has a seed_{mark[1]} line out of order")
+        if mark[1] == "start":
+            kept.append(text[start:mark.start()])
+        else:
+            start = mark.end()
+        opened = mark[1] == "start"
+    if opened:
+        raise MeasureError("run.log has a seed_start line with no seed_end after it")
+    kept.append(text[start:])
+    return "".join(kept)
+
+
+def check_operating_point(text):
+    text = measured_part(text)
     failed = OP_FAILED.search(text)
     if failed:
         raise MeasureError(f"an operating point failed (run.log: '{failed[0]}')")

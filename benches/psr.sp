@@ -45,6 +45,7 @@ xdut vin vout vref ibias vin 0 gelroot_ldo
 
 .control
 * NODESETS FROM THE SWEEP
+echo seed_start
 run
 let k = 0
 foreach net vout xdut.x xdut.vrep xdut.vg xdut.vset xdut.xbuffer.n1 xdut.xbuffer.s xdut.xfvf.xrc xdut.xea.fa xdut.xea.fb xdut.xea.tail xdut.xea.ma xdut.xreplica.gate xdut.xreplica.cascode xdut.xreplica.leg xdut.xreplica.leg1 xdut.xreplica.leg2 xdut.xreplica.leg3 xdut.xreplica.leg4 xdut.xreplica.leg5 xdut.xreplica.leg6 xdut.xreplica.leg7 xdut.vcb xdut.xclamp.d xdut.xclamp.h xdut.xclamp.r

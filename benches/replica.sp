@@ -40,6 +40,9 @@ foreach load 0 5m
   alter iload dc = $load
 
   * VSET SEARCH
+  * The search only seeds the operating point below, so a fallback in it
+  * voids nothing.
+  echo seed_start
   dc vset 0.1 0.95 2m
   let iforce = i(vforce)
   meas dc vset_coarse find v(vsetsrc) when iforce=0
@@ -52,6 +55,7 @@ foreach load 0 5m
   meas dc vset_fine find v(vsetsrc) when iforce=0
   set vq = "$&vset_fine"
   alter vset dc = $vq
+  echo seed_end
 
   * OPERATING POINT
   op

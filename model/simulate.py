@@ -190,10 +190,15 @@ def inner_nets(text, netlist, regulator="gelroot_ldo"):
 def check_log(deck, log, returncode=0):
     if returncode != 0:
         raise SimulationError(f"{deck}: ngspice exited with {returncode}")
-    for pattern, what, error in ((ERROR, "an error", SimulationError),
-                                 (OP_FAILED, "a failed operating point", SimulationError),
-                                 (OP_FALLBACK, "the transient fallback of an operating point", FallbackError)):
-        found = pattern.search(log)
+    try:
+        measured = measure.measured_part(log)
+    except measure.MeasureError as error:
+        raise SimulationError(f"{deck}: {error}") from None
+    for pattern, text, what, error in ((ERROR, log, "an error", SimulationError),
+                                       (OP_FAILED, measured, "a failed operating point", SimulationError),
+                                       (OP_FALLBACK, measured, "the transient fallback of an operating point",
+                                        FallbackError)):
+        found = pattern.search(text)
         if found:
             raise error(f"{deck}: run.log shows {what}: '{found[0].strip()}'")
     failed = FAILED_MEASURE.search(log)

@@ -614,13 +614,16 @@ def test_opcheck_passes_on_standin(tmp_path):
 
 # SEEDED OPERATING POINTS
 
-SEEDED_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+SEED = """seed_start
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 Note: Transient op started
 Note: Transient op finished successfully
 seed_end
-Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+"""
+MEASURED = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 vout_op = 1.0
 """
+FALLBACK = "Note: Transient op started\nNote: Transient op finished successfully\n"
 
 
 def opcheck_log(folder, text):
@@ -628,39 +631,42 @@ def opcheck_log(folder, text):
     return measure("opcheck", folder)
 
 
-def test_fallback_before_the_seed_end_is_allowed(tmp_path):
-    rc, figures, error = opcheck_log(tmp_path, SEEDED_LOG)
+def test_fallback_inside_a_seed_is_allowed(tmp_path):
+    rc, figures, error = opcheck_log(tmp_path, SEED + MEASURED + SEED + MEASURED)
     assert rc == 0, error
 
 
-def test_fallback_after_the_seed_end_fails(tmp_path):
-    text = SEEDED_LOG + "Note: Transient op started\nNote: Transient op finished successfully\n"
-    rc, figures, error = opcheck_log(tmp_path, text)
-    assert rc != 0 and "transient fallback" in error
+def test_fallback_outside_the_seeds_fails(tmp_path):
+    for text in (SEED + MEASURED + FALLBACK, FALLBACK + SEED + MEASURED, SEED + FALLBACK + MEASURED + SEED):
+        rc, figures, error = opcheck_log(tmp_path, text)
+        assert rc != 0 and "transient fallback" in error
 
 
-def test_only_the_last_seed_end_counts(tmp_path):
-    text = SEEDED_LOG + "Note: Transient op started\nseed_end\nDoing analysis at TEMP = 27\n"
-    rc, figures, error = opcheck_log(tmp_path, text)
-    assert rc == 0, error
-    text = "seed_end\n" + SEEDED_LOG.split("seed_end\n")[1] + "Note: Transient op started\n"
-    rc, figures, error = opcheck_log(tmp_path, text)
-    assert rc != 0 and "transient fallback" in error
+def test_measured_part_keeps_what_lies_between_seeds(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import measure as module
+    assert module.measured_part("a\nseed_start\nb\nseed_end\nc\nseed_start\nd\nseed_end\ne") == "a\n\nc\n\ne"
 
 
-def test_seed_end_without_a_later_analysis_fails(tmp_path):
-    text = SEEDED_LOG.split("seed_end\n")[0] + "seed_end\n"
-    rc, figures, error = opcheck_log(tmp_path, text)
+def test_seed_with_no_later_analysis_fails(tmp_path):
+    rc, figures, error = opcheck_log(tmp_path, SEED)
     assert rc != 0 and "no analysis" in error
 
 
-def test_failure_after_the_seed_end_fails(tmp_path):
-    text = SEEDED_LOG + "Error: The operating point could not be simulated successfully.\n"
+def test_failure_after_a_seed_fails(tmp_path):
+    text = SEED + MEASURED + "Error: The operating point could not be simulated successfully.\n"
     rc, figures, error = opcheck_log(tmp_path, text)
     assert rc != 0 and "failed" in error
 
 
-def test_seed_end_inside_a_line_does_not_count(tmp_path):
-    text = SEEDED_LOG.replace("seed_end\n", "print seed_end later\n")
-    rc, figures, error = opcheck_log(tmp_path, text)
+def test_unpaired_seed_marks_fail(tmp_path):
+    for text in (SEED + "seed_start\n" + MEASURED, "seed_end\n" + MEASURED, SEED.replace("seed_end\n", "") + MEASURED,
+                 "seed_start\nseed_start\n" + MEASURED + "seed_end\n"):
+        rc, figures, error = opcheck_log(tmp_path, text)
+        assert rc != 0 and "seed_" in error
+
+
+def test_seed_mark_inside_a_line_does_not_count(tmp_path):
+    text = SEED.replace("seed_start\n", "print seed_start now\n").replace("seed_end\n", "print seed_end now\n")
+    rc, figures, error = opcheck_log(tmp_path, text + MEASURED)
     assert rc != 0 and "transient fallback" in error
