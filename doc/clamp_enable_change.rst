@@ -265,3 +265,17 @@ with no load (schematic). During a ramp the hold keeps X near its hold level
 rather than at VSS, so VSET follows VOUT less Vsg8 while VOUT follows VIN, and
 when VIN passes 1.00 V plus the dropout, VSET stands 15 mV above its final
 level until loop 3 pulls it back.
+
+Found after the review
+----------------------
+
+On the extracted dual IP the first operating point of the cross-regulation
+bench put the quiet channel, carrying 5 mA, at 0.56 V at ss_cold, with VSET at
+VSS and X held at the clamp's hold level. A switch-on by EN with a constant
+5 mA load reproduced it on the schematic at ss_cold (0.563 V) and ss_hot
+(0.470 V), while the same netlist without the clamp started. The start path
+was sized for X at VSS, and the clamp keeps X near 0.1 V while VSET is still
+low, so b1s lost about a third of its drive. b1s is now 1.8u in place of
+1.2u, which starts 6 mA at every corner (1.6u left 6 mA at 0.50 V at ss_hot),
+and the ``enable`` bench loads each channel with a constant current. This is
+row E4 of ``doc/design_review.rst``.

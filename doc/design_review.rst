@@ -10,7 +10,8 @@ the review of the drawn regulator, and rows W1 to W4 the two reviews of the
 first wind-up clamp (``doc/windup_change.rst``). Rows R1 to R5 are the review
 of the second output and the repairs, C1 to C4 the review of the planned
 replacement clamp, and E1 to E3 the review of the clamp and enable that were
-built (``doc/clamp_enable_change.rst``). The table keeps the failing case,
+built (``doc/clamp_enable_change.rst``). Row E4 is the project's own, found
+on the extracted dual IP after the review. The table keeps the failing case,
 how bad it was, what was done, and the row, bench or test that now covers
 it. Rows named here are those of ``signoff/gelroot.limits.toml``.
 
@@ -481,3 +482,18 @@ it. Rows named here are those of ``signoff/gelroot.limits.toml``.
        last rising edge, and the start is from below in every case.
      - ``enable_settling``, ``enable_vout`` and ``enable_peak`` with ten
        toggles
+   * - E4
+     - With a constant 5 mA load, a channel switched on at ss_cold or ss_hot
+       stayed at 0.56 V or 0.47 V (schematic; the dual IP's first operating
+       point found the same state at ss_cold). VSET starts at VSS, and the
+       clamp holds X at its hold level (about 0.1 V) instead of VSS, so b1s
+       with 1.2u lost a third of its drive and the start path could not lift
+       VOUT to VSET + Vsg8. Without the clamp the channel started.
+     - high
+     - b1s is 1.8u (idle current up by 4.4 uA a channel at tt, schematic), and
+       a channel now starts 6 mA at every corner. A detector that releases the
+       hold whenever VOUT stands a threshold below VIN was tried and dropped,
+       since a loaded brown-out to 0.7 V also leaves VOUT that far below VIN
+       and overshot to 1.12 V.
+     - ``enable_settling``, ``enable_vout`` and their VOUT2 rows, whose bench
+       now loads with a constant current; ``cross_regulation``

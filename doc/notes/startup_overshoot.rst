@@ -115,3 +115,24 @@ Load regulation with and without the clamp
   (``signoff sim signoff/gelroot.toml dc --corner ff_hot --at vdd=1.15
   --schematic --samples 0``, and the same on a copy of ip/ with the fault
   ``tests/faults/clamp_cascode_gate_on_vcp.patch`` applied by hand.)
+
+Start path against the clamp
+  The clamp holds X near its hold level, not at VSS, while VSET is still
+  low, so the start path has less gate drive than it was sized for. With a
+  constant 5 mA load a channel switched on at ss_cold or ss_hot stayed at
+  0.56 V or 0.47 V (schematic). Attempts, each on the ``enable`` bench with a
+  constant-current load, schematic:
+
+  ==========================================  =====================================  ====
+  change                                      result                                 kept
+  ==========================================  =====================================  ====
+  XN5 let go of the start mirror while the    ss_hot starts, ss_cold stays at        no
+  clamp holds                                 0.576 V
+  XMO, a PMOS from VIN gated by VOUT, lets    starts at every corner, but a loaded   no
+  go of the hold when VOUT is far below VIN   brown-out to 0.7 V overshoots to
+                                              1.118 V
+  b1s 2u                                      starts 6.5 mA; idle 195.6 uA at tt     no
+  b1s 1.6u                                    6 mA stays at 0.50 V at ss_hot         no
+  b1s 1.8u                                    starts 6 mA at every corner; idle      yes
+                                              194.1 uA at tt (189.8 with 1.2u)
+  ==========================================  =====================================  ====
