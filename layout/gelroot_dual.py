@@ -11,8 +11,9 @@ CLEAR = 2.0         # TopMetal1 strap to a channel's outline
 STRAP = 20.0        # VIN strap, under the 30 um that needs slits (Slt.c)
 STRAP_SPACE = 2.0
 JOIN = 10.0         # where the two VIN straps meet at the top edge
-FILTER = ("0.5u", "15.4u")
+FILTER = ("0.5u", "92.5u")  # 300 kohm, laid along the top edge
 FILTER_LIFT = 2.0   # channel's top edge to the filter resistor
+BUS_RISE = 3.0      # filter heads to the VREF bus
 VSS_BUS = (3.0, 5.0)  # gap under the lower channel, and width
 VSS_DROP = 20.0
 VOUT_STRAP = 25.0
@@ -58,20 +59,24 @@ def draw_gelroot_dual(layout):
     gap_left, gap_right = first["outline"].right, second["outline"].left
 
     # VREF FILTERS
-    # Each resistor stands over its channel's VREF pin. The shared VREF runs on Metal3 over
-    # the upper heads, the filtered side drops to the channel on Metal5.
+    # Each resistor lies along the top edge from its channel's VREF pin to the right. The
+    # shared VREF runs on Metal3 over the far heads, the filtered side drops to the channel
+    # on Metal5.
     heads = []
     for channel in channels:
         _, pin = only(channel, "VREF")
         x = pin.center().x
-        resistor = draw.poly_resistor(top, "rhigh", x, FILTER_LIFT + 0.5, *FILTER)
+        resistor = draw.poly_resistor(top, "rhigh", x, FILTER_LIFT + 0.5, *FILTER, rotation=270)
         lower = resistor["minus"].center()
         upper = resistor["plus"].center()
         draw.via_stack(top, "Metal1", "Metal5", lower.x, lower.y)
         draw.wire(top, "Metal5", [(x, pin.bottom), (x, lower.y), (lower.x, lower.y)], pin.width())
         draw.via_stack(top, "Metal1", "Metal3", upper.x, upper.y)
         heads.append(upper)
-    bus_y = heads[0].y
+    # The bus runs above the resistors, clear of the near heads' via stacks.
+    bus_y = max(head.y for head in heads) + BUS_RISE
+    for head in heads:
+        draw.wire(top, "Metal3", [(head.x, head.y), (head.x, bus_y)], WIRE)
     vref_x = (heads[0].x + gap_left) / 2
     bus = draw.wire(top, "Metal3", [(heads[0].x, bus_y), (heads[-1].x, bus_y)], WIRE)[0]
     top_edge = bus.top + EDGE
