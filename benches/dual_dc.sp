@@ -26,7 +26,7 @@ xdut vin vout1 vout2 vref ibias1 ibias2 vin vin 0 gelroot_dual
 .param ns0=1.0 ns1=1.0 ns2=0.72 ns3=0.86 ns4=0.5 ns5={vdd - 0.7} ns6={vdd} ns7=0 ns8={vdd} ns9=0.72 ns10=0.86 ns11=0.5 ns12={vdd - 0.7} ns13={vdd} ns14=0 ns15={vdd}
 .nodeset v(vout1)={ns0} v(vout2)={ns1} v(xdut.xchannel1.x)={ns2} v(xdut.xchannel1.vg)={ns3} v(xdut.xchannel1.vset)={ns4} v(xdut.xchannel1.vcb)={ns5} v(xdut.xchannel1.xclamp.d)={ns6} v(xdut.xchannel1.xclamp.h)={ns7} v(xdut.xchannel1.xclamp.r)={ns8} v(xdut.xchannel2.x)={ns9} v(xdut.xchannel2.vg)={ns10} v(xdut.xchannel2.vset)={ns11} v(xdut.xchannel2.vcb)={ns12} v(xdut.xchannel2.xclamp.d)={ns13} v(xdut.xchannel2.xclamp.h)={ns14} v(xdut.xchannel2.xclamp.r)={ns15}
 
-.dc Iload1 0 5.05m 50u Iload2 0 5m 5m
+.dc Iload1 0 5.05m 250u Iload2 0 5m 5m
 
 .control
 * NODESETS FROM A FIRST OPERATING POINT

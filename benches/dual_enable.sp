@@ -33,7 +33,7 @@ Rload2 vout2 0 200
 
 xdut vin vout1 vout2 vref ibias1 ibias2 en1 en2 0 gelroot_dual
 
-.tran 2n 14u 0 5n
+.tran 2n 14u 0 10n
 
 .csparam switched={switched}
 

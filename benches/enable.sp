@@ -35,7 +35,7 @@ xdut vin vout vref ibias en 0 gelroot_ldo
 .csparam t_on={t_on}
 .csparam t_read={t_on + 20u}
 .csparam t_end={t_on + 23u}
-.tran 10n {2u + 2u * toggles + 23u} 0 20n
+.tran 10n {2u + 2u * toggles + 23u} 0 50n
 
 .control
 run

@@ -23,7 +23,10 @@ xdut vin vout vref ibias vin 0 gelroot_ldo_la
 xdut vin vout vref ibias vin 0 gelroot_ldo
 .endif
 
-.tran 10n 50u 0 20n
+* A 10 ns limit on the step, because at ss_cold with no load a 20 ns limit
+* ran into a time step too small at 8.2 us, while the clamp toggles during the
+* ramp (extracted).
+.tran 10n 50u 0 10n
 
 .control
 run
