@@ -94,7 +94,7 @@ Each drawn block also has a row of its own, judged on its extracted netlist at t
 | ldo_la_vout | gelroot_ldo_la | 0.975 to 1.025 V | 1.001 | 0.9982 (ff_hot) | 0.02317 | met | extracted |
 <!-- END blocks -->
 
-Every block has zero errors in the kit's KLayout deck and matches its schematic through Magic and netgen. The crossings of the ranges that the five corners leave out were run once outside CI (`make crossings`, schematic, `doc/crossings.rst`). The ff crossing at 1.15 V and 125 C with no load, a case that `vout_accuracy` also runs at ff_hot, now gives 53.9 degrees at X.
+Every block has zero errors in the kit's KLayout deck and matches its schematic through Magic and netgen. The crossings of the ranges that the five corners leave out were run once outside CI (`make crossings`, schematic, `doc/crossings.rst`), before the wind-up clamp, the enable and the cascoded sink, and have not been run again on this design. The ff crossing at 1.15 V and 125 C with no load, a case that `vout_accuracy` also runs at ff_hot, then gave 53.9 degrees at X.
 
 The last `make signoff` ended in SIGNOFF OPEN for `signoff/gelroot.toml`, whose one failing row, `replica_delta`, stands in `signoff/pending`, and in SIGNOFF PASS for the three analog configurations. The open list is printed by CI. It holds what is not built or not met yet, each with its reason and best figure: the replica's systematic error against its 4 mV budget (`doc/notes/replica_error.rst`), a brown-out deeper than 0.9 V at ss_cold (`doc/notes/startup_overshoot.rst`) and the model on VOUT2's channel.
 
@@ -201,7 +201,7 @@ From the bench `model` of the same run, at each corner. The DC terms are the wor
 | output noise 10 Hz to 100 MHz, 5 mA, transistors | uV rms | 100 | 85 | 112 | 89 | 118 |
 <!-- END model -->
 
-Over the datasheet's grid (`make grid`: VIN 1.15, 1.20, 1.26 and 1.32 V, -40, 27, 85 and 125 C, tt, ss and ff, six loads from 0 to 5 mA, run after the last design change) all 48 points ran, VOUT stays within 0.9948 to 1.0012 V on both views, and the model and the extracted regulator differ by 2.28 mV at most (ff, 1.15 V, 125 C), where the model leaves out the wind-up clamp's pull-down at 5 mA. The model covers VOUT1's channel only.
+The model runs on either channel by the bench's parameter `channel`, with the output capacitor taken from its own block run (`doc/notes/model.rst`), and the rows `vout2_model_agreement` and `vout2_model_vout` hold VOUT2's. The datasheet's grid (`make grid`: VIN 1.15, 1.20, 1.26 and 1.32 V, -40, 27, 85 and 125 C, tt, ss and ff, six loads from 0 to 5 mA) was last run before the wind-up clamp was replaced and the sink at X cascoded, and has not been run again on this design. On that design all 48 points ran, VOUT stayed within 0.9948 to 1.0012 V on both views, and the model and the extracted regulator differed by 2.28 mV at most (ff, 1.15 V, 125 C), where the model left out the old clamp's pull-down at 5 mA.
 
 ## Planted faults
 

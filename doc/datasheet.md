@@ -139,11 +139,11 @@ From the model bench (bench `model` of the same run), model with the extracted r
 | output noise 10 Hz to 100 MHz, 5 mA, transistors | uV rms | 100 | 85 | 112 | 89 | 118 |
 <!-- END model -->
 
-The largest term is the amplifier's random offset. With the replica's, it gives 5.7 mV at 3 sigma, and the 30 mismatch samples of the extracted regulator at tt spread VOUT from -5.1 to +5.2 mV. The replica's systematic term follows VIN, which moves the drain-source voltage of the replica's current source. The Cout leakage is the gate current of the MOS capacitor and rises to about 35 uA at ff_hot. The model's supply rejection and noise include the coupling capacitance of the top level's wiring, read from the extracted regulator (`doc/notes/model.rst`).
+The largest term is the amplifier's random offset. With the replica's, it gives 5.7 mV at 3 sigma, and the 30 mismatch samples of the extracted regulator at tt spread VOUT as the characteristics above give. The replica's systematic term follows VIN, which moves the drain-source voltage of the replica's current source. The Cout leakage is the gate current of the MOS capacitor and rises to about 35 uA at ff_hot. The model's supply rejection and noise include the coupling capacitance of the top level's wiring, read from the extracted regulator (`doc/notes/model.rst`).
 
 ## VOUT over supply, temperature and load
 
-From `make grid`, run after the last design change, which runs the model bench at each supply and temperature of the grid at the typical, slow and fast process, model with the extracted regulator beside it. Wcs passives go with ss and bcs with ff.
+From the last `make grid`, run on the design before the wind-up clamp was replaced and the sink at X cascoded (it has not been run again on this design), which runs the model bench at each supply and temperature of the grid at the typical, slow and fast process, model with the extracted regulator beside it. Wcs passives go with ss and bcs with ff.
 
 Typical process, VOUT - 1.00 V in mV, model (extracted):
 
@@ -187,7 +187,7 @@ Every process, the range of VOUT - 1.00 V over the six loads from the model in m
 | ff | 125 | -2.9 to -1.5 (2.28) | -3.0 to -1.6 (1.76) | -3.1 to -1.7 (1.44) | -3.1 to -1.9 (1.23) |
 <!-- END grid_summary -->
 
-All 48 points ran, and every one meets the specification's window on both views: VOUT spans 0.9969 to 1.0012 V from the model and 0.9948 to 1.0011 V from the transistors over the grid, and the largest difference between the two is 2.28 mV (ff, 1.15 V, 125 C). The model leaves out the wind-up clamp's small pull-down on VSET at 5 mA, which is largest hot and fast (review row W4).
+All 48 points ran, and every one meets the specification's window on both views: VOUT spans 0.9969 to 1.0012 V from the model and 0.9948 to 1.0011 V from the transistors over the grid, and the largest difference between the two is 2.28 mV (ff, 1.15 V, 125 C). On that design the model left out the old wind-up clamp's small pull-down on VSET at 5 mA, which was largest hot and fast (review row W4). The clamp now built draws no current from VSET in regulation.
 
 ## Curves
 
@@ -211,8 +211,8 @@ The layout is 274.76 by 473.70 um (130,154 um^2). The picture is made by `make p
 
 ## Open items
 
-- A brown-out deeper than 0.9 V (0.85 V at ss_cold with 5 mA) still overshoots, to 1.096 V, because the wind-up clamp needs VOUT above about 0.79 V there (`doc/notes/startup_overshoot.rst`). It stands in `signoff/pending`.
 - The PSR at 10 GHz misses the inductance of the wiring.
-- The model covers VOUT1's channel only, and it leaves out the wind-up clamp's pull-down on VSET at 5 mA (up to 2.28 mV over the grid).
+- The grid of supply, temperature and load above, and the crossings, were last run before the wind-up clamp was replaced and the sink at X cascoded, and have not been run again on this design.
 - The noise of the bias block is counted twice by the model, in the amplifier's run and in loop 1's, and the blocks' noise sources are added as uncorrelated.
 - The model's random terms come from the kit's Pelgrom coefficients. The bias block's own mismatch and the cascodes' are left out of them.
+- The VIN straps of the dual IP are extracted as capacitance only, so their resistance is not in the cross-regulation figures.
