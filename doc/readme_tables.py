@@ -89,6 +89,8 @@ def source(row):
         return "model and extracted"
     if row["figure"].startswith("model."):
         return "model"
+    if row["figure"].startswith("mim."):
+        return "drawn layout"
     if "cell" not in row:
         return "extracted blocks"
     return "extracted"

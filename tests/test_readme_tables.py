@@ -98,3 +98,11 @@ def test_markers_are_required():
     text = "head\n<!-- BEGIN results -->\nold\n<!-- END results -->\ntail\n"
     assert readme_tables.fill(text, {"results": "| new |"}) == \
         "head\n<!-- BEGIN results -->\n| new |\n<!-- END results -->\ntail\n"
+
+
+def test_source_of_each_kind_of_row():
+    assert readme_tables.source({"figure": "model.dc_error_delta_mv", "cell": "gelroot_ldo"}) == "model and extracted"
+    assert readme_tables.source({"figure": "model.vout", "cell": "gelroot_ldo"}) == "model"
+    assert readme_tables.source({"figure": "mim.mim_area_um2", "cell": "gelroot_dual"}) == "drawn layout"
+    assert readme_tables.source({"figure": "loop_x.pm_deg"}) == "extracted blocks"
+    assert readme_tables.source({"figure": "dc.vout", "cell": "gelroot_ldo"}) == "extracted"

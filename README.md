@@ -29,7 +29,7 @@ Loop 1 (VOUT, M8, X, buffer, VG, pass device) is the fast loop, with its dominan
 
 ## Results
 
-The tables below are written by `doc/readme_tables.py` from the last `make signoff` (`signoff run` on each configuration in `signoff/`) over the five corners of the lock: tt (1.20 V, 27 C), ss_cold (1.15 V, -40 C), ss_hot (1.15 V, 125 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 125 C). Rows that name gelroot_ldo or gelroot_ldo_la are simulated on that regulator extracted flat from its layout ("extracted"). The loop rows are simulated on the extracted blocks under the schematic top level `gelroot_loops` or `gelroot_loops_la`, whose wire loads come from the floorplan ("extracted blocks"). Rows `vout2_*` hold VOUT2's channel to the same limits, with the same decks run at channel 2. The margin is the distance from the worst figure to the nearer limit, in the row's unit.
+The tables below are written by `doc/readme_tables.py` from the last `make signoff` (`signoff run` on each configuration in `signoff/`) over the five corners of the lock: tt (1.20 V, 27 C), ss_cold (1.15 V, -40 C), ss_hot (1.15 V, 125 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 125 C). Rows that name gelroot_ldo or gelroot_ldo_la are simulated on that regulator extracted flat from its layout ("extracted"). The loop rows are simulated on the extracted blocks under the schematic top level `gelroot_loops` or `gelroot_loops_la`, whose wire loads come from the floorplan ("extracted blocks"). Rows `vout2_*` hold VOUT2's channel to the same limits, with the same decks run at channel 2. Rows that name gelroot_dual are simulated on the dual IP extracted flat, except `dual_mim_area`, which is read from its GDS and checked against the extracted netlist's cap_cmim devices ("drawn layout"). The enable rows run each channel alone, switched on by its EN with a constant-current load. The margin is the distance from the worst figure to the nearer limit, in the row's unit.
 
 <!-- BEGIN results -->
 | row | cell | limit | tt | worst, where | margin | status | from |
