@@ -10,10 +10,11 @@ the review of the drawn regulator, and rows W1 to W4 the two reviews of the
 first wind-up clamp (``doc/windup_change.rst``). Rows R1 to R5 are the review
 of the second output and the repairs, C1 to C4 the review of the planned
 replacement clamp, and E1 to E3 the review of the clamp and enable that were
-built (``doc/clamp_enable_change.rst``). Row E4 is the project's own, found
-on the extracted dual IP after the review. The table keeps the failing case,
-how bad it was, what was done, and the row, bench or test that now covers
-it. Rows named here are those of ``signoff/gelroot.limits.toml``.
+built (``doc/clamp_enable_change.rst``). Row E4 is the project's own, found on
+the extracted dual IP after the review, and row E5 concerns the documents. The
+table keeps the failing case, how bad it was, what was done, and the row,
+bench or test that now covers it. Rows named here are those of
+``signoff/gelroot.limits.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -497,3 +498,10 @@ it. Rows named here are those of ``signoff/gelroot.limits.toml``.
        and overshot to 1.12 V.
      - ``enable_settling``, ``enable_vout`` and their VOUT2 rows, whose bench
        now loads with a constant current; ``cross_regulation``
+   * - E5
+     - The README's and datasheet's tables came from an earlier design; PSR,
+       phase margin, undershoot and peaks read optimistic.
+     - medium
+     - Refilled by ``make tables`` from the last sign-off run; figures no run
+       refills were withdrawn.
+     - Nothing in CI compares the documents with the run.

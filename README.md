@@ -21,8 +21,8 @@ Gelroot is a capless low-dropout regulator for IHP SG13G2. It takes 1.15 to 1.32
    |                            gelroot_pass: 4 x d1, VIN -> VOUT <----------+
    +---- VOUT sensed at the array centre -- gelroot_cout, 100 pF MIM over 400 pF MOS
 
- gelroot_dual: VREF -> 50 kohm -> gelroot_ldo (VOUT1, EN1, IBIAS1)
-               VREF -> 50 kohm -> gelroot_ldo_la (VOUT2, EN2, IBIAS2), sharing VIN and VSS
+ gelroot_dual: VREF -> 300 kohm -> gelroot_ldo (VOUT1, EN1, IBIAS1)
+               VREF -> 300 kohm -> gelroot_ldo_la (VOUT2, EN2, IBIAS2), sharing VIN and VSS
 ```
 
 Loop 1 (VOUT, M8, X, buffer, VG, pass device) is the fast loop, with its dominant pole at VOUT. Loop 2 (VSET, M7, VREP, amplifier) and loop 3 (VSET, M8, VOUT, amplifier) share the pole at VSET and set the DC level. The changes to loop 1 since the first cut, and the two reviews of them, are in `doc/loop1_change.rst`. The wind-up clamp and the enable, and their review, are in `doc/clamp_enable_change.rst`. The datasheet, with min, typ and max over the corners, the model's grid of supply, temperature and load, and the curves, is `doc/datasheet.md`.
@@ -34,45 +34,61 @@ The tables below are written by `doc/readme_tables.py` from the last `make signo
 <!-- BEGIN results -->
 | row | cell | limit | tt | worst, where | margin | status | from |
 |---|---|---|---|---|---|---|---|
-| regulation_typical | gelroot_ldo | 0.975 to 1.025 V | 0.9994 to 1.001 | 1.001 (tt) | 0.02426 | met | extracted |
-| vout_accuracy | gelroot_ldo | 0.975 to 1.025 V | 0.9994 to 1.001 | 0.9948 (ff_hot vdd=1.15) | 0.01977 | met | extracted |
-| vout_mismatch | gelroot_ldo | 0.975 to 1.025 V | 0.9945 to 1.005 | 0.9945 (tt vdd=1.32 sample 5) | 0.01951 | met | extracted |
-| load_regulation | gelroot_ldo | 12 mV or less | 1.176 to 1.356 | 3.707 (ff_hot vdd=1.15) | 8.293 | met | extracted |
-| x_headroom | gelroot_ldo | 0.3 V or more | not run at tt | 0.3248 (ss_cold) | 0.02481 | met | extracted |
-| undershoot | gelroot_ldo | 150 mV or less | 40.48 | 62.48 (ff_hot) | 87.52 | met | extracted |
-| psr | gelroot_ldo | 15 dB or more | 29.71 | 24.19 (ss_hot) | 9.188 | met | extracted |
-| psr_10ghz (stretch) | gelroot_ldo | 10 dB or more | 56.93 | 56.93 (tt) | 46.93 | met | extracted |
-| pm_loop_x |  | 45 deg or more | 60.35 to 62.47 | 55.31 (ff_hot iload=0) | 10.31 | met | extracted blocks |
+| regulation_typical | gelroot_ldo | 0.975 to 1.025 V | 0.9997 to 1 | 0.9997 (tt) | 0.02474 | met | extracted |
+| vout_accuracy | gelroot_ldo | 0.975 to 1.025 V | 0.9996 to 1 | 0.9985 (ff_hot vdd=1.32) | 0.02351 | met | extracted |
+| vout_mismatch | gelroot_ldo | 0.975 to 1.025 V | 0.9954 to 1.003 | 0.9954 (tt vdd=1.32 sample 16) | 0.02038 | met | extracted |
+| load_regulation | gelroot_ldo | 12 mV or less | 0.3947 to 0.4725 | 0.6696 (ss_hot vdd=1.15) | 11.33 | met | extracted |
+| x_headroom | gelroot_ldo | 0.3 V or more | not run at tt | 0.3256 (ss_cold) | 0.02557 | met | extracted |
+| undershoot | gelroot_ldo | 150 mV or less | 47.7 | 67.78 (ff_hot) | 82.22 | met | extracted |
+| psr | gelroot_ldo | 15 dB or more | 27.66 | 22.02 (ss_hot) | 7.016 | met | extracted |
+| psr_10ghz (stretch) | gelroot_ldo | 10 dB or more | 56.95 | 56.95 (tt) | 46.95 | met | extracted |
+| pm_loop_x |  | 45 deg or more | 56.29 to 56.53 | 51.1 (ff_cold iload=0) | 6.098 | met | extracted blocks |
 | pm_loop_rep |  | 45 deg or more | 180 | 180 (tt iload=0) | 135 | met | extracted blocks |
-| pm_loop_fb |  | 45 deg or more | 105.2 to 108.7 | 98.89 (ff_hot iload=0) | 53.89 | met | extracted blocks |
+| pm_loop_fb |  | 45 deg or more | 106.4 to 108.8 | 99.73 (ff_hot iload=0) | 54.73 | met | extracted blocks |
 | startup_settling | gelroot_ldo | 2 % or less | 0 | 0 (tt iload=0) | 2 | met | extracted |
-| startup_vout | gelroot_ldo | 0.975 to 1.025 V | 0.9994 to 1.001 | 0.9956 (ff_hot iload=0.005) | 0.02064 | met | extracted |
-| quiescent_current | gelroot_ldo | 200 uA or less | 194.9 | 194.9 (tt) | 5.058 | met | extracted |
-| model_agreement | gelroot_ldo | 3 mV or less | 0.0409 | 1.228 (ff_hot) | 1.772 | met | model and extracted |
-| model_vout | gelroot_ldo | 0.975 to 1.025 V | 0.9994 to 1.001 | 0.9969 (ff_hot) | 0.02185 | met | model |
-| loop_rep_peak |  | -6 dB or less | -10.07 to -9.611 | -9.426 (ss_cold iload=0.005) | 3.426 | met | extracted blocks |
-| shelf_clearance |  | 2 or more | 7.197 | 2.198 (ff_hot iload=0) | 0.1982 | met | extracted blocks |
-| startup_peak | gelroot_ldo | 1.05 V or less | 1 to 1.015 | 1.015 (tt iload=0) | 0.03457 | met | extracted |
-| brownout_peak | gelroot_ldo | 1.05 V or less | 0.9994 | 0.9999 (ff_cold iload=0.005) | 0.05008 | met | extracted |
-| vout2_regulation_typical | gelroot_ldo_la | 0.975 to 1.025 V | 0.9994 to 1.001 | 1.001 (tt channel=2) | 0.02426 | met | extracted |
-| vout2_accuracy | gelroot_ldo_la | 0.975 to 1.025 V | 0.9994 to 1.001 | 0.9948 (ff_hot channel=2 vdd=1.15) | 0.01976 | met | extracted |
-| vout2_mismatch | gelroot_ldo_la | 0.975 to 1.025 V | 0.9959 to 1.004 | 1.004 (tt channel=2 vdd=1.15 sample 20) | 0.02056 | met | extracted |
-| vout2_load_regulation | gelroot_ldo_la | 12 mV or less | 1.174 to 1.354 | 3.706 (ff_hot channel=2 vdd=1.15) | 8.294 | met | extracted |
-| vout2_x_headroom | gelroot_ldo_la | 0.3 V or more | not run at tt | 0.3248 (ss_cold channel=2) | 0.02481 | met | extracted |
-| vout2_undershoot | gelroot_ldo_la | 150 mV or less | 40.36 | 61.08 (ff_hot channel=2) | 88.92 | met | extracted |
-| vout2_psr | gelroot_ldo_la | 15 dB or more | 29.74 | 24.19 (ss_hot channel=2) | 9.188 | met | extracted |
-| vout2_psr_10ghz (stretch) | gelroot_ldo_la | 10 dB or more | 57.03 | 57.03 (tt channel=2) | 47.03 | met | extracted |
-| vout2_pm_loop_x |  | 45 deg or more | 60.56 to 62.65 | 56.61 (ff_hot channel=2 iload=0) | 11.61 | met | extracted blocks |
+| startup_vout | gelroot_ldo | 0.975 to 1.025 V | 0.9997 to 1 | 0.9985 (ff_hot iload=0.005) | 0.02351 | met | extracted |
+| quiescent_current | gelroot_ldo | 200 uA or less | 194.7 | 194.7 (tt) | 5.28 | met | extracted |
+| model_agreement | gelroot_ldo | 3 mV or less | 0.013 | 0.0324 (ss_hot) | 2.968 | met | model and extracted |
+| model_vout | gelroot_ldo | 0.975 to 1.025 V | 0.9997 to 1 | 0.9985 (ff_hot) | 0.02351 | met | model |
+| vout2_model_agreement | gelroot_ldo_la | 3 mV or less | 0.0129 | 0.0324 (ss_hot channel=2) | 2.968 | met | model and extracted |
+| vout2_model_vout | gelroot_ldo_la | 0.975 to 1.025 V | 0.9997 to 1 | 0.9985 (ff_hot channel=2) | 0.02351 | met | model |
+| loop_rep_peak |  | -6 dB or less | -9.744 to -9.589 | -9.517 (ff_cold iload=0.005) | 3.517 | met | extracted blocks |
+| shelf_clearance |  | 2 or more | 7.265 | 2.178 (ff_hot iload=0) | 0.178 | met | extracted blocks |
+| startup_peak | gelroot_ldo | 1.05 V or less | 0.9999 to 1.025 | 1.03 (ff_cold iload=0) | 0.0205 | met | extracted |
+| brownout_peak | gelroot_ldo | 1.05 V or less | 1.004 to 1.029 | 1.03 (ff_cold iload=0) | 0.01993 | met | extracted |
+| vout2_regulation_typical | gelroot_ldo_la | 0.975 to 1.025 V | 0.9997 to 1 | 0.9997 (tt channel=2) | 0.02474 | met | extracted |
+| vout2_accuracy | gelroot_ldo_la | 0.975 to 1.025 V | 0.9996 to 1 | 0.9985 (ff_hot channel=2 vdd=1.32) | 0.02351 | met | extracted |
+| vout2_mismatch | gelroot_ldo_la | 0.975 to 1.025 V | 0.9941 to 1.005 | 0.9941 (tt channel=2 vdd=1.32 sample 3) | 0.01907 | met | extracted |
+| vout2_load_regulation | gelroot_ldo_la | 12 mV or less | 0.3948 to 0.4716 | 0.6696 (ss_hot channel=2 vdd=1.15) | 11.33 | met | extracted |
+| vout2_x_headroom | gelroot_ldo_la | 0.3 V or more | not run at tt | 0.3256 (ss_cold channel=2) | 0.02557 | met | extracted |
+| vout2_undershoot | gelroot_ldo_la | 150 mV or less | 47.49 | 66.15 (ff_hot channel=2) | 83.85 | met | extracted |
+| vout2_psr | gelroot_ldo_la | 15 dB or more | 27.68 | 22 (ss_hot channel=2) | 7 | met | extracted |
+| vout2_psr_10ghz (stretch) | gelroot_ldo_la | 10 dB or more | 57.06 | 57.06 (tt channel=2) | 47.06 | met | extracted |
+| vout2_pm_loop_x |  | 45 deg or more | 56.49 to 56.67 | 51.76 (ff_cold channel=2 iload=0) | 6.758 | met | extracted blocks |
 | vout2_pm_loop_rep |  | 45 deg or more | 180 | 180 (tt channel=2 iload=0) | 135 | met | extracted blocks |
-| vout2_pm_loop_fb |  | 45 deg or more | 105.2 to 108.7 | 100 (ff_hot channel=2 iload=0) | 55 | met | extracted blocks |
-| vout2_loop_rep_peak |  | -6 dB or less | -10.07 to -9.611 | -9.426 (ss_cold channel=2 iload=0.005) | 3.426 | met | extracted blocks |
-| vout2_shelf_clearance |  | 2 or more | 7.189 | 2.392 (ff_hot channel=2 iload=0) | 0.3917 | met | extracted blocks |
+| vout2_pm_loop_fb |  | 45 deg or more | 106.4 to 108.8 | 100.9 (ff_hot channel=2 iload=0) | 55.87 | met | extracted blocks |
+| vout2_loop_rep_peak |  | -6 dB or less | -9.744 to -9.589 | -9.517 (ff_cold channel=2 iload=0.005) | 3.517 | met | extracted blocks |
+| vout2_shelf_clearance |  | 2 or more | 7.261 | 2.381 (ff_hot channel=2 iload=0) | 0.3814 | met | extracted blocks |
 | vout2_startup_settling | gelroot_ldo_la | 2 % or less | 0 | 0 (tt channel=2 iload=0) | 2 | met | extracted |
-| vout2_startup_vout | gelroot_ldo_la | 0.975 to 1.025 V | 0.9994 to 1.001 | 0.9956 (ff_hot channel=2 iload=0.005) | 0.02063 | met | extracted |
-| vout2_startup_peak | gelroot_ldo_la | 1.05 V or less | 1 to 1.015 | 1.015 (tt channel=2 iload=0) | 0.03463 | met | extracted |
-| vout2_brownout_peak | gelroot_ldo_la | 1.05 V or less | 0.9994 | 0.9999 (ff_cold channel=2 iload=0.005) | 0.05008 | met | extracted |
-| vout2_quiescent_current | gelroot_ldo_la | 200 uA or less | 197.1 | 197.1 (tt channel=2) | 2.872 | met | extracted |
-| replica_delta | gelroot_replica | -4 to 4 mV | -4.14 to 1.56 | -5.417 (ff_cold vdd=1.15) | -1.417 | missed | extracted |
+| vout2_startup_vout | gelroot_ldo_la | 0.975 to 1.025 V | 0.9997 to 1 | 0.9985 (ff_hot channel=2 iload=0.005) | 0.02351 | met | extracted |
+| vout2_startup_peak | gelroot_ldo_la | 1.05 V or less | 0.9999 to 1.025 | 1.029 (ff_cold channel=2 iload=0) | 0.02073 | met | extracted |
+| vout2_brownout_peak | gelroot_ldo_la | 1.05 V or less | 1.004 to 1.029 | 1.03 (ff_cold channel=2 iload=0) | 0.02046 | met | extracted |
+| vout2_quiescent_current | gelroot_ldo_la | 200 uA or less | 196.9 | 196.9 (tt channel=2) | 3.07 | met | extracted |
+| clamp_vset_current | gelroot_clamp | -10 to 10 nA | 0.00095 to 0.001038 | 0.5338 (ff_hot iload=0.005 vdd=1.15) | 9.466 | met | extracted |
+| enable_settling | gelroot_ldo | 2 % or less | 0 | 0 (tt iload=0 toggles=0) | 2 | met | extracted |
+| enable_vout | gelroot_ldo | 0.975 to 1.025 V | 0.9997 to 1 | 0.9985 (ff_hot iload=0.005 toggles=0) | 0.02351 | met | extracted |
+| enable_peak | gelroot_ldo | 1.05 V or less | 0.9997 to 1 | 1.001 (ss_hot iload=0 toggles=0) | 0.04939 | met | extracted |
+| vout2_enable_settling | gelroot_ldo_la | 2 % or less | 0 | 0 (tt channel=2 iload=0 toggles=0) | 2 | met | extracted |
+| vout2_enable_vout | gelroot_ldo_la | 0.975 to 1.025 V | 0.9997 to 1 | 0.9985 (ff_hot channel=2 iload=0.005 toggles=0) | 0.02351 | met | extracted |
+| vout2_enable_peak | gelroot_ldo_la | 1.05 V or less | 0.9997 to 1 | 1.001 (ss_hot channel=2 iload=0 toggles=0) | 0.04939 | met | extracted |
+| dual_vout | gelroot_dual | 0.975 to 1.025 V | 0.9996 to 1 | 0.9985 (ff_hot vdd=1.32) | 0.02351 | met | extracted |
+| cross_regulation | gelroot_dual | 2 mV or less | 0.032 to 0.1392 | 0.2838 (ss_hot iother=0.005 stepped=2) | 1.716 | met | extracted |
+| dual_idle_current | gelroot_dual | 400 uA or less | 391.6 | 391.6 (tt) | 8.375 | met | extracted |
+| enable_cross | gelroot_dual | 2 mV or less | 0.3699 to 0.3708 | 1.167 (ff_hot switched=2) | 0.833 | met | extracted |
+| off_current | gelroot_dual | 1 uA or less | 0.08685 | 0.08685 (tt) | 0.9132 | met | extracted |
+| off_current_corners (stretch) | gelroot_dual | 1 uA or less | 0.08685 | 26.3 (ff_hot) | -25.3 | missed, stretch | extracted |
+| dual_mim_area | gelroot_dual | 131100 um^2 or less | 1.31e+05 | 1.31e+05 (tt) | 93.3 | met | drawn layout |
+| replica_delta | gelroot_replica | -4 to 4 mV | -1.661 to 0.92 | -2.593 (ss_hot vdd=1.15) | 1.407 | met | extracted |
 <!-- END results -->
 
 `loop_x` also prints the margin implied by the peak of the closed-loop output impedance over the line of Cout (`zout_pm_deg`), and the shelf's corner beside the crossover (`doc/notes/loop_x.rst`). Loop 2 never crosses unity, since its gain is 1/3 at DC with the other loops closed, so its bench prints 180 degrees with the peak gain beside it, and `loop_rep_peak` holds that peak. The PSR at 10 GHz leaves out the inductance of the wiring, which the extraction does not give, and is optimistic.
@@ -82,23 +98,26 @@ Each drawn block also has a row of its own, judged on its extracted netlist at t
 <!-- BEGIN blocks -->
 | row | cell | limit | tt | worst, where | margin | status | from |
 |---|---|---|---|---|---|---|---|
-| bias_vbp_current | gelroot_bias | 4 to 6 uA | 5.048 | 5.421 (ff_hot) | 0.5788 | met | extracted |
-| ea_vset_cap | gelroot_ea | 21 to 27.5 pF | 24.11 | 21.71 (ff_cold) | 0.7128 | met | extracted |
-| fvf_shelf_cap | gelroot_fvf | 17.2 to 21.5 pF | 19.24 | 21.27 (ss_cold) | 0.2346 | met | extracted |
+| bias_vbp_current | gelroot_bias | 4 to 6 uA | 5.048 | 5.415 (ff_hot) | 0.5853 | met | extracted |
+| ea_vset_cap | gelroot_ea | 21 to 27.5 pF | 24.12 | 21.72 (ff_cold) | 0.7152 | met | extracted |
+| fvf_shelf_cap | gelroot_fvf | 17.2 to 21.5 pF | 19.42 | 21.35 (ss_hot) | 0.1462 | met | extracted |
+| clamp_hold_level | gelroot_clamp | 40 to 250 mV | 113.5 | 72.5 (ff_cold) | 32.5 | met | extracted |
 | replica_source_current | gelroot_replica | 15 to 25 uA | 18.67 | 17.71 (ss_cold) | 2.708 | met | extracted |
-| buffer_current_gain | gelroot_buffer | 15 to 50 | 26.64 | 19.67 (ss_cold) | 4.666 | met | extracted |
+| buffer_current_gain | gelroot_buffer | 15 to 50 | 26.64 | 19.67 (ss_cold) | 4.665 | met | extracted |
 | pass_full_drive | gelroot_pass | 20 mA or more | 55 | 40.35 (ss_hot) | 20.35 | met | extracted |
 | cout_capacitance | gelroot_cout | 450 to 550 pF | 507.2 | 517.4 (ff_cold) | 32.57 | met | extracted |
 | cout_la_capacitance | gelroot_cout_la | 450 to 550 pF | 513.4 | 538.1 (ff_cold) | 11.94 | met | extracted |
-| ldo_vout | gelroot_ldo | 0.975 to 1.025 V | 1.001 | 0.9982 (ff_hot) | 0.02319 | met | extracted |
-| ldo_la_vout | gelroot_ldo_la | 0.975 to 1.025 V | 1.001 | 0.9982 (ff_hot) | 0.02317 | met | extracted |
+| ldo_vout | gelroot_ldo | 0.975 to 1.025 V | 1 | 0.999 (ff_hot) | 0.02405 | met | extracted |
+| ldo_la_vout | gelroot_ldo_la | 0.975 to 1.025 V | 1 | 0.999 (ff_hot) | 0.02404 | met | extracted |
+| dual_vout1 | gelroot_dual | 0.975 to 1.025 V | 1 | 0.999 (ff_hot) | 0.02404 | met | extracted |
+| dual_vout2 | gelroot_dual | 0.975 to 1.025 V | 1 | 0.999 (ff_hot) | 0.02403 | met | extracted |
 <!-- END blocks -->
 
-Every block has zero errors in the kit's KLayout deck and matches its schematic through Magic and netgen. The crossings of the ranges that the five corners leave out were run once outside CI (`make crossings`, schematic, `doc/crossings.rst`), before the wind-up clamp, the enable and the cascoded sink, and have not been run again on this design. The ff crossing at 1.15 V and 125 C with no load, a case that `vout_accuracy` also runs at ff_hot, then gave 53.9 degrees at X.
+Every block has zero errors in the kit's KLayout deck and matches its schematic through Magic and netgen. The crossings of the ranges that the five corners leave out (`make crossings`, outside CI, schematic, `doc/crossings.rst`) were last run before the wind-up clamp, the enable and the cascoded sink, and have not been run on this design, so no figure of theirs is given here.
 
-The last `make signoff` ended in SIGNOFF OPEN for `signoff/gelroot.toml`, whose one failing row, `replica_delta`, stands in `signoff/pending`, and in SIGNOFF PASS for the three analog configurations. The open list is printed by CI. It holds what is not built or not met yet, each with its reason and best figure: the replica's systematic error against its 4 mV budget (`doc/notes/replica_error.rst`), a brown-out deeper than 0.9 V at ss_cold (`doc/notes/startup_overshoot.rst`) and the model on VOUT2's channel.
+The last `make signoff` ended in SIGNOFF PASS for each of the five configurations in `signoff/`. The open list, `signoff/pending`, which CI prints, holds no row. The project's stretch row `off_current_corners` is missed at ff_hot (26.3 uA against 1 uA, the pass devices' leakage) and stands in the table as such; a missed stretch row does not fail the run.
 
-On 8 cores `.ci/run` took 15 min 50 s in all on a clean clone with `../shared` beside it and an empty HOME (unit tests, layout, the four sign-off runs and the four planted faults), and exited 0.
+On 8 cores `.ci/run` took CITIME in all on a clean clone with `../shared` beside it and an empty HOME (unit tests, layout, the five sign-off runs and the five planted faults), and exited 0.
 
 ## Layout
 
@@ -110,23 +129,23 @@ The second output's regulator, `gelroot_ldo_la` (`doc/gelroot_ldo_la.png`), is d
 
 ![gelroot_dual](doc/gelroot_dual.png)
 
-`gelroot_dual` places gelroot_ldo (VOUT1, mirrored, on the left) and gelroot_ldo_la (VOUT2) with their top edges aligned, so that both VIN entries face the 46 um gap between them. Each pass device has its own TopMetal1 strap, 20 um wide, up the gap, and the two straps meet only at the VIN pin on the top edge. Over each channel's VREF pin stands its filter resistor (rhigh, 0.5 um by 15.4 um, 50.2 kohm at tt), whose capacitor is the 2 pF cap_cmim on VREF inside gelroot_ea. The shared VREF runs on Metal3 over the upper heads of both resistors, and IBIAS1, IBIAS2, EN1 and EN2 rise on Metal5 to the top edge. A Metal5 bus under both channels joins the bottom-plate sheets of the two output capacitors to the one VSS pin, and VOUT1 and VOUT2 leave at the bottom edge on TopMetal1. The script takes the channels' pins from their labels and places the channels by their outlines, and every channel pin other than VIN, VOUT, VSS and VREF is carried to the top edge with the channel's number added to its name.
+`gelroot_dual` places gelroot_ldo (VOUT1, mirrored, on the left) and gelroot_ldo_la (VOUT2) with their top edges aligned, so that both VIN entries face the 46 um gap between them. Each pass device has its own TopMetal1 strap, 20 um wide, up the gap, and the two straps meet only at the VIN pin on the top edge. Each channel's filter resistor (rhigh, 0.5 um by 92.5 um, 300 kohm at tt, 179 kohm at ff_hot and 436 kohm at ss_cold) lies along the top edge from the channel's VREF pin, and its capacitor is the 2 pF cap_cmim on VREF inside gelroot_ea (0.6 us at tt). The shared VREF runs on Metal3 above the far heads of both resistors, and IBIAS1, IBIAS2, EN1 and EN2 rise on Metal5 to the top edge. A Metal5 bus under both channels joins the bottom-plate sheets of the two output capacitors to the one VSS pin, and VOUT1 and VOUT2 leave at the bottom edge on TopMetal1. The script takes the channels' pins from their labels and places the channels by their outlines, and every channel pin other than VIN, VOUT, VSS and VREF is carried to the top edge with the channel's number added to its name.
 
 | figure | value |
 |---|---|
-| size | 595.52 by 506.08 um (301,381 um^2) |
+| size | 595.52 by 493.15 um (293,681 um^2) |
 | MIM | 131,007 um^2, of which gelroot_ldo holds 96,686 and gelroot_ldo_la 34,321 |
 | VOUT1 at no load | 0.9990 (ff_hot) to 1.0006 V (ss_hot) |
 | VOUT2 at no load | 0.9990 (ff_hot) to 1.0006 V (ss_hot) |
 
-The figures come from `signoff run signoff/gelroot_dual_drawn.toml` on the dual extracted flat from its layout (bench `benches/gelroot_dual_block.sp`, five corners), which ended in SIGNOFF PASS with zero DRC errors in the kit's deck (MIM.gR included) and 286 devices and 9 ports matched by LVS. Both outputs agree with the channels' own no-load rows within 0.01 mV at ff_hot, because the filters carry only the gate and leakage current of VREF.
+The size and the outputs come from `signoff run signoff/gelroot_dual_drawn.toml` on the dual extracted flat from its layout (bench `benches/gelroot_dual_block.sp`, five corners), and the MIM from `benches/mim_area.py` on the GDS of the dual and of each channel. That run ended in SIGNOFF PASS with zero DRC errors in the kit's deck (MIM.gR included) and 286 devices and 9 ports matched by LVS. Both outputs agree with the channels' own no-load rows within 0.01 mV at ff_hot, because the filters carry only the gate and leakage current of VREF.
 
 ## Ports
 
 | port | direction | range | notes |
 |---|---|---|---|
 | VIN | supply | 1.15 to 1.32 V | every block runs from VIN |
-| VOUT | output | 1.00 V, 0 to 5 mA | about 500 pF on chip |
+| VOUT | output | 1.00 V, 0 to 5 mA | about 500 pF on chip; add no capacitor on VOUT, on chip or off, beyond the load's own |
 | VREF | input | 1.00 V | gate load only, with 2 pF on chip |
 | IBIAS | input | 10 uA into the pin | from a source of 1 Mohm or more |
 | EN | input | 0 V or VIN | high turns the regulator on, gate load only |
@@ -137,9 +156,9 @@ The dual IP, `gelroot_dual`, has these ports:
 | port | direction | range | notes |
 |---|---|---|---|
 | VIN | supply | 1.15 to 1.32 V | one strap to each channel's pass device |
-| VOUT1 | output | 1.00 V, 0 to 5 mA | gelroot_ldo, for the TIA |
-| VOUT2 | output | 1.00 V, 0 to 5 mA | gelroot_ldo_la, for the limiting amplifier |
-| VREF | input | 1.00 V | 50.2 kohm and 2 pF to each channel |
+| VOUT1 | output | 1.00 V, 0 to 5 mA | gelroot_ldo, for the TIA; add no capacitor on VOUT1, on chip or off, beyond the load's own |
+| VOUT2 | output | 1.00 V, 0 to 5 mA | gelroot_ldo_la, for the limiting amplifier; add no capacitor on VOUT2, on chip or off, beyond the load's own |
+| VREF | input | 1.00 V | 300 kohm at tt (179 at ff_hot to 436 at ss_cold) and 2 pF to each channel |
 | IBIAS1, IBIAS2 | input | 10 uA into each pin | one for each channel's bias block |
 | EN1, EN2 | input | 0 V or VIN | one for each channel |
 | VSS | ground | 0 V | |
@@ -170,7 +189,7 @@ The regulator has no logic, so the project has no RTL, no Icarus reset test and 
 | `tests/` | unit tests of `measure.py`, `mim_area.py`, the run-folder names, the README's table generator and the model with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | `datasheet.md` with its table generator `datasheet_tables.py`, `readme_tables.py`, which writes the README's tables, the curves under `curves/` with their generator `curves.py`, `design_review.rst`, `loop1_change.rst`, `windup_change.rst`, `clamp_enable_change.rst`, `crossings.rst`, the layout pictures and a note for each design failure under `doc/notes/` |
 
-The benches feed VIN from the corner's supply through 0.5 ohm, VREF from 1.00 V through 10 kohm and IBIAS from a 10 uA source with 1 Mohm beside it. Every DC and AC bench voids its figures when ngspice reached an operating point only by its transient fallback, and the AC benches print nothing when VOUT sits more than 100 mV from 1.00 V. The loop and PSR benches reach their operating point by a sweep of the load from zero.
+The benches feed VIN from the corner's supply through 0.5 ohm, VREF from 1.00 V through 10 kohm and IBIAS from a 10 uA source from VIN with 1 Mohm from VIN to the pin, so about 10.8 uA reaches the pin at tt, and the quiescent current counts it. Every DC and AC bench voids its figures when ngspice reached an operating point only by its transient fallback, and the AC benches print nothing when VOUT sits more than 100 mV from 1.00 V. The loop and PSR benches reach their operating point by a sweep of the load from zero.
 
 ## Model
 
@@ -181,27 +200,27 @@ From the bench `model` of the same run, at each corner. The DC terms are the wor
 <!-- BEGIN model -->
 | figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| model against transistors, DC error over load | mV | 0.041 | 0.033 | 0.632 | 0.067 | 1.228 |
-| ea systematic offset and finite gain, worst over load | mV | -0.13 | +0.18 | -0.33 | -0.15 | -2.50 |
-| replica systematic, delta/4 at no load | mV | +0.88 | +0.50 | +0.70 | +1.11 | +0.55 |
-| FVF load term, worst over load | mV | -1.36 | -1.37 | -1.70 | -1.04 | -1.19 |
-| leakage term, worst over load | mV | -0.008 | -0.001 | -0.005 | -0.011 | -0.028 |
-| ea random offset, 3 sigma | mV | 5.33 | 5.32 | 5.35 | 5.32 | 5.29 |
-| replica random, 3 sigma on VOUT | mV | 2.27 | 2.28 | 2.18 | 2.36 | 2.23 |
-| weight of VREP in the amplifier |  | 0.2601 | 0.2622 | 0.2576 | 0.2622 | 0.2573 |
-| A_x at 50 uA |  | 12.0 | 12.8 | 11.5 | 11.9 | 3.5 |
-| A_x at 5 mA |  | 12.9 | 12.9 | 12.9 | 12.9 | 12.5 |
+| model against transistors, DC error over load | mV | 0.013 | 0.015 | 0.032 | 0.014 | 0.007 |
+| ea systematic offset and finite gain, worst over load | mV | -0.11 | +0.18 | -0.10 | -0.15 | -0.96 |
+| replica systematic, delta/4 at no load | mV | +0.31 | +0.32 | +0.67 | +0.06 | -0.05 |
+| FVF load term, worst over load | mV | -0.47 | -0.44 | -0.70 | -0.30 | -0.48 |
+| leakage term, worst over load | mV | -0.003 | -0.000 | -0.002 | -0.003 | -0.024 |
+| ea random offset, 3 sigma | mV | 5.33 | 5.32 | 5.35 | 5.32 | 5.32 |
+| replica random, 3 sigma on VOUT | mV | 2.25 | 2.26 | 2.16 | 2.34 | 2.22 |
+| weight of VREP in the amplifier |  | 0.2601 | 0.2622 | 0.2576 | 0.2622 | 0.2577 |
+| A_x at 50 uA |  | 14.6 | 16.3 | 13.6 | 14.7 | 3.7 |
+| A_x at 5 mA |  | 16.7 | 17.3 | 16.5 | 16.7 | 15.1 |
 | Cout leakage at 1.00 V | uA | 4.8 | 0.7 | 2.4 | 10.3 | 35.5 |
-| PSR worst to 2 GHz at 5 mA, model | dB | 29.7 | 27.3 | 24.1 | 33.3 | 31.9 |
-| PSR worst to 2 GHz at 5 mA, transistors | dB | 29.7 | 27.2 | 24.2 | 33.3 | 31.9 |
-| PSR worst to 2 GHz at 5 mA, loop 1 alone | dB | 29.9 | 27.0 | 24.1 | 33.5 | 32.2 |
-| output noise at 1 MHz, 5 mA, model | nV/rtHz | 25.1 | 21.3 | 27.4 | 22.8 | 30.0 |
-| output noise at 1 MHz, 5 mA, transistors | nV/rtHz | 25.5 | 21.6 | 27.7 | 23.2 | 30.4 |
-| output noise 10 Hz to 100 MHz, 5 mA, model | uV rms | 100 | 85 | 112 | 89 | 118 |
-| output noise 10 Hz to 100 MHz, 5 mA, transistors | uV rms | 100 | 85 | 112 | 89 | 118 |
+| PSR worst to 2 GHz at 5 mA, model | dB | 28.9 | 25.4 | 22.5 | 31.3 | 29.1 |
+| PSR worst to 2 GHz at 5 mA, transistors | dB | 27.7 | 24.6 | 22.0 | 29.6 | 28.0 |
+| PSR worst to 2 GHz at 5 mA, loop 1 alone | dB | 29.2 | 25.6 | 22.7 | 31.7 | 29.6 |
+| output noise at 1 MHz, 5 mA, model | nV/rtHz | 24.8 | 20.9 | 26.9 | 22.6 | 29.5 |
+| output noise at 1 MHz, 5 mA, transistors | nV/rtHz | 25.2 | 21.2 | 27.2 | 23.0 | 29.9 |
+| output noise 10 Hz to 100 MHz, 5 mA, model | uV rms | 95 | 81 | 105 | 85 | 111 |
+| output noise 10 Hz to 100 MHz, 5 mA, transistors | uV rms | 95 | 81 | 105 | 85 | 112 |
 <!-- END model -->
 
-The model runs on either channel by the bench's parameter `channel`, with the output capacitor taken from its own block run (`doc/notes/model.rst`), and the rows `vout2_model_agreement` and `vout2_model_vout` hold VOUT2's. The datasheet's grid (`make grid`: VIN 1.15, 1.20, 1.26 and 1.32 V, -40, 27, 85 and 125 C, tt, ss and ff, six loads from 0 to 5 mA) was last run before the wind-up clamp was replaced and the sink at X cascoded, and has not been run again on this design. On that design all 48 points ran, VOUT stayed within 0.9948 to 1.0012 V on both views, and the model and the extracted regulator differed by 2.28 mV at most (ff, 1.15 V, 125 C), where the model left out the old clamp's pull-down at 5 mA.
+The model runs on either channel by the bench's parameter `channel`, with the output capacitor taken from its own block run (`doc/notes/model.rst`), and the rows `vout2_model_agreement` and `vout2_model_vout` hold VOUT2's. The datasheet's grid (`make grid`: VIN 1.15, 1.20, 1.26 and 1.32 V, -40, 27, 85 and 125 C, tt, ss and ff, six loads from 0 to 5 mA) was last run before the wind-up clamp was replaced and the sink at X cascoded, and has not been run on this design, so the datasheet gives no figure of it.
 
 ## Planted faults
 

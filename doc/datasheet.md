@@ -9,7 +9,7 @@ Every figure names the run that made it and its view. "Extracted" is the whole r
 | port | direction | range | notes |
 |---|---|---|---|
 | VIN | supply | 1.15 to 1.32 V | every block runs from VIN |
-| VOUT | output | 1.00 V, 0 to 5 mA | about 500 pF on chip, no external capacitor |
+| VOUT | output | 1.00 V, 0 to 5 mA | about 500 pF on chip; add no capacitor on VOUT, on chip or off, beyond the load's own |
 | VREF | input | 1.00 V | gate load only, with 2 pF on chip |
 | IBIAS | input | 10 uA into the pin | from a source of 1 Mohm or more |
 | VSS | ground | 0 V | |
@@ -22,7 +22,7 @@ Every figure names the run that made it and its view. "Extracted" is the whole r
 | load | 0 to 5 mA |
 | junction temperature | -40 to 125 C |
 | reference VREF | 1.00 V through 10 kohm in the benches |
-| bias IBIAS | 10 uA with 1 Mohm beside it in the benches |
+| bias IBIAS | 10 uA drawn from VIN, with 1 Mohm from VIN to the pin, in the benches: about 10.8 uA reaches the pin at tt, and the quiescent current counts it |
 
 The five corners are tt (1.20 V, 27 C), ss_cold (1.15 V, -40 C), ss_hot (1.15 V, 125 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 125 C), with wcs passives at ss and bcs at ff. The DC rows also run at 1.15 and 1.32 V at every corner.
 
@@ -33,28 +33,32 @@ From `signoff run signoff/gelroot.toml` (the run of `make signoff` whose SIGNOFF
 <!-- BEGIN characteristics -->
 | parameter | conditions | min | typ | max | unit |
 |---|---|---|---|---|---|
-| VOUT | 0 to 5 mA, VIN 1.15 to 1.32 V | 0.99477 (ff_hot vdd=1.15) | 0.99937 to 1.0008 | 1.0011 (ff_cold vdd=1.15) | V |
-| VOUT, 30 mismatch samples | tt, 0 to 5 mA, VIN 1.15 and 1.32 V | 0.99451 (tt vdd=1.32 sample 5) | 0.99451 to 1.0047 | 1.0047 (tt vdd=1.15 sample 25) | V |
-| load regulation | 50 uA to 5 mA | 0.937 (ff_cold vdd=1.32) | 1.18 to 1.36 | 3.71 (ff_hot vdd=1.15) | mV |
-| X at 5 mA | ss_cold, 1.15 V | 0.325 (ss_cold) | not run at tt | 0.325 (ss_cold) | V |
-| undershoot | 50 uA to 5 mA in 1 ns | 31.9 (ff_cold) | 40.5 | 62.5 (ff_hot) | mV |
-| overshoot | 5 mA to 50 uA in 1 ns | 25.2 (ff_cold) | 31.3 | 45.6 (ff_hot) | mV |
-| PSR, worst from DC to 2 GHz | 5 mA | 24.2 (ss_hot) | 29.7 | 33.3 (ff_cold) | dB |
-| PSR at 10 GHz (no wiring inductance) | 5 mA | 56.9 (tt) | 56.9 | 56.9 (tt) | dB |
-| phase margin, loop 1 (X) | 0 mA | 55.3 (ff_hot iload=0) | 62.5 | 68 (ss_cold iload=0) | deg |
-| phase margin, loop 1 (X) | 5 mA | 57.7 (ff_cold iload=0.005) | 60.3 | 64.9 (ss_hot iload=0.005) | deg |
-| loop 1 no-load crossover over the shelf's corner | 0 mA | 2.2 (ff_hot iload=0) | 7.2 | 9.69 (ss_cold iload=0) |  |
-| phase margin, loop 3 (VOUT sense) | 0 mA | 98.9 (ff_hot iload=0) | 105 | 105 (ss_hot iload=0) | deg |
-| phase margin, loop 3 (VOUT sense) | 5 mA | 108 (ff_cold iload=0.005) | 109 | 109 (ff_hot iload=0.005) | deg |
-| loop 2 (VREP) peak gain, no unity crossing | 0 and 5 mA | -10.2 (ff_cold iload=0) | -10.1 to -9.61 | -9.43 (ss_cold iload=0.005) | dB |
+| VOUT | 0 to 5 mA, VIN 1.15 to 1.32 V | 0.99851 (ff_hot vdd=1.32) | 0.99965 to 1.0003 | 1.0006 (ss_hot vdd=1.15) | V |
+| VOUT, 30 mismatch samples | tt, 0 to 5 mA, VIN 1.15 and 1.32 V | 0.99538 (tt vdd=1.32 sample 16) | 0.99538 to 1.0028 | 1.0028 (tt vdd=1.15 sample 7) | V |
+| load regulation | 50 uA to 5 mA | 0.284 (ff_cold vdd=1.32) | 0.395 to 0.472 | 0.67 (ss_hot vdd=1.15) | mV |
+| X at 5 mA | ss_cold, 1.15 V | 0.326 (ss_cold) | not run at tt | 0.326 (ss_cold) | V |
+| undershoot | 50 uA to 5 mA in 1 ns | 37.1 (ff_cold) | 47.7 | 67.8 (ff_hot) | mV |
+| overshoot | 5 mA to 50 uA in 1 ns | 26.7 (ss_cold) | 32.3 | 45.6 (ff_hot) | mV |
+| PSR, worst from DC to 2 GHz | 5 mA | 22 (ss_hot) | 27.7 | 29.6 (ff_cold) | dB |
+| PSR at 10 GHz (no wiring inductance) | 5 mA | 57 (tt) | 57 | 57 (tt) | dB |
+| phase margin, loop 1 (X) | 0 mA | 51.1 (ff_cold iload=0) | 56.3 | 60.9 (ss_cold iload=0) | deg |
+| phase margin, loop 1 (X) | 5 mA | 53.7 (ff_cold iload=0.005) | 56.5 | 61.2 (ss_hot iload=0.005) | deg |
+| loop 1 no-load crossover over the shelf's corner | 0 mA | 2.18 (ff_hot iload=0) | 7.27 | 10.2 (ss_cold iload=0) |  |
+| phase margin, loop 3 (VOUT sense) | 0 mA | 99.7 (ff_hot iload=0) | 106 | 106 (tt iload=0) | deg |
+| phase margin, loop 3 (VOUT sense) | 5 mA | 108 (ss_hot iload=0.005) | 109 | 109 (ff_hot iload=0.005) | deg |
+| loop 2 (VREP) peak gain, no unity crossing | 0 and 5 mA | -10.1 (ss_hot iload=0) | -9.74 to -9.59 | -9.52 (ff_cold iload=0.005) | dB |
 | start-up, error 20 us after the ramp | 0 and 5 mA | 0 (tt iload=0) | 0 | 0 (tt iload=0) | % |
-| start-up, final VOUT | 0 and 5 mA | 0.99564 (ff_hot iload=0.005) | 0.99939 to 1.0007 | 1.0009 (ff_cold iload=0) | V |
-| start-up, peak VOUT | 10 us ramp, 0 and 5 mA | 0.9961 (ff_hot iload=0.005) | 1 to 1.015 | 1.015 (tt iload=0) | V |
-| brown-out, peak VOUT | VIN to 0.9 V for 1 us, 5 mA | 0.9956 (ff_hot iload=0.005) | 0.9994 | 0.9999 (ff_cold iload=0.005) | V |
-| quiescent current | tt, 1.20 V, 27 C, no load | 194.9 (tt) | 194.9 | 194.9 (tt) | uA |
+| start-up, final VOUT | 0 and 5 mA | 0.99851 (ff_hot iload=0.005) | 0.99974 to 1.0002 | 1.0006 (ss_hot iload=0) | V |
+| start-up, peak VOUT | 10 us ramp, 0 and 5 mA | 0.9992 (ff_hot iload=0.005) | 0.9999 to 1.025 | 1.03 (ff_cold iload=0) | V |
+| brown-out, peak VOUT | VIN to 0 to 0.9 V for 1 us, 0 and 5 mA | 0.9985 (ff_hot iload=0.005) | 1.004 to 1.029 | 1.03 (ff_cold iload=0) | V |
+| enable, error 20 us after EN rises | 0 and 5 mA, once and after ten toggles | 0 (tt iload=0 toggles=0) | 0 | 0 (tt iload=0 toggles=0) | % |
+| enable, VOUT 20 us after EN rises | 0 and 5 mA, once and after ten toggles | 0.99851 (ff_hot iload=0.005 toggles=0) | 0.99974 to 1.0002 | 1.0006 (ss_hot iload=0 toggles=0) | V |
+| enable, peak VOUT | 0 and 5 mA, once and after ten toggles | 0.9985 (ff_hot iload=0.005 toggles=0) | 0.9997 to 1 | 1.001 (ss_hot iload=0 toggles=0) | V |
+| enable, time to within 2 % of the final VOUT | 0 and 5 mA | 1.18 (ff_cold) | 1.42 to 1.46 | 1.89 (ss_hot) | us |
+| quiescent current | tt, 1.20 V, 27 C, no load | 194.7 (tt) | 194.7 | 194.7 (tt) | uA |
 <!-- END characteristics -->
 
-Loop 2 (VREP) has no unity crossing at any corner or load, since its gain is 1/3 at DC with the other two loops closed. The PSR at 10 GHz leaves out the inductance of the wiring, which the extraction does not give, and is optimistic. The start-up peak is read over the ramp and the 40 us after it (`benches/startup.sp`), the brown-out peak over the 8 us after VIN starts to fall (`benches/brownout.sp`). The wind-up clamp, `gelroot_clamp`, stops the amplifier from charging VSET while X has collapsed (`doc/clamp_enable_change.rst`). The ff crossing at 1.15 V and 125 C with no load gives 53.9 degrees at X (`doc/crossings.rst`, schematic, before the clamp and the cascoded sink).
+Loop 2 (VREP) has no unity crossing at any corner or load, since its gain is 1/3 at DC with the other two loops closed. The PSR at 10 GHz leaves out the inductance of the wiring, which the extraction does not give, and is optimistic. The start-up peak is read over the ramp and the 40 us after it (`benches/startup.sp`), the brown-out peak over the 8 us after VIN starts to fall (`benches/brownout.sp`). The wind-up clamp, `gelroot_clamp`, stops the amplifier from charging VSET while X has collapsed (`doc/clamp_enable_change.rst`).
 
 ## Second output, VOUT2
 
@@ -63,37 +67,41 @@ VOUT2 feeds the limiting amplifier. Its channel, `gelroot_ldo_la`, holds the blo
 <!-- BEGIN characteristics_vout2 -->
 | parameter | conditions | min | typ | max | unit |
 |---|---|---|---|---|---|
-| VOUT | 0 to 5 mA, VIN 1.15 to 1.32 V | 0.99476 (ff_hot channel=2 vdd=1.15) | 0.99937 to 1.0008 | 1.0011 (ff_cold channel=2 vdd=1.15) | V |
-| VOUT, 30 mismatch samples | tt, 0 to 5 mA, VIN 1.15 and 1.32 V | 0.99587 (tt channel=2 vdd=1.32 sample 15) | 0.99587 to 1.0044 | 1.0044 (tt channel=2 vdd=1.15 sample 20) | V |
-| load regulation | 50 uA to 5 mA | 0.935 (ff_cold channel=2 vdd=1.32) | 1.17 to 1.35 | 3.71 (ff_hot channel=2 vdd=1.15) | mV |
-| X at 5 mA | ss_cold, 1.15 V | 0.325 (ss_cold channel=2) | not run at tt | 0.325 (ss_cold channel=2) | V |
-| undershoot | 50 uA to 5 mA in 1 ns | 31.6 (ff_cold channel=2) | 40.4 | 61.1 (ff_hot channel=2) | mV |
-| overshoot | 5 mA to 50 uA in 1 ns | 25.1 (ff_cold) | 31.2 | 44.8 (ff_hot) | mV |
-| PSR, worst from DC to 2 GHz | 5 mA | 24.2 (ss_hot channel=2) | 29.7 | 33.4 (ff_cold channel=2) | dB |
-| PSR at 10 GHz (no wiring inductance) | 5 mA | 57 (tt channel=2) | 57 | 57 (tt channel=2) | dB |
-| phase margin, loop 1 (X) | 0 mA | 56.6 (ff_hot channel=2 iload=0) | 62.7 | 68 (ss_cold channel=2 iload=0) | deg |
-| phase margin, loop 1 (X) | 5 mA | 58.4 (ff_cold channel=2 iload=0.005) | 60.6 | 64.6 (ss_hot channel=2 iload=0.005) | deg |
-| loop 1 no-load crossover over the shelf's corner | 0 mA | 2.39 (ff_hot channel=2 iload=0) | 7.19 | 9.8 (ss_cold channel=2 iload=0) |  |
-| phase margin, loop 3 (VOUT sense) | 0 mA | 100 (ff_hot channel=2 iload=0) | 105 | 106 (ss_hot channel=2 iload=0) | deg |
-| phase margin, loop 3 (VOUT sense) | 5 mA | 108 (ff_cold channel=2 iload=0.005) | 109 | 109 (ff_hot channel=2 iload=0.005) | deg |
-| loop 2 (VREP) peak gain, no unity crossing | 0 and 5 mA | -10.2 (ff_cold channel=2 iload=0) | -10.1 to -9.61 | -9.43 (ss_cold channel=2 iload=0.005) | dB |
+| VOUT | 0 to 5 mA, VIN 1.15 to 1.32 V | 0.99851 (ff_hot channel=2 vdd=1.32) | 0.99965 to 1.0003 | 1.0006 (ss_hot channel=2 vdd=1.15) | V |
+| VOUT, 30 mismatch samples | tt, 0 to 5 mA, VIN 1.15 and 1.32 V | 0.99407 (tt channel=2 vdd=1.32 sample 3) | 0.99407 to 1.0045 | 1.0045 (tt channel=2 vdd=1.15 sample 13) | V |
+| load regulation | 50 uA to 5 mA | 0.283 (ff_cold channel=2 vdd=1.32) | 0.395 to 0.472 | 0.67 (ss_hot channel=2 vdd=1.15) | mV |
+| X at 5 mA | ss_cold, 1.15 V | 0.326 (ss_cold channel=2) | not run at tt | 0.326 (ss_cold channel=2) | V |
+| undershoot | 50 uA to 5 mA in 1 ns | 36.7 (ff_cold channel=2) | 47.5 | 66.2 (ff_hot channel=2) | mV |
+| overshoot | 5 mA to 50 uA in 1 ns | 26.5 (ff_cold) | 32.2 | 44.7 (ff_hot) | mV |
+| PSR, worst from DC to 2 GHz | 5 mA | 22 (ss_hot channel=2) | 27.7 | 29.6 (ff_cold channel=2) | dB |
+| PSR at 10 GHz (no wiring inductance) | 5 mA | 57.1 (tt channel=2) | 57.1 | 57.1 (tt channel=2) | dB |
+| phase margin, loop 1 (X) | 0 mA | 51.8 (ff_cold channel=2 iload=0) | 56.5 | 60.8 (ss_cold channel=2 iload=0) | deg |
+| phase margin, loop 1 (X) | 5 mA | 54.3 (ff_cold channel=2 iload=0.005) | 56.7 | 61 (ss_hot channel=2 iload=0.005) | deg |
+| loop 1 no-load crossover over the shelf's corner | 0 mA | 2.38 (ff_hot channel=2 iload=0) | 7.26 | 10.3 (ss_cold channel=2 iload=0) |  |
+| phase margin, loop 3 (VOUT sense) | 0 mA | 101 (ff_hot channel=2 iload=0) | 106 | 106 (tt channel=2 iload=0) | deg |
+| phase margin, loop 3 (VOUT sense) | 5 mA | 108 (ss_hot channel=2 iload=0.005) | 109 | 109 (ff_hot channel=2 iload=0.005) | deg |
+| loop 2 (VREP) peak gain, no unity crossing | 0 and 5 mA | -10.1 (ss_hot channel=2 iload=0) | -9.74 to -9.59 | -9.52 (ff_cold channel=2 iload=0.005) | dB |
 | start-up, error 20 us after the ramp | 0 and 5 mA | 0 (tt channel=2 iload=0) | 0 | 0 (tt channel=2 iload=0) | % |
-| start-up, final VOUT | 0 and 5 mA | 0.99563 (ff_hot channel=2 iload=0.005) | 0.99939 to 1.0007 | 1.0009 (ff_cold channel=2 iload=0) | V |
-| start-up, peak VOUT | 10 us ramp, 0 and 5 mA | 0.9961 (ff_hot channel=2 iload=0.005) | 1 to 1.015 | 1.015 (tt channel=2 iload=0) | V |
-| brown-out, peak VOUT | VIN to 0.9 V for 1 us, 5 mA | 0.9956 (ff_hot channel=2 iload=0.005) | 0.9994 | 0.9999 (ff_cold channel=2 iload=0.005) | V |
-| quiescent current | tt, 1.20 V, 27 C, no load | 197.1 (tt channel=2) | 197.1 | 197.1 (tt channel=2) | uA |
+| start-up, final VOUT | 0 and 5 mA | 0.99851 (ff_hot channel=2 iload=0.005) | 0.99974 to 1.0002 | 1.0006 (ss_hot channel=2 iload=0) | V |
+| start-up, peak VOUT | 10 us ramp, 0 and 5 mA | 0.9992 (ff_hot channel=2 iload=0.005) | 0.9999 to 1.025 | 1.029 (ff_cold channel=2 iload=0) | V |
+| brown-out, peak VOUT | VIN to 0 to 0.9 V for 1 us, 0 and 5 mA | 0.9985 (ff_hot channel=2 iload=0.005) | 1.004 to 1.029 | 1.03 (ff_cold channel=2 iload=0) | V |
+| enable, error 20 us after EN rises | 0 and 5 mA, once and after ten toggles | 0 (tt channel=2 iload=0 toggles=0) | 0 | 0 (tt channel=2 iload=0 toggles=0) | % |
+| enable, VOUT 20 us after EN rises | 0 and 5 mA, once and after ten toggles | 0.99851 (ff_hot channel=2 iload=0.005 toggles=0) | 0.99974 to 1.0002 | 1.0006 (ss_hot channel=2 iload=0 toggles=0) | V |
+| enable, peak VOUT | 0 and 5 mA, once and after ten toggles | 0.9985 (ff_hot channel=2 iload=0.005 toggles=0) | 0.9997 to 1 | 1.001 (ss_hot channel=2 iload=0 toggles=0) | V |
+| enable, time to within 2 % of the final VOUT | 0 and 5 mA | 1.18 (ff_cold) | 1.42 to 1.46 | 1.89 (ss_hot) | us |
+| quiescent current | tt, 1.20 V, 27 C, no load | 196.9 (tt channel=2) | 196.9 | 196.9 (tt channel=2) | uA |
 <!-- END characteristics_vout2 -->
 
 ## Dual IP
 
-`gelroot_dual` is the IP that the receiver places: VOUT1 (`gelroot_ldo`) for the transimpedance amplifier and VOUT2 (`gelroot_ldo_la`) for the limiting amplifier. The channels share VIN, VSS and the VREF pin and no loop node. Each channel has its own bias block and IBIAS pin, and each amplifier takes VREF through its own 50 kohm rhigh resistor into its 2 pF MIM capacitor.
+`gelroot_dual` is the IP that the receiver places: VOUT1 (`gelroot_ldo`) for the transimpedance amplifier and VOUT2 (`gelroot_ldo_la`) for the limiting amplifier. The channels share VIN, VSS and the VREF pin and no loop node. Each channel has its own bias block and IBIAS pin, and each amplifier takes VREF through its own rhigh resistor, 0.5 um by 92.5 um (300 kohm at tt, 179 kohm at ff_hot, 436 kohm at ss_cold), into its 2 pF MIM capacitor, 0.6 us at tt.
 
 | port | direction | range | notes |
 |---|---|---|---|
 | VIN | supply | 1.15 to 1.32 V | one strap for each pass device, joined at the pin |
-| VOUT1 | output | 1.00 V, 0 to 5 mA | about 500 pF on chip (MIM over thin-oxide MOS) |
-| VOUT2 | output | 1.00 V, 0 to 5 mA | about 510 pF on chip (thin-oxide MOS with 4,200 um^2 of MIM) |
-| VREF | input | 1.00 V | two gate loads, each behind 50 kohm and 2 pF |
+| VOUT1 | output | 1.00 V, 0 to 5 mA | about 500 pF on chip (MIM over thin-oxide MOS); add no capacitor on VOUT1, on chip or off, beyond the load's own |
+| VOUT2 | output | 1.00 V, 0 to 5 mA | about 510 pF on chip (thin-oxide MOS with 4,200 um^2 of MIM); add no capacitor on VOUT2, on chip or off, beyond the load's own |
+| VREF | input | 1.00 V | two gate loads, each behind 300 kohm at tt and 2 pF |
 | IBIAS1, IBIAS2 | input | 10 uA into each pin | from a source of 1 Mohm or more |
 | EN1, EN2 | input | VSS or VIN | high turns the channel on; no static current either way |
 | VSS | ground | 0 V | |
@@ -103,11 +111,28 @@ With EN low a channel opens its start path at b1s's source, holds the start and 
 From the same `signoff run signoff/gelroot.toml`, the dual IP extracted flat for its own rows and each channel extracted for the enable rows. Typ is the tt corner.
 
 <!-- BEGIN dual -->
+| parameter | conditions | min | typ | max | unit |
+|---|---|---|---|---|---|
+| VOUT1 and VOUT2 | both loads 0 to 5 mA, VIN 1.15 to 1.32 V | 0.99851 (ff_hot vdd=1.32) | 0.99965 to 1.0003 | 1.0006 (ss_hot vdd=1.15) | V |
+| cross-regulation | 50 uA to 5 mA in 1 ns on one output, the other at no load | 0.0282 (ff_cold iother=0 stepped=2) | 0.032 | 0.0891 (ff_hot iother=0 stepped=2) | mV |
+| cross-regulation | 50 uA to 5 mA in 1 ns on one output, the other at 5 mA | 0.103 (ff_cold iother=0.005 stepped=2) | 0.139 to 0.139 | 0.284 (ss_hot iother=0.005 stepped=2) | mV |
+| move of one output at 5 mA | the other channel switched on and off | 0.205 (ss_cold switched=2) | 0.37 to 0.371 | 1.17 (ff_hot switched=2) | mV |
+| idle current, both channels on | tt, 1.20 V, 27 C, no load | 391.6 (tt) | 391.6 | 391.6 (tt) | uA |
+| current with both channels off | VOUT from 0 V, bias currents routed to VSS | 0.000794 (ss_cold) | 0.0868 | 26.3 (ff_hot) | uA |
+| MIM area of the drawn IP | from the GDS | 131007 (tt) | 131007 | 131007 (tt) | um^2 |
 <!-- END dual -->
 
 VOUT's peak after a brown-out from the regulated point (VIN to the depth in 100 ns, held 1 us, back in 100 ns), worst over 0 and 5 mA and both channels, in V:
 
 <!-- BEGIN brownout -->
+| VIN during the dip (V) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0.9 | 1.0002 | 1.0139 | 1.0006 | 1.0025 | 0.9990 |
+| 0.85 | 1.0002 | 1.0251 | 1.0006 | 1.0145 | 0.9990 |
+| 0.8 | 1.0049 | 1.0273 | 1.0006 | 1.0201 | 0.9990 |
+| 0.7 | 1.0287 | 1.0290 | 1.0228 | 1.0301 | 0.9990 |
+| 0.5 | 1.0228 | 1.0295 | 1.0150 | 1.0277 | 0.9990 |
+| 0 | 1.0002 | 1.0005 | 1.0006 | 0.9999 | 0.9990 |
 <!-- END brownout -->
 
 The off current at the hot corners is the pass devices' leakage. The MIM area is read from the GDS by `benches/mim_area.py`.
@@ -119,53 +144,53 @@ From the model bench (bench `model` of the same run), model with the extracted r
 <!-- BEGIN model -->
 | figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| model against transistors, DC error over load | mV | 0.041 | 0.033 | 0.632 | 0.067 | 1.228 |
-| ea systematic offset and finite gain, worst over load | mV | -0.13 | +0.18 | -0.33 | -0.15 | -2.50 |
-| replica systematic, delta/4 at no load | mV | +0.88 | +0.50 | +0.70 | +1.11 | +0.55 |
-| FVF load term, worst over load | mV | -1.36 | -1.37 | -1.70 | -1.04 | -1.19 |
-| leakage term, worst over load | mV | -0.008 | -0.001 | -0.005 | -0.011 | -0.028 |
-| ea random offset, 3 sigma | mV | 5.33 | 5.32 | 5.35 | 5.32 | 5.29 |
-| replica random, 3 sigma on VOUT | mV | 2.27 | 2.28 | 2.18 | 2.36 | 2.23 |
-| weight of VREP in the amplifier |  | 0.2601 | 0.2622 | 0.2576 | 0.2622 | 0.2573 |
-| A_x at 50 uA |  | 12.0 | 12.8 | 11.5 | 11.9 | 3.5 |
-| A_x at 5 mA |  | 12.9 | 12.9 | 12.9 | 12.9 | 12.5 |
+| model against transistors, DC error over load | mV | 0.013 | 0.015 | 0.032 | 0.014 | 0.007 |
+| ea systematic offset and finite gain, worst over load | mV | -0.11 | +0.18 | -0.10 | -0.15 | -0.96 |
+| replica systematic, delta/4 at no load | mV | +0.31 | +0.32 | +0.67 | +0.06 | -0.05 |
+| FVF load term, worst over load | mV | -0.47 | -0.44 | -0.70 | -0.30 | -0.48 |
+| leakage term, worst over load | mV | -0.003 | -0.000 | -0.002 | -0.003 | -0.024 |
+| ea random offset, 3 sigma | mV | 5.33 | 5.32 | 5.35 | 5.32 | 5.32 |
+| replica random, 3 sigma on VOUT | mV | 2.25 | 2.26 | 2.16 | 2.34 | 2.22 |
+| weight of VREP in the amplifier |  | 0.2601 | 0.2622 | 0.2576 | 0.2622 | 0.2577 |
+| A_x at 50 uA |  | 14.6 | 16.3 | 13.6 | 14.7 | 3.7 |
+| A_x at 5 mA |  | 16.7 | 17.3 | 16.5 | 16.7 | 15.1 |
 | Cout leakage at 1.00 V | uA | 4.8 | 0.7 | 2.4 | 10.3 | 35.5 |
-| PSR worst to 2 GHz at 5 mA, model | dB | 29.7 | 27.3 | 24.1 | 33.3 | 31.9 |
-| PSR worst to 2 GHz at 5 mA, transistors | dB | 29.7 | 27.2 | 24.2 | 33.3 | 31.9 |
-| PSR worst to 2 GHz at 5 mA, loop 1 alone | dB | 29.9 | 27.0 | 24.1 | 33.5 | 32.2 |
-| output noise at 1 MHz, 5 mA, model | nV/rtHz | 25.1 | 21.3 | 27.4 | 22.8 | 30.0 |
-| output noise at 1 MHz, 5 mA, transistors | nV/rtHz | 25.5 | 21.6 | 27.7 | 23.2 | 30.4 |
-| output noise 10 Hz to 100 MHz, 5 mA, model | uV rms | 100 | 85 | 112 | 89 | 118 |
-| output noise 10 Hz to 100 MHz, 5 mA, transistors | uV rms | 100 | 85 | 112 | 89 | 118 |
+| PSR worst to 2 GHz at 5 mA, model | dB | 28.9 | 25.4 | 22.5 | 31.3 | 29.1 |
+| PSR worst to 2 GHz at 5 mA, transistors | dB | 27.7 | 24.6 | 22.0 | 29.6 | 28.0 |
+| PSR worst to 2 GHz at 5 mA, loop 1 alone | dB | 29.2 | 25.6 | 22.7 | 31.7 | 29.6 |
+| output noise at 1 MHz, 5 mA, model | nV/rtHz | 24.8 | 20.9 | 26.9 | 22.6 | 29.5 |
+| output noise at 1 MHz, 5 mA, transistors | nV/rtHz | 25.2 | 21.2 | 27.2 | 23.0 | 29.9 |
+| output noise 10 Hz to 100 MHz, 5 mA, model | uV rms | 95 | 81 | 105 | 85 | 111 |
+| output noise 10 Hz to 100 MHz, 5 mA, transistors | uV rms | 95 | 81 | 105 | 85 | 112 |
 <!-- END model -->
 
-The largest term is the amplifier's random offset. With the replica's, it gives 5.7 mV at 3 sigma, and the 30 mismatch samples of the extracted regulator at tt spread VOUT as the characteristics above give. The replica's systematic term follows VIN, which moves the drain-source voltage of the replica's current source. The Cout leakage is the gate current of the MOS capacitor and rises to about 35 uA at ff_hot. The model's supply rejection and noise include the coupling capacitance of the top level's wiring, read from the extracted regulator (`doc/notes/model.rst`).
+The largest term is the amplifier's random offset. With the replica's, it gives 5.8 mV at 3 sigma, and the 30 mismatch samples of the extracted regulator at tt spread VOUT as the characteristics above give. The replica's systematic term follows VIN, which moves the drain-source voltage of the replica's current source. The Cout leakage is the gate current of the MOS capacitor and rises to about 35 uA at ff_hot. The model's supply rejection and noise include the coupling capacitance of the top level's wiring, read from the extracted regulator (`doc/notes/model.rst`).
 
 ## VOUT over supply, temperature and load
 
-From the last `make grid`, run on the design before the wind-up clamp was replaced and the sink at X cascoded (it has not been run again on this design), which runs the model bench at each supply and temperature of the grid at the typical, slow and fast process, model with the extracted regulator beside it. Wcs passives go with ss and bcs with ff.
+`make grid` runs the model bench at each supply and temperature of the grid at the typical, slow and fast process, model with the extracted regulator beside it, with wcs passives at ss and bcs at ff. It was last run before the wind-up clamp was replaced and the sink at X cascoded, and has not been run on this design, so the tables below hold no figures.
 
 Typical process, VOUT - 1.00 V in mV, model (extracted):
 
 <!-- BEGIN grid_typical -->
 | VIN (V) | T (C) | 0 mA | 0.05 mA | 0.5 mA | 1 mA | 2 mA | 5 mA |
 |---|---|---|---|---|---|---|---|
-| 1.15 | -40 | +0.96 (+0.91) | +0.89 (+0.84) | +0.58 (+0.55) | +0.39 (+0.38) | +0.14 (+0.14) | -0.35 (-0.33) |
-| 1.15 | 27 | +0.89 (+0.84) | +0.81 (+0.77) | +0.46 (+0.44) | +0.25 (+0.24) | -0.03 (-0.03) | -0.57 (-0.58) |
-| 1.15 | 85 | +0.60 (+0.56) | +0.52 (+0.48) | +0.14 (+0.11) | -0.09 (-0.12) | -0.39 (-0.46) | -0.97 (-1.31) |
-| 1.15 | 125 | -0.06 (-0.10) | -0.14 (-0.19) | -0.55 (-0.61) | -0.79 (-0.89) | -1.11 (-1.35) | -1.71 (-2.95) |
-| 1.20 | -40 | +0.87 (+0.82) | +0.81 (+0.77) | +0.51 (+0.49) | +0.33 (+0.32) | +0.10 (+0.09) | -0.36 (-0.34) |
-| 1.20 | 27 | +0.78 (+0.74) | +0.71 (+0.67) | +0.37 (+0.35) | +0.17 (+0.16) | -0.10 (-0.10) | -0.60 (-0.61) |
-| 1.20 | 85 | +0.45 (+0.41) | +0.37 (+0.34) | +0.01 (-0.02) | -0.22 (-0.25) | -0.50 (-0.56) | -1.04 (-1.30) |
-| 1.20 | 125 | -0.27 (-0.30) | -0.35 (-0.38) | -0.74 (-0.78) | -0.97 (-1.06) | -1.28 (-1.48) | -1.83 (-2.78) |
-| 1.26 | -40 | +0.81 (+0.76) | +0.75 (+0.71) | +0.47 (+0.44) | +0.29 (+0.28) | +0.07 (+0.07) | -0.37 (-0.35) |
-| 1.26 | 27 | +0.71 (+0.67) | +0.64 (+0.61) | +0.32 (+0.30) | +0.13 (+0.12) | -0.13 (-0.13) | -0.61 (-0.62) |
-| 1.26 | 85 | +0.35 (+0.32) | +0.28 (+0.25) | -0.07 (-0.09) | -0.28 (-0.30) | -0.56 (-0.60) | -1.07 (-1.28) |
-| 1.26 | 125 | -0.40 (-0.43) | -0.48 (-0.50) | -0.85 (-0.88) | -1.07 (-1.14) | -1.36 (-1.53) | -1.88 (-2.65) |
-| 1.32 | -40 | +0.76 (+0.72) | +0.70 (+0.67) | +0.43 (+0.41) | +0.27 (+0.26) | +0.05 (+0.05) | -0.37 (-0.36) |
-| 1.32 | 27 | +0.63 (+0.60) | +0.57 (+0.54) | +0.27 (+0.26) | +0.08 (+0.08) | -0.17 (-0.17) | -0.63 (-0.63) |
-| 1.32 | 85 | +0.23 (+0.21) | +0.17 (+0.15) | -0.16 (-0.17) | -0.36 (-0.38) | -0.63 (-0.67) | -1.12 (-1.29) |
-| 1.32 | 125 | -0.54 (-0.55) | -0.61 (-0.63) | -0.96 (-0.99) | -1.17 (-1.23) | -1.45 (-1.60) | -1.96 (-2.61) |
+| 1.15 | -40 | no run | no run | no run | no run | no run | no run |
+| 1.15 | 27 | no run | no run | no run | no run | no run | no run |
+| 1.15 | 85 | no run | no run | no run | no run | no run | no run |
+| 1.15 | 125 | no run | no run | no run | no run | no run | no run |
+| 1.20 | -40 | no run | no run | no run | no run | no run | no run |
+| 1.20 | 27 | no run | no run | no run | no run | no run | no run |
+| 1.20 | 85 | no run | no run | no run | no run | no run | no run |
+| 1.20 | 125 | no run | no run | no run | no run | no run | no run |
+| 1.26 | -40 | no run | no run | no run | no run | no run | no run |
+| 1.26 | 27 | no run | no run | no run | no run | no run | no run |
+| 1.26 | 85 | no run | no run | no run | no run | no run | no run |
+| 1.26 | 125 | no run | no run | no run | no run | no run | no run |
+| 1.32 | -40 | no run | no run | no run | no run | no run | no run |
+| 1.32 | 27 | no run | no run | no run | no run | no run | no run |
+| 1.32 | 85 | no run | no run | no run | no run | no run | no run |
+| 1.32 | 125 | no run | no run | no run | no run | no run | no run |
 <!-- END grid_typical -->
 
 Every process, the range of VOUT - 1.00 V over the six loads from the model in mV, with the largest difference from the extracted regulator in brackets:
@@ -173,21 +198,19 @@ Every process, the range of VOUT - 1.00 V over the six loads from the model in m
 <!-- BEGIN grid_summary -->
 | process | T (C) | 1.15 V | 1.20 V | 1.26 V | 1.32 V |
 |---|---|---|---|---|---|
-| tt | -40 | -0.3 to +1.0 (0.05) | -0.4 to +0.9 (0.05) | -0.4 to +0.8 (0.04) | -0.4 to +0.8 (0.04) |
-| tt | 27 | -0.6 to +0.9 (0.05) | -0.6 to +0.8 (0.04) | -0.6 to +0.7 (0.04) | -0.6 to +0.6 (0.03) |
-| tt | 85 | -1.0 to +0.6 (0.35) | -1.0 to +0.4 (0.26) | -1.1 to +0.3 (0.21) | -1.1 to +0.2 (0.17) |
-| tt | 125 | -1.7 to -0.1 (1.25) | -1.8 to -0.3 (0.94) | -1.9 to -0.4 (0.76) | -2.0 to -0.5 (0.65) |
-| ss | -40 | -0.7 to +0.7 (0.03) | -0.7 to +0.6 (0.03) | -0.7 to +0.5 (0.03) | -0.7 to +0.5 (0.03) |
-| ss | 27 | -0.9 to +0.7 (0.02) | -0.9 to +0.6 (0.02) | -0.9 to +0.5 (0.02) | -0.9 to +0.4 (0.02) |
-| ss | 85 | -1.0 to +0.6 (0.13) | -1.1 to +0.5 (0.10) | -1.2 to +0.4 (0.08) | -1.2 to +0.3 (0.06) |
-| ss | 125 | -1.3 to +0.4 (0.63) | -1.5 to +0.2 (0.46) | -1.5 to +0.1 (0.37) | -1.6 to -0.0 (0.31) |
-| ff | -40 | -0.0 to +1.2 (0.09) | -0.0 to +1.1 (0.08) | -0.1 to +1.0 (0.07) | -0.1 to +1.0 (0.07) |
-| ff | 27 | -0.4 to +1.0 (0.09) | -0.4 to +0.9 (0.07) | -0.4 to +0.8 (0.06) | -0.5 to +0.7 (0.05) |
-| ff | 85 | -1.2 to +0.2 (0.78) | -1.3 to +0.1 (0.60) | -1.3 to -0.0 (0.49) | -1.4 to -0.2 (0.41) |
-| ff | 125 | -2.9 to -1.5 (2.28) | -3.0 to -1.6 (1.76) | -3.1 to -1.7 (1.44) | -3.1 to -1.9 (1.23) |
+| tt | -40 | no run | no run | no run | no run |
+| tt | 27 | no run | no run | no run | no run |
+| tt | 85 | no run | no run | no run | no run |
+| tt | 125 | no run | no run | no run | no run |
+| ss | -40 | no run | no run | no run | no run |
+| ss | 27 | no run | no run | no run | no run |
+| ss | 85 | no run | no run | no run | no run |
+| ss | 125 | no run | no run | no run | no run |
+| ff | -40 | no run | no run | no run | no run |
+| ff | 27 | no run | no run | no run | no run |
+| ff | 85 | no run | no run | no run | no run |
+| ff | 125 | no run | no run | no run | no run |
 <!-- END grid_summary -->
-
-All 48 points ran, and every one meets the specification's window on both views: VOUT spans 0.9969 to 1.0012 V from the model and 0.9948 to 1.0011 V from the transistors over the grid, and the largest difference between the two is 2.28 mV (ff, 1.15 V, 125 C). On that design the model left out the old wind-up clamp's small pull-down on VSET at 5 mA, which was largest hot and fast (review row W4). The clamp now built draws no current from VSET in regulation.
 
 ## Curves
 
