@@ -34,7 +34,7 @@ xdut vin vout vref ibias vin 0 gelroot_ldo
 .endif
 
 .nodeset v(vout)=1.0 v(xdut.x)=0.6 v(xdut.vg)=0.8 v(xdut.vset)=0.5 v(xdut.xclamp.d)={vdd} v(xdut.xclamp.h)=0 v(xdut.xclamp.r)={vdd}
-.tran 5n 32u 0 20n
+.tran 5n 32u 0 10n
 
 .control
 run

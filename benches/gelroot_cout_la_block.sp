@@ -17,14 +17,14 @@ XC1 vout vss cap_cmim w=32.4u l=32.4u
 XC2 vout vss cap_cmim w=32.4u l=32.4u
 XC3 vout vss cap_cmim w=32.4u l=32.4u
 XC4 vout vss cap_cmim w=32.4u l=32.4u
-XM1 vss vout n1 vss sg13_lv_nmos w=20088u l=0.25u ng=279 as=1e-18 ad=1e-18 ps=1e-12 pd=1e-12
-XM2 n1 vout n2 vss sg13_lv_nmos w=20088u l=0.25u ng=279 as=1e-18 ad=1e-18 ps=1e-12 pd=1e-12
-XM3 n2 vout n3 vss sg13_lv_nmos w=20088u l=0.25u ng=279 as=1e-18 ad=1e-18 ps=1e-12 pd=1e-12
-XM4 n3 vout n4 vss sg13_lv_nmos w=20088u l=0.25u ng=279 as=1e-18 ad=1e-18 ps=1e-12 pd=1e-12
-XM5 n4 vout n5 vss sg13_lv_nmos w=20088u l=0.25u ng=279 as=1e-18 ad=1e-18 ps=1e-12 pd=1e-12
-XM6 n5 vout n6 vss sg13_lv_nmos w=20088u l=0.25u ng=279 as=1e-18 ad=1e-18 ps=1e-12 pd=1e-12
-XM7 n6 vout n7 vss sg13_lv_nmos w=20088u l=0.25u ng=279 as=1e-18 ad=1e-18 ps=1e-12 pd=1e-12
-XM8 n7 vout vss vss sg13_lv_nmos w=20088u l=0.25u ng=279 as=1e-18 ad=1e-18 ps=1e-12 pd=1e-12
+XM1 vss vout n1 vss sg13_lv_nmos w=20088u l=0.25u ng=558 as=1e-18 ad=1e-18 ps=1e-12 pd=1e-12
+XM2 n1 vout n2 vss sg13_lv_nmos w=20088u l=0.25u ng=558 as=1e-18 ad=1e-18 ps=1e-12 pd=1e-12
+XM3 n2 vout n3 vss sg13_lv_nmos w=20088u l=0.25u ng=558 as=1e-18 ad=1e-18 ps=1e-12 pd=1e-12
+XM4 n3 vout n4 vss sg13_lv_nmos w=20088u l=0.25u ng=558 as=1e-18 ad=1e-18 ps=1e-12 pd=1e-12
+XM5 n4 vout n5 vss sg13_lv_nmos w=20088u l=0.25u ng=558 as=1e-18 ad=1e-18 ps=1e-12 pd=1e-12
+XM6 n5 vout n6 vss sg13_lv_nmos w=20088u l=0.25u ng=558 as=1e-18 ad=1e-18 ps=1e-12 pd=1e-12
+XM7 n6 vout n7 vss sg13_lv_nmos w=20088u l=0.25u ng=558 as=1e-18 ad=1e-18 ps=1e-12 pd=1e-12
+XM8 n7 vout vss vss sg13_lv_nmos w=20088u l=0.25u ng=558 as=1e-18 ad=1e-18 ps=1e-12 pd=1e-12
 .ends cout_la_split
 
 * The same copy with whole fingers, so that the two differ only by the channel.
@@ -33,7 +33,7 @@ XC1 vout vss cap_cmim w=32.4u l=32.4u
 XC2 vout vss cap_cmim w=32.4u l=32.4u
 XC3 vout vss cap_cmim w=32.4u l=32.4u
 XC4 vout vss cap_cmim w=32.4u l=32.4u
-XMC vss vout vss vss sg13_lv_nmos w=20088u l=2u ng=279
+XMC vss vout vss vss sg13_lv_nmos w=20088u l=2u ng=558
 .ends cout_la_whole
 
 xsplit vsplit 0 cout_la_split

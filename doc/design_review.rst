@@ -11,7 +11,9 @@ first wind-up clamp (``doc/windup_change.rst``). Rows R1 to R5 are the review
 of the second output and the repairs, C1 to C4 the review of the planned
 replacement clamp, and E1 to E3 the review of the clamp and enable that were
 built (``doc/clamp_enable_change.rst``). Row E4 is the project's own, found on
-the extracted dual IP after the review, and row E5 concerns the documents. The
+the extracted dual IP after the review, and row E5 concerns the documents.
+Rows L1 and L2 are breaks of the kit's layout rules that the DRC deck, as
+signoff runs it, does not report. The
 table keeps the failing case, how bad it was, what was done, and the row,
 bench or test that now covers it. Rows named here are those of
 ``signoff/gelroot.limits.toml``.
@@ -505,3 +507,33 @@ bench or test that now covers it. Rows named here are those of
      - Refilled by ``make tables`` from the last sign-off run; figures no run
        refills were withdrawn.
      - Nothing in CI compares the documents with the run.
+   * - L1
+     - M1.e in ``gelroot_cout`` and ``gelroot_cout_la``, and so in both
+       regulators and the dual IP: each finger's gate pad (Metal1, 0.46 um
+       tall) stood 0.20 um from the VSS block (1.78 um tall) over the pad's
+       whole length, where a line wider than 0.3 um over a run of more than
+       1 um needs 0.22 um; 112 places in ``gelroot_cout``, 558 in
+       ``gelroot_cout_la``.
+     - medium
+     - The pad ends 0.63 um from the Activ edge in place of 0.65 um
+       (``FINGER_PAD`` in ``layout/gelroot_cout.py``), so it keeps 0.22 um
+       from the VSS block and still encloses its contacts and Via1 row.
+     - Not in CI: signoff's ``drc`` passes these layouts with and without the
+       fix. A KLayout script outside the repository that applies the rule as
+       worded found the 112 and 558 places before the fix and none in any cell
+       after it.
+   * - L2
+     - LU.b in ``gelroot_cout_la``, and so in ``gelroot_ldo_la`` and the dual
+       IP: fingers of 72 um with substrate ties only at their ends left the
+       middle 34.7 um of each of the three rows more than 20 um from a tie.
+     - medium
+     - Six rows of 93 fingers of 36 um (same gate area and channel length,
+       558 in place of 279), so the middle of a finger is 19.35 um from the
+       ties at its ends. The cell is 10.44 um taller (274.76 by 240.60 um),
+       ``gelroot_ldo_la`` with it (449.70 um), and the dual IP keeps its size.
+       ``load_step`` at tt took 179 s on the extracted channel 2 against 90 s
+       on channel 1.
+     - ``cout_la_capacitance`` and every VOUT2 row on the extracted channel;
+       the rule itself is not in CI, for the reason given in L1, and the same
+       script found no part of N+ Activ farther than 20 um from a tie in any
+       cell after the fix.

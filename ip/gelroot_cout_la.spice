@@ -11,8 +11,9 @@ XC4 VOUT VSS cap_cmim w=32.4u l=32.4u
 * MOS CAPACITOR
 * About 500 pF of thin-oxide NMOS in inversion. The channel's own RC grows
 * with L^2, so 2 um puts its corner near 8 GHz, where 4 um would lose 16 % of
-* the capacitance by 2 GHz. Fingers of 72 um, gated from both ends, keep the
-* poly's RC at that of a 36 um finger gated from one end with half as many
-* extracted devices (279 fingers, three rows of 93).
-XMC VSS VOUT VSS VSS sg13_lv_nmos w=20088u l=2u ng=279
+* the capacitance by 2 GHz. Fingers of 36 um, gated from both ends, keep every
+* part of the diffusion within 20 um of a substrate tie (LU.b), and the poly's
+* RC at a quarter of that of a 36 um finger gated from one end (558 fingers,
+* six rows of 93).
+XMC VSS VOUT VSS VSS sg13_lv_nmos w=20088u l=2u ng=558
 .ends gelroot_cout_la

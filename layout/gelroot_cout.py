@@ -14,7 +14,7 @@ SOURCE_STEP = 3.48     # Activ to Activ across a strap-side ptap
 DRAIN_STEP = 2.38      # Activ to Activ across a ptap at the fingers' free ends
 STRAP_BLOCK = 1.78     # Metal1 VSS block around every ptap
 GATE_BAND = 8.0        # VOUT band from the poly straps over Activ
-FINGER_PAD = (0.19, 0.65)  # Metal1 under the fingers, from the Activ edge
+FINGER_PAD = (0.19, 0.63)  # Metal1 under the fingers, from the Activ edge, 0.22 um (M1.e) short of the VSS block
 STRAP_GAP = 0.18       # poly strap to Activ, the fingers' end cap
 STRIP_REACH = 1.0      # diffusion strips carried past the Activ edge into the VSS block
 TIE_X = 2.7            # VOUT tie stacks outside the Metal5 sheet
@@ -34,12 +34,13 @@ COUT = {
     "ends": 1,
 }
 
-# gelroot_cout_la: two by two cmim over three rows of 93 fingers of 72 um by 2 um, each gated
-# at both ends, in the footprint width of gelroot_cout
+# gelroot_cout_la: two by two cmim over six rows of 93 fingers of 36 um by 2 um, each gated
+# at both ends, in the footprint width of gelroot_cout. A finger of 36 um keeps its middle
+# 19.35 um from the ptaps at its ends (LU.b, 20 um from every part of N+ Activ).
 COUT_LA = {
     "mim": (2, 2, 32.4),
-    "w": "6696u", "l": "2u", "ng": 93,
-    "rows": (1, 1, 1),  # 279 fingers
+    "w": "3348u", "l": "2u", "ng": 93,
+    "rows": (1, 1, 1, 1, 1, 1),  # 558 fingers
     "pitch": 0.0,
     "body": 221.64,
     "overhang": 0.0,
@@ -70,8 +71,9 @@ def contact_row(top, pad, y):
 def finger_gates(top, device, mirror):
     """Contacts along the poly strap under both fingers, lifted to Metal2 by one Via1 row.
 
-    The pad passes 0.19 um from the end of the drain strip and 0.2 um from the source bus, and
-    keeps 0.18 um (M1.b) from the two source strips at the Activ sides.
+    The pad passes 0.19 um from the end of the drain strip and 0.22 um (M1.e, both wider than
+    0.3 um over a run of more than 1 um) from the VSS block, and keeps 0.18 um (M1.b) from the
+    two source strips at the Activ sides.
     """
     active = device["active"]
     sign = -1 if mirror else 1
@@ -251,8 +253,8 @@ def draw_output_capacitor(layout, name, spec):
     draw.rect(top, "TopMetal1", xc - SENSE_WIDTH / 2, plate.bottom, xc + SENSE_WIDTH / 2, yc)
 
     # SLITS
-    # Where the cmim grid leaves the sheets bare, rows of slits a third of a finger apart sit over
-    # every MOS row, so that rows meet across a VSS block 27.5 um apart, and one row runs along
+    # Where the cmim grid leaves the sheets bare, rows of slits half a finger apart sit over
+    # every MOS row, so that rows meet across a VSS block 21.5 um apart, and one row runs along
     # each sheet edge, where the regulator's VOUT strap joins the sheet.
     if spec.get("slits"):
         count = math.ceil(finger / SLIT_PITCH)

@@ -9,9 +9,9 @@ Placement
   leaves between the column and the amplifier, at x = 146.0 to 155.2 um and
   y = 301.71 to 322.81 um, with its ports facing the column. Its X port is
   level with the fvf's, so X runs straight on Metal4 from the top of the X
-  riser across the replica and the column, 24 um in all. The outlines of
-  gelroot_ldo (274.76 by 473.70 um), gelroot_ldo_la (274.76 by 439.26 um) and
-  gelroot_dual (595.52 by 506.08 um) did not change, and no MIM was added.
+  riser across the replica and the column, 24 um in all. The clamp left the
+  outlines of gelroot_ldo, gelroot_ldo_la and gelroot_dual as they were, and
+  no MIM was added.
 
   A slot beside the buffer, left of the column, would shorten X by about
   8 um. It was not taken, because every column line and its port wiring

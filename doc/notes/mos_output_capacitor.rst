@@ -15,12 +15,12 @@ Construction
 ============================  ==============================================
 part                          size
 ============================  ==============================================
-MOS capacitor XMC             279 fingers of 72 um by 2 um, 40,176 um^2 of gate
-layout of XMC                 three rows, one PCell of 93 fingers each
+MOS capacitor XMC             558 fingers of 36 um by 2 um, 40,176 um^2 of gate
+layout of XMC                 six rows, one PCell of 93 fingers each
 gate contacts                 a poly strap at both ends of every finger
 MIM                           4 x 32.4 um x 32.4 um, 4,199 um^2, about 6.3 pF
-cell                          274.76 um x 230.16 um, 63,239 um^2
-extracted devices             279 MOS, 4 cmim
+cell                          274.76 um x 240.60 um, 66,107 um^2
+extracted devices             558 MOS, 4 cmim
 MIM of ``gelroot_ldo_la``     34,321 um^2 (Cc, shelf and VREF filter 30,122)
 ============================  ==============================================
 
@@ -50,15 +50,16 @@ The lumped device gives 498 pF at every frequency. At 4 um the capacitor has
 lost 16 % by 2 GHz at tt and 27 % at ff_hot, while 2 um keeps it within 4 %,
 so we use 2 um. Shorter channels need more fingers for the same area.
 
-Extracted transient time follows the device count, so the fingers are long.
-A 72 um finger of 2 um poly is 36 squares. With about 7 ohm per square (the
-kit's salicided poly resistor, rsil) it has 252 ohm end to end, and fed from
-one end it would put 0.30 ohm in series with the whole capacitor. With a
-strap and contacts at both ends it is 21 ohm per finger and 75 mohm in all,
-the same poly time constant (38 ps) as the 36 um fingers of ``gelroot_cout``
-fed from one end, with half as many fingers as 36 um ones would need for
-this area. The extraction
-holds no resistance, so this figure is a hand estimate and no run shows it.
+Every part of the diffusion must lie within 20 um of a substrate tie (LU.b).
+The ties run in the VSS blocks between the rows, 1.35 um beyond each end of a
+finger, so a finger may be at most about 37 um long; the fingers are 36 um.
+A 36 um finger of 2 um poly is 18 squares. With about 7 ohm per square (the
+kit's salicided poly resistor, rsil) it has 126 ohm end to end. With a strap
+and contacts at both ends it puts 10.5 ohm in series with its own
+capacitance, and the 558 fingers 19 mohm with the whole capacitor, a poly
+time constant of about 9 ps, a quarter of that of the 36 um by 4 um fingers
+of ``gelroot_cout`` fed from one end. The extraction holds no resistance, so
+this figure is a hand estimate and no run shows it.
 
 The kit's RF variant of the device (``rfmode=1``, the non-quasi-static
 psp103_nqs model) was tried as well. It also switches on gate and substrate
@@ -81,25 +82,27 @@ read from Z = R + 1/(j w C).
 corner   C, 1 MHz   C, 0.90 V   Ig, uA    lumped C,   split C,    split C,     split R,
                                           to 10 GHz   2 GHz       10 GHz       2/10 GHz
 =======  =========  ==========  ========  ==========  ==========  ===========  ===========
-tt       513.4 pF   508.7 pF    6.4       513.3 pF    492.2 pF    388.3 pF     31 / 28 mohm
-ss_cold  502.4 pF   498.0 pF    1.0       502.4 pF    483.0 pF    408.1 pF     26 / 24 mohm
-ss_hot   489.0 pF   483.9 pF    3.2       489.0 pF    461.4 pF    312.2 pF     47 / 37 mohm
-ff_cold  538.1 pF   533.7 pF    13.7      537.8 pF    520.0 pF    440.5 pF     24 / 22 mohm
-ff_hot   526.6 pF   518.7 pF    47.0      523.5 pF    497.5 pF    340.5 pF     43 / 35 mohm
+tt       515.7 pF   510.9 pF    6.4       515.7 pF    491.5 pF    383.1 pF     32 / 28 mohm
+ss_cold  504.8 pF   500.3 pF    1.0       504.8 pF    482.4 pF    402.6 pF     27 / 25 mohm
+ss_hot   491.3 pF   486.1 pF    3.1       491.3 pF    460.3 pF    307.1 pF     48 / 38 mohm
+ff_cold  540.5 pF   536.1 pF    13.7      540.2 pF    519.5 pF    436.0 pF     25 / 23 mohm
+ff_hot   528.9 pF   521.0 pF    46.3      525.8 pF    496.6 pF    336.0 pF     44 / 35 mohm
 =======  =========  ==========  ========  ==========  ==========  ===========  ===========
 
 - C at 1 MHz and 1.0 V is the row ``cout_la_capacitance`` (450 to 550 pF).
-  It holds 10.1 pF of wiring, mostly the TopMetal1 sheet over Metal5.
+  It holds 12.6 pF of wiring (``gelroot_cout_la.wiring_fF`` of signoff's pex).
 - C at 0.90 V, near the minimum of the load step, is 0.8 to 1.5 % below it.
 - The gate current at 1.00 V is a minimum load on VOUT and part of the idle
-  current. At ff_hot it is 47 uA, about 94 nA/pF.
-- The lumped series R is 0.31 mohm at every corner, the MIM cells' own
+  current. At ff_hot it is 46 uA, about 88 nA/pF.
+- The lumped series R is 0.30 to 0.31 mohm at every corner, the MIM cells' own
   resistor. The lumped C does not fall with frequency, and at ff_hot the
   reading at 1 MHz is 0.6 % high because of the gate leakage.
-- The split copy reads 1.3 to 1.7 % less than the whole one at 1 MHz,
-  because each 0.25 um section carries the threshold of a short device. With
-  four sections the loss at 2 GHz reads 0.1 to 0.2 dB lower, so eight are
-  kept as the pessimistic figure.
+- The split copy reads 1.6 % (tt) and 1.3 % (ff_hot) less than the whole
+  one at 1 MHz, because each 0.25 um section carries the threshold of a
+  short device; the other corners were not read. With four sections the
+  loss at 2 GHz read 0.1 to 0.2 dB lower, on a copy of the earlier drawing
+  with 279 fingers of 72 um and the same channel length, so eight are kept
+  as the pessimistic figure.
 
 What the PSR row reads
 ----------------------
@@ -116,22 +119,26 @@ model there:
 =======  ==================  ===================
 corner   zloss at 2 GHz, dB  zloss at 10 GHz, dB
 =======  ==================  ===================
-tt       0.41                3.95
-ss_cold  0.32                3.05
-ss_hot   0.69                5.61
-ff_cold  0.29                3.03
-ff_hot   0.64                5.53
+tt       0.43                4.08
+ss_cold  0.33                3.21
+ss_hot   0.72                5.73
+ff_cold  0.30                3.15
+ff_hot   0.67                5.62
 =======  ==================  ===================
 
 We ran ``psr`` once outside CI on the schematic regulator with the split
-capacitor in place of the lumped one. ``psr_min_db`` came out the same to
-0.01 dB at every corner (27.2 dB at ss_hot, 33.4 dB at tt), the supply
+capacitor in place of the lumped one, on the earlier drawing's 279 fingers of
+72 um, whose channel length and gate area the present fingers keep.
+``psr_min_db`` came out the same to 0.01 dB at every corner (27.2 dB at
+ss_hot, 33.4 dB at tt), the supply
 rejection at 2 GHz fell by 0.3 to 0.7 dB from 46 to 50 dB, and
-``psr_10ghz_db`` by 3 to 6 dB (54.5 dB at tt). The poly estimate above adds
-about 1.4 dB at 2 GHz and 6 to 8 dB at 10 GHz. The row, read on the lumped
-capacitor, therefore holds for the real device with its margin intact. The
-10 GHz figure of the extracted regulator is optimistic by about 11 dB, on top
-of the wiring's resistance and inductance, which the extraction leaves out.
+``psr_10ghz_db`` by 3 to 6 dB (54.5 dB at tt). The poly estimate above, 19
+mohm in series with the split copy, adds 0.2 to 0.3 dB at 2 GHz and 1.6 to
+2.2 dB at 10 GHz (by hand from the table's split C and R). The row, read on
+the lumped capacitor, therefore holds for the real device with its margin
+intact. The 10 GHz figure of the extracted regulator is optimistic by about
+5 to 8 dB, on top of the wiring's resistance and inductance, which the
+extraction leaves out.
 
 In ``loop_x`` the split capacitor leaves the margin at X within 0.4 degrees
 of the lumped one, but ``zout_peak`` then peaks near 10 GHz, where the
@@ -142,8 +149,11 @@ are not affected.
 The second output's channel
 ---------------------------
 
-The regulator benches were run on ``gelroot_ldo_la`` and
-``gelroot_loops_la`` from copies of the decks outside the repository, on
+The figures below come from an earlier design of the channel, with the
+earlier capacitor drawing of 279 fingers of 72 um; the sign-off rows of the
+README hold the figures of the design as built. The regulator benches were
+run on ``gelroot_ldo_la`` and ``gelroot_loops_la`` from copies of the decks
+outside the repository, on
 the schematic at tt and on the extracted netlists at every corner (the
 regulator flat, the loop benches with the extracted blocks under the
 schematic top level):
@@ -173,6 +183,7 @@ needed a change. The idle current is 2.2 uA above the first output's at tt
 by the transient fallback, as it does for the first output, and the
 extracted blocks give 105.5 and 109.0 degrees there.
 
-With 279 extracted fingers in place of 224, ``load_step`` on the extracted
-regulator at tt took 180 s against 143 s for ``gelroot_ldo`` on the same
-machine, which two other jobs shared at the time.
+With 558 extracted fingers in place of 224, ``load_step`` (``signoff sim
+signoff/gelroot.toml load_step --corner tt``) took 179 s on the extracted
+``gelroot_ldo_la`` against 90 s on ``gelroot_ldo``, the two started together
+on 8 cores beside one other simulation.

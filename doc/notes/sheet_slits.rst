@@ -21,8 +21,9 @@ Cause
 
 Fix
   ``cut_slits`` in ``layout/gelroot_cout.py`` draws 20 by 3 um slits
-  (Metal5:slit and TopMetal1:slit, datatype 24) in three rows over every MOS
-  row and in one row along each sheet edge, 24 um apart along x. Each slit is
+  (Metal5:slit and TopMetal1:slit, datatype 24) in one row for each started
+  24 um of finger over every MOS row (two over the 36 um fingers) and in one
+  row along each sheet edge, 24 um apart along x. Each slit is
   clipped 1 um inside its metal, 0.6 um from MIM and 0.3 um from Via4 and
   TopVia1, and an opening by 1.4 um drops whatever is narrower than 2.8 um.
   Only ``gelroot_cout_la`` asks for slits, and ``gelroot_cout`` and

@@ -29,22 +29,22 @@ Loop 1 (VOUT, M8, X, buffer, VG, pass device) is the fast loop, with its dominan
 
 ## Results
 
-The tables below are written by `doc/readme_tables.py` from the last `make signoff` (`signoff run` on each configuration in `signoff/`) over the five corners of the lock: tt (1.20 V, 27 C), ss_cold (1.15 V, -40 C), ss_hot (1.15 V, 125 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 125 C). Rows that name gelroot_ldo or gelroot_ldo_la are simulated on that regulator extracted flat from its layout ("extracted"). The loop rows are simulated on the extracted blocks under the schematic top level `gelroot_loops` or `gelroot_loops_la`, whose wire loads come from the floorplan ("extracted blocks"). Rows `vout2_*` hold VOUT2's channel to the same limits, with the same decks run at channel 2. Rows that name gelroot_dual are simulated on the dual IP extracted flat, except `dual_mim_area`, which is read from its GDS and checked against the extracted netlist's cap_cmim devices ("drawn layout"). The enable rows run each channel alone, switched on by its EN with a constant-current load. The margin is the distance from the worst figure to the nearer limit, in the row's unit.
+The tables below are written by `doc/readme_tables.py` from the last `signoff run` on each configuration in `signoff/` (`make signoff` runs all five) over the five corners of the lock: tt (1.20 V, 27 C), ss_cold (1.15 V, -40 C), ss_hot (1.15 V, 125 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 125 C). Rows that name gelroot_ldo or gelroot_ldo_la are simulated on that regulator extracted flat from its layout ("extracted"). The loop rows are simulated on the extracted blocks under the schematic top level `gelroot_loops` or `gelroot_loops_la`, whose wire loads come from the floorplan ("extracted blocks"). Rows `vout2_*` hold VOUT2's channel to the same limits, with the same decks run at channel 2. Rows that name gelroot_dual are simulated on the dual IP extracted flat, except `dual_mim_area`, which is read from its GDS and checked against the extracted netlist's cap_cmim devices ("drawn layout"). The enable rows run each channel alone, switched on by its EN with a constant-current load. The margin is the distance from the worst figure to the nearer limit, in the row's unit.
 
 <!-- BEGIN results -->
 | row | cell | limit | tt | worst, where | margin | status | from |
 |---|---|---|---|---|---|---|---|
 | regulation_typical | gelroot_ldo | 0.975 to 1.025 V | 0.9997 to 1 | 0.9997 (tt) | 0.02474 | met | extracted |
 | vout_accuracy | gelroot_ldo | 0.975 to 1.025 V | 0.9996 to 1 | 0.9985 (ff_hot vdd=1.32) | 0.02351 | met | extracted |
-| vout_mismatch | gelroot_ldo | 0.975 to 1.025 V | 0.9954 to 1.003 | 0.9954 (tt vdd=1.32 sample 16) | 0.02038 | met | extracted |
+| vout_mismatch | gelroot_ldo | 0.975 to 1.025 V | 0.9975 to 1.004 | 1.004 (tt vdd=1.15 sample 23) | 0.02064 | met | extracted |
 | load_regulation | gelroot_ldo | 12 mV or less | 0.3947 to 0.4725 | 0.6696 (ss_hot vdd=1.15) | 11.33 | met | extracted |
 | x_headroom | gelroot_ldo | 0.3 V or more | not run at tt | 0.3256 (ss_cold) | 0.02557 | met | extracted |
 | undershoot | gelroot_ldo | 150 mV or less | 47.7 | 67.78 (ff_hot) | 82.22 | met | extracted |
 | psr | gelroot_ldo | 15 dB or more | 27.66 | 22.02 (ss_hot) | 7.016 | met | extracted |
 | psr_10ghz (stretch) | gelroot_ldo | 10 dB or more | 56.95 | 56.95 (tt) | 46.95 | met | extracted |
-| pm_loop_x |  | 45 deg or more | 56.29 to 56.53 | 51.1 (ff_cold iload=0) | 6.098 | met | extracted blocks |
+| pm_loop_x |  | 45 deg or more | 56.29 to 56.53 | 51.1 (ff_cold iload=0) | 6.097 | met | extracted blocks |
 | pm_loop_rep |  | 45 deg or more | 180 | 180 (tt iload=0) | 135 | met | extracted blocks |
-| pm_loop_fb |  | 45 deg or more | 106.4 to 108.8 | 99.73 (ff_hot iload=0) | 54.73 | met | extracted blocks |
+| pm_loop_fb |  | 45 deg or more | 106.4 to 108.8 | 99.74 (ff_hot iload=0) | 54.74 | met | extracted blocks |
 | startup_settling | gelroot_ldo | 2 % or less | 0 | 0 (tt iload=0) | 2 | met | extracted |
 | startup_vout | gelroot_ldo | 0.975 to 1.025 V | 0.9997 to 1 | 0.9985 (ff_hot iload=0.005) | 0.02351 | met | extracted |
 | quiescent_current | gelroot_ldo | 200 uA or less | 194.7 | 194.7 (tt) | 5.28 | met | extracted |
@@ -53,27 +53,27 @@ The tables below are written by `doc/readme_tables.py` from the last `make signo
 | vout2_model_agreement | gelroot_ldo_la | 3 mV or less | 0.0129 | 0.0324 (ss_hot channel=2) | 2.968 | met | model and extracted |
 | vout2_model_vout | gelroot_ldo_la | 0.975 to 1.025 V | 0.9997 to 1 | 0.9985 (ff_hot channel=2) | 0.02351 | met | model |
 | loop_rep_peak |  | -6 dB or less | -9.744 to -9.589 | -9.517 (ff_cold iload=0.005) | 3.517 | met | extracted blocks |
-| shelf_clearance |  | 2 or more | 7.265 | 2.178 (ff_hot iload=0) | 0.178 | met | extracted blocks |
-| startup_peak | gelroot_ldo | 1.05 V or less | 0.9999 to 1.025 | 1.03 (ff_cold iload=0) | 0.0205 | met | extracted |
-| brownout_peak | gelroot_ldo | 1.05 V or less | 1.004 to 1.029 | 1.03 (ff_cold iload=0) | 0.01993 | met | extracted |
+| shelf_clearance |  | 2 or more | 7.266 | 2.178 (ff_hot iload=0) | 0.1781 | met | extracted blocks |
+| startup_peak | gelroot_ldo | 1.05 V or less | 0.9999 to 1.025 | 1.029 (ff_cold iload=0) | 0.0206 | met | extracted |
+| brownout_peak | gelroot_ldo | 1.05 V or less | 1.004 to 1.029 | 1.03 (ff_cold iload=0) | 0.01992 | met | extracted |
 | vout2_regulation_typical | gelroot_ldo_la | 0.975 to 1.025 V | 0.9997 to 1 | 0.9997 (tt channel=2) | 0.02474 | met | extracted |
 | vout2_accuracy | gelroot_ldo_la | 0.975 to 1.025 V | 0.9996 to 1 | 0.9985 (ff_hot channel=2 vdd=1.32) | 0.02351 | met | extracted |
-| vout2_mismatch | gelroot_ldo_la | 0.975 to 1.025 V | 0.9941 to 1.005 | 0.9941 (tt channel=2 vdd=1.32 sample 3) | 0.01907 | met | extracted |
+| vout2_mismatch | gelroot_ldo_la | 0.975 to 1.025 V | 0.996 to 1.004 | 0.996 (tt channel=2 vdd=1.32 sample 14) | 0.02099 | met | extracted |
 | vout2_load_regulation | gelroot_ldo_la | 12 mV or less | 0.3948 to 0.4716 | 0.6696 (ss_hot channel=2 vdd=1.15) | 11.33 | met | extracted |
 | vout2_x_headroom | gelroot_ldo_la | 0.3 V or more | not run at tt | 0.3256 (ss_cold channel=2) | 0.02557 | met | extracted |
-| vout2_undershoot | gelroot_ldo_la | 150 mV or less | 47.49 | 66.15 (ff_hot channel=2) | 83.85 | met | extracted |
-| vout2_psr | gelroot_ldo_la | 15 dB or more | 27.68 | 22 (ss_hot channel=2) | 7 | met | extracted |
-| vout2_psr_10ghz (stretch) | gelroot_ldo_la | 10 dB or more | 57.06 | 57.06 (tt channel=2) | 47.06 | met | extracted |
-| vout2_pm_loop_x |  | 45 deg or more | 56.49 to 56.67 | 51.76 (ff_cold channel=2 iload=0) | 6.758 | met | extracted blocks |
+| vout2_undershoot | gelroot_ldo_la | 150 mV or less | 47.45 | 66.16 (ff_hot channel=2) | 83.84 | met | extracted |
+| vout2_psr | gelroot_ldo_la | 15 dB or more | 27.68 | 22 (ss_hot channel=2) | 7.004 | met | extracted |
+| vout2_psr_10ghz (stretch) | gelroot_ldo_la | 10 dB or more | 57.1 | 57.1 (tt channel=2) | 47.1 | met | extracted |
+| vout2_pm_loop_x |  | 45 deg or more | 56.51 to 56.72 | 51.8 (ff_cold channel=2 iload=0) | 6.797 | met | extracted blocks |
 | vout2_pm_loop_rep |  | 45 deg or more | 180 | 180 (tt channel=2 iload=0) | 135 | met | extracted blocks |
-| vout2_pm_loop_fb |  | 45 deg or more | 106.4 to 108.8 | 100.9 (ff_hot channel=2 iload=0) | 55.87 | met | extracted blocks |
+| vout2_pm_loop_fb |  | 45 deg or more | 106.4 to 108.8 | 100.8 (ff_hot channel=2 iload=0) | 55.76 | met | extracted blocks |
 | vout2_loop_rep_peak |  | -6 dB or less | -9.744 to -9.589 | -9.517 (ff_cold channel=2 iload=0.005) | 3.517 | met | extracted blocks |
-| vout2_shelf_clearance |  | 2 or more | 7.261 | 2.381 (ff_hot channel=2 iload=0) | 0.3814 | met | extracted blocks |
+| vout2_shelf_clearance |  | 2 or more | 7.229 | 2.356 (ff_hot channel=2 iload=0) | 0.3563 | met | extracted blocks |
 | vout2_startup_settling | gelroot_ldo_la | 2 % or less | 0 | 0 (tt channel=2 iload=0) | 2 | met | extracted |
 | vout2_startup_vout | gelroot_ldo_la | 0.975 to 1.025 V | 0.9997 to 1 | 0.9985 (ff_hot channel=2 iload=0.005) | 0.02351 | met | extracted |
-| vout2_startup_peak | gelroot_ldo_la | 1.05 V or less | 0.9999 to 1.025 | 1.029 (ff_cold channel=2 iload=0) | 0.02073 | met | extracted |
-| vout2_brownout_peak | gelroot_ldo_la | 1.05 V or less | 1.004 to 1.029 | 1.03 (ff_cold channel=2 iload=0) | 0.02046 | met | extracted |
-| vout2_quiescent_current | gelroot_ldo_la | 200 uA or less | 196.9 | 196.9 (tt channel=2) | 3.07 | met | extracted |
+| vout2_startup_peak | gelroot_ldo_la | 1.05 V or less | 0.9999 to 1.025 | 1.029 (ff_cold channel=2 iload=0) | 0.0207 | met | extracted |
+| vout2_brownout_peak | gelroot_ldo_la | 1.05 V or less | 1.004 to 1.028 | 1.029 (ff_cold channel=2 iload=0) | 0.02052 | met | extracted |
+| vout2_quiescent_current | gelroot_ldo_la | 200 uA or less | 196.8 | 196.8 (tt channel=2) | 3.166 | met | extracted |
 | clamp_vset_current | gelroot_clamp | -10 to 10 nA | 0.00095 to 0.001038 | 0.5338 (ff_hot iload=0.005 vdd=1.15) | 9.466 | met | extracted |
 | enable_settling | gelroot_ldo | 2 % or less | 0 | 0 (tt iload=0 toggles=0) | 2 | met | extracted |
 | enable_vout | gelroot_ldo | 0.975 to 1.025 V | 0.9997 to 1 | 0.9985 (ff_hot iload=0.005 toggles=0) | 0.02351 | met | extracted |
@@ -82,8 +82,8 @@ The tables below are written by `doc/readme_tables.py` from the last `make signo
 | vout2_enable_vout | gelroot_ldo_la | 0.975 to 1.025 V | 0.9997 to 1 | 0.9985 (ff_hot channel=2 iload=0.005 toggles=0) | 0.02351 | met | extracted |
 | vout2_enable_peak | gelroot_ldo_la | 1.05 V or less | 0.9997 to 1 | 1.001 (ss_hot channel=2 iload=0 toggles=0) | 0.04939 | met | extracted |
 | dual_vout | gelroot_dual | 0.975 to 1.025 V | 0.9996 to 1 | 0.9985 (ff_hot vdd=1.32) | 0.02351 | met | extracted |
-| cross_regulation | gelroot_dual | 2 mV or less | 0.032 to 0.1392 | 0.2838 (ss_hot iother=0.005 stepped=2) | 1.716 | met | extracted |
-| dual_idle_current | gelroot_dual | 400 uA or less | 391.6 | 391.6 (tt) | 8.375 | met | extracted |
+| cross_regulation | gelroot_dual | 2 mV or less | 0.032 to 0.1392 | 0.2837 (ss_hot iother=0.005 stepped=2) | 1.716 | met | extracted |
+| dual_idle_current | gelroot_dual | 400 uA or less | 391.5 | 391.5 (tt) | 8.471 | met | extracted |
 | enable_cross | gelroot_dual | 2 mV or less | 0.3699 to 0.3708 | 1.167 (ff_hot switched=2) | 0.833 | met | extracted |
 | off_current | gelroot_dual | 1 uA or less | 0.08685 | 0.08685 (tt) | 0.9132 | met | extracted |
 | off_current_corners (stretch) | gelroot_dual | 1 uA or less | 0.08685 | 26.3 (ff_hot) | -25.3 | missed, stretch | extracted |
@@ -105,17 +105,17 @@ Each drawn block also has a row of its own, judged on its extracted netlist at t
 | replica_source_current | gelroot_replica | 15 to 25 uA | 18.67 | 17.71 (ss_cold) | 2.708 | met | extracted |
 | buffer_current_gain | gelroot_buffer | 15 to 50 | 26.64 | 19.67 (ss_cold) | 4.665 | met | extracted |
 | pass_full_drive | gelroot_pass | 20 mA or more | 55 | 40.35 (ss_hot) | 20.35 | met | extracted |
-| cout_capacitance | gelroot_cout | 450 to 550 pF | 507.2 | 517.4 (ff_cold) | 32.57 | met | extracted |
-| cout_la_capacitance | gelroot_cout_la | 450 to 550 pF | 513.4 | 538.1 (ff_cold) | 11.94 | met | extracted |
+| cout_capacitance | gelroot_cout | 450 to 550 pF | 507.2 | 517.4 (ff_cold) | 32.59 | met | extracted |
+| cout_la_capacitance | gelroot_cout_la | 450 to 550 pF | 515.7 | 540.5 (ff_cold) | 9.546 | met | extracted |
 | ldo_vout | gelroot_ldo | 0.975 to 1.025 V | 1 | 0.999 (ff_hot) | 0.02405 | met | extracted |
 | ldo_la_vout | gelroot_ldo_la | 0.975 to 1.025 V | 1 | 0.999 (ff_hot) | 0.02404 | met | extracted |
 | dual_vout1 | gelroot_dual | 0.975 to 1.025 V | 1 | 0.999 (ff_hot) | 0.02404 | met | extracted |
 | dual_vout2 | gelroot_dual | 0.975 to 1.025 V | 1 | 0.999 (ff_hot) | 0.02403 | met | extracted |
 <!-- END blocks -->
 
-Every block has zero errors in the kit's KLayout deck and matches its schematic through Magic and netgen. The crossings of the ranges that the five corners leave out (`make crossings`, outside CI, schematic, `doc/crossings.rst`) were last run before the wind-up clamp, the enable and the cascoded sink, and have not been run on this design, so no figure of theirs is given here.
+Every block has zero errors in the kit's KLayout deck and matches its schematic through Magic and netgen. The deck, as signoff runs it, does not report every break of M1.e (0.22 um of Metal1 space beside a line wider than 0.3 um over a run of more than 1 um) or of LU.b (every part of N+ Activ outside NWell within 20 um of a substrate tie). A KLayout script outside the repository that applies both rules as worded finds none in any drawn cell, the regulators or the dual IP; nothing in CI repeats that check (`doc/design_review.rst`, rows L1 and L2). The crossings of the ranges that the five corners leave out (`make crossings`, outside CI, schematic, `doc/crossings.rst`) were last run before the wind-up clamp, the enable and the cascoded sink, and have not been run on this design, so no figure of theirs is given here.
 
-The last `make signoff` ended in SIGNOFF PASS for each of the five configurations in `signoff/`. The open list, `signoff/pending`, which CI prints, holds no row. The project's stretch row `off_current_corners` is missed at ff_hot (26.3 uA against 1 uA, the pass devices' leakage) and stands in the table as such; a missed stretch row does not fail the run.
+The last sign-off run of each of the five configurations in `signoff/` ended in SIGNOFF PASS. The open list, `signoff/pending`, which CI prints, holds no row. The project's stretch row `off_current_corners` is missed at ff_hot (26.3 uA against 1 uA, the pass devices' leakage) and stands in the table as such; a missed stretch row does not fail the run.
 
 On 8 cores `.ci/run` took 50 min 57 s in all on a clean clone with `../shared` beside it and an empty HOME (unit tests, layout, the five sign-off runs and the five planted faults), and exited 0. That is over the 30 min that CI aims at (`doc/notes/ci_time.rst`).
 
@@ -125,7 +125,7 @@ On 8 cores `.ci/run` took 50 min 57 s in all on a clean clone with `../shared` b
 
 The output capacitor fills the lower half, with the MOS capacitor under its MIM plates and the sense wire leaving its centre. The pass device and the buffer sit on its upper edge, with d1 in the fifth slot of the pass array. The FVF with its shelf capacitors is on the left, the replica beside M8, the bias in the middle column and the amplifier with its Cc array on the right. The wind-up clamp stands on its side between the column of bias lines and the amplifier, beside the amplifier's VCB port, and X reaches it on Metal4 across the replica and the column (`doc/notes/clamp_placement.rst`). EN leaves at the top edge beside VREF and IBIAS. `make png` redraws the pictures from the GDS that `make layout` writes (`layout/gelroot_png.py`).
 
-The second output's regulator, `gelroot_ldo_la` (`doc/gelroot_ldo_la.png`), is drawn by the same code with `gelroot_cout_la` in place of the capacitor, and everything above the capacitor is placed as in gelroot_ldo. The capacitor is three rows of 93 thin-oxide fingers of 72 um by 2 um, each gated from both ends, under four cmim cells. Its capacitance, gate current and admittance to 10 GHz are in `doc/notes/mos_output_capacitor.rst`.
+The second output's regulator, `gelroot_ldo_la` (`doc/gelroot_ldo_la.png`), is drawn by the same code with `gelroot_cout_la` in place of the capacitor, and everything above the capacitor is placed as in gelroot_ldo. The capacitor is six rows of 93 thin-oxide fingers of 36 um by 2 um, each gated from both ends, under four cmim cells; a finger of 36 um keeps every part of its diffusion within 20 um of the substrate ties at its ends (LU.b). Its capacitance, gate current and admittance to 10 GHz are in `doc/notes/mos_output_capacitor.rst`.
 
 ![gelroot_dual](doc/gelroot_dual.png)
 

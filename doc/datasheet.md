@@ -28,13 +28,13 @@ The five corners are tt (1.20 V, 27 C), ss_cold (1.15 V, -40 C), ss_hot (1.15 V,
 
 ## Electrical characteristics
 
-From `signoff run signoff/gelroot.toml` (the run of `make signoff` whose SIGNOFF line the README records), extracted, except the loop margins, which are extracted blocks. Typ is the tt corner. Each end names its corner, with the supply or load where the row runs at several.
+From `signoff run signoff/gelroot.toml` (the sign-off run whose SIGNOFF line the README records), extracted, except the loop margins, which are extracted blocks. Typ is the tt corner. Each end names its corner, with the supply or load where the row runs at several.
 
 <!-- BEGIN characteristics -->
 | parameter | conditions | min | typ | max | unit |
 |---|---|---|---|---|---|
 | VOUT | 0 to 5 mA, VIN 1.15 to 1.32 V | 0.99851 (ff_hot vdd=1.32) | 0.99965 to 1.0003 | 1.0006 (ss_hot vdd=1.15) | V |
-| VOUT, 30 mismatch samples | tt, 0 to 5 mA, VIN 1.15 and 1.32 V | 0.99538 (tt vdd=1.32 sample 16) | 0.99538 to 1.0028 | 1.0028 (tt vdd=1.15 sample 7) | V |
+| VOUT, 30 mismatch samples | tt, 0 to 5 mA, VIN 1.15 and 1.32 V | 0.99745 (tt vdd=1.32 sample 13) | 0.99745 to 1.0044 | 1.0044 (tt vdd=1.15 sample 23) | V |
 | load regulation | 50 uA to 5 mA | 0.284 (ff_cold vdd=1.32) | 0.395 to 0.472 | 0.67 (ss_hot vdd=1.15) | mV |
 | X at 5 mA | ss_cold, 1.15 V | 0.326 (ss_cold) | not run at tt | 0.326 (ss_cold) | V |
 | undershoot | 50 uA to 5 mA in 1 ns | 37.1 (ff_cold) | 47.7 | 67.8 (ff_hot) | mV |
@@ -49,7 +49,7 @@ From `signoff run signoff/gelroot.toml` (the run of `make signoff` whose SIGNOFF
 | loop 2 (VREP) peak gain, no unity crossing | 0 and 5 mA | -10.1 (ss_hot iload=0) | -9.74 to -9.59 | -9.52 (ff_cold iload=0.005) | dB |
 | start-up, error 20 us after the ramp | 0 and 5 mA | 0 (tt iload=0) | 0 | 0 (tt iload=0) | % |
 | start-up, final VOUT | 0 and 5 mA | 0.99851 (ff_hot iload=0.005) | 0.99974 to 1.0002 | 1.0006 (ss_hot iload=0) | V |
-| start-up, peak VOUT | 10 us ramp, 0 and 5 mA | 0.9992 (ff_hot iload=0.005) | 0.9999 to 1.025 | 1.03 (ff_cold iload=0) | V |
+| start-up, peak VOUT | 10 us ramp, 0 and 5 mA | 0.9992 (ff_hot iload=0.005) | 0.9999 to 1.025 | 1.029 (ff_cold iload=0) | V |
 | brown-out, peak VOUT | VIN to 0 to 0.9 V for 1 us, 0 and 5 mA | 0.9985 (ff_hot iload=0.005) | 1.004 to 1.029 | 1.03 (ff_cold iload=0) | V |
 | enable, error 20 us after EN rises | 0 and 5 mA, once and after ten toggles | 0 (tt iload=0 toggles=0) | 0 | 0 (tt iload=0 toggles=0) | % |
 | enable, VOUT 20 us after EN rises | 0 and 5 mA, once and after ten toggles | 0.99851 (ff_hot iload=0.005 toggles=0) | 0.99974 to 1.0002 | 1.0006 (ss_hot iload=0 toggles=0) | V |
@@ -68,28 +68,28 @@ VOUT2 feeds the limiting amplifier. Its channel, `gelroot_ldo_la`, holds the blo
 | parameter | conditions | min | typ | max | unit |
 |---|---|---|---|---|---|
 | VOUT | 0 to 5 mA, VIN 1.15 to 1.32 V | 0.99851 (ff_hot channel=2 vdd=1.32) | 0.99965 to 1.0003 | 1.0006 (ss_hot channel=2 vdd=1.15) | V |
-| VOUT, 30 mismatch samples | tt, 0 to 5 mA, VIN 1.15 and 1.32 V | 0.99407 (tt channel=2 vdd=1.32 sample 3) | 0.99407 to 1.0045 | 1.0045 (tt channel=2 vdd=1.15 sample 13) | V |
+| VOUT, 30 mismatch samples | tt, 0 to 5 mA, VIN 1.15 and 1.32 V | 0.99599 (tt channel=2 vdd=1.32 sample 14) | 0.99599 to 1.0036 | 1.0036 (tt channel=2 vdd=1.15 sample 20) | V |
 | load regulation | 50 uA to 5 mA | 0.283 (ff_cold channel=2 vdd=1.32) | 0.395 to 0.472 | 0.67 (ss_hot channel=2 vdd=1.15) | mV |
 | X at 5 mA | ss_cold, 1.15 V | 0.326 (ss_cold channel=2) | not run at tt | 0.326 (ss_cold channel=2) | V |
-| undershoot | 50 uA to 5 mA in 1 ns | 36.7 (ff_cold channel=2) | 47.5 | 66.2 (ff_hot channel=2) | mV |
+| undershoot | 50 uA to 5 mA in 1 ns | 36.7 (ff_cold channel=2) | 47.4 | 66.2 (ff_hot channel=2) | mV |
 | overshoot | 5 mA to 50 uA in 1 ns | 26.5 (ff_cold) | 32.2 | 44.7 (ff_hot) | mV |
 | PSR, worst from DC to 2 GHz | 5 mA | 22 (ss_hot channel=2) | 27.7 | 29.6 (ff_cold channel=2) | dB |
 | PSR at 10 GHz (no wiring inductance) | 5 mA | 57.1 (tt channel=2) | 57.1 | 57.1 (tt channel=2) | dB |
 | phase margin, loop 1 (X) | 0 mA | 51.8 (ff_cold channel=2 iload=0) | 56.5 | 60.8 (ss_cold channel=2 iload=0) | deg |
-| phase margin, loop 1 (X) | 5 mA | 54.3 (ff_cold channel=2 iload=0.005) | 56.7 | 61 (ss_hot channel=2 iload=0.005) | deg |
-| loop 1 no-load crossover over the shelf's corner | 0 mA | 2.38 (ff_hot channel=2 iload=0) | 7.26 | 10.3 (ss_cold channel=2 iload=0) |  |
+| phase margin, loop 1 (X) | 5 mA | 54.3 (ff_cold channel=2 iload=0.005) | 56.7 | 61.1 (ss_hot channel=2 iload=0.005) | deg |
+| loop 1 no-load crossover over the shelf's corner | 0 mA | 2.36 (ff_hot channel=2 iload=0) | 7.23 | 10.2 (ss_cold channel=2 iload=0) |  |
 | phase margin, loop 3 (VOUT sense) | 0 mA | 101 (ff_hot channel=2 iload=0) | 106 | 106 (tt channel=2 iload=0) | deg |
 | phase margin, loop 3 (VOUT sense) | 5 mA | 108 (ss_hot channel=2 iload=0.005) | 109 | 109 (ff_hot channel=2 iload=0.005) | deg |
 | loop 2 (VREP) peak gain, no unity crossing | 0 and 5 mA | -10.1 (ss_hot channel=2 iload=0) | -9.74 to -9.59 | -9.52 (ff_cold channel=2 iload=0.005) | dB |
 | start-up, error 20 us after the ramp | 0 and 5 mA | 0 (tt channel=2 iload=0) | 0 | 0 (tt channel=2 iload=0) | % |
 | start-up, final VOUT | 0 and 5 mA | 0.99851 (ff_hot channel=2 iload=0.005) | 0.99974 to 1.0002 | 1.0006 (ss_hot channel=2 iload=0) | V |
 | start-up, peak VOUT | 10 us ramp, 0 and 5 mA | 0.9992 (ff_hot channel=2 iload=0.005) | 0.9999 to 1.025 | 1.029 (ff_cold channel=2 iload=0) | V |
-| brown-out, peak VOUT | VIN to 0 to 0.9 V for 1 us, 0 and 5 mA | 0.9985 (ff_hot channel=2 iload=0.005) | 1.004 to 1.029 | 1.03 (ff_cold channel=2 iload=0) | V |
+| brown-out, peak VOUT | VIN to 0 to 0.9 V for 1 us, 0 and 5 mA | 0.9985 (ff_hot channel=2 iload=0.005) | 1.004 to 1.028 | 1.029 (ff_cold channel=2 iload=0) | V |
 | enable, error 20 us after EN rises | 0 and 5 mA, once and after ten toggles | 0 (tt channel=2 iload=0 toggles=0) | 0 | 0 (tt channel=2 iload=0 toggles=0) | % |
 | enable, VOUT 20 us after EN rises | 0 and 5 mA, once and after ten toggles | 0.99851 (ff_hot channel=2 iload=0.005 toggles=0) | 0.99974 to 1.0002 | 1.0006 (ss_hot channel=2 iload=0 toggles=0) | V |
 | enable, peak VOUT | 0 and 5 mA, once and after ten toggles | 0.9985 (ff_hot channel=2 iload=0.005 toggles=0) | 0.9997 to 1 | 1.001 (ss_hot channel=2 iload=0 toggles=0) | V |
 | enable, time to within 2 % of the final VOUT | 0 and 5 mA | 1.18 (ff_cold) | 1.42 to 1.46 | 1.89 (ss_hot) | us |
-| quiescent current | tt, 1.20 V, 27 C, no load | 196.9 (tt channel=2) | 196.9 | 196.9 (tt channel=2) | uA |
+| quiescent current | tt, 1.20 V, 27 C, no load | 196.8 (tt channel=2) | 196.8 | 196.8 (tt channel=2) | uA |
 <!-- END characteristics_vout2 -->
 
 ## Dual IP
@@ -116,8 +116,8 @@ From the same `signoff run signoff/gelroot.toml`, the dual IP extracted flat for
 | VOUT1 and VOUT2 | both loads 0 to 5 mA, VIN 1.15 to 1.32 V | 0.99851 (ff_hot vdd=1.32) | 0.99965 to 1.0003 | 1.0006 (ss_hot vdd=1.15) | V |
 | cross-regulation | 50 uA to 5 mA in 1 ns on one output, the other at no load | 0.0282 (ff_cold iother=0 stepped=2) | 0.032 | 0.0891 (ff_hot iother=0 stepped=2) | mV |
 | cross-regulation | 50 uA to 5 mA in 1 ns on one output, the other at 5 mA | 0.103 (ff_cold iother=0.005 stepped=2) | 0.139 to 0.139 | 0.284 (ss_hot iother=0.005 stepped=2) | mV |
-| move of one output at 5 mA | the other channel switched on and off | 0.205 (ss_cold switched=2) | 0.37 to 0.371 | 1.17 (ff_hot switched=2) | mV |
-| idle current, both channels on | tt, 1.20 V, 27 C, no load | 391.6 (tt) | 391.6 | 391.6 (tt) | uA |
+| move of one output at 5 mA | the other channel switched on and off | 0.206 (ss_cold switched=2) | 0.37 to 0.371 | 1.17 (ff_hot switched=2) | mV |
+| idle current, both channels on | tt, 1.20 V, 27 C, no load | 391.5 (tt) | 391.5 | 391.5 (tt) | uA |
 | current with both channels off | VOUT from 0 V, bias currents routed to VSS | 0.000794 (ss_cold) | 0.0868 | 26.3 (ff_hot) | uA |
 | MIM area of the drawn IP | from the GDS | 131007 (tt) | 131007 | 131007 (tt) | um^2 |
 <!-- END dual -->
@@ -127,11 +127,11 @@ VOUT's peak after a brown-out from the regulated point (VIN to the depth in 100 
 <!-- BEGIN brownout -->
 | VIN during the dip (V) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 0.9 | 1.0002 | 1.0139 | 1.0006 | 1.0025 | 0.9990 |
-| 0.85 | 1.0002 | 1.0251 | 1.0006 | 1.0145 | 0.9990 |
-| 0.8 | 1.0049 | 1.0273 | 1.0006 | 1.0201 | 0.9990 |
-| 0.7 | 1.0287 | 1.0290 | 1.0228 | 1.0301 | 0.9990 |
-| 0.5 | 1.0228 | 1.0295 | 1.0150 | 1.0277 | 0.9990 |
+| 0.9 | 1.0002 | 1.0139 | 1.0006 | 1.0026 | 0.9990 |
+| 0.85 | 1.0002 | 1.0250 | 1.0006 | 1.0145 | 0.9990 |
+| 0.8 | 1.0049 | 1.0272 | 1.0006 | 1.0201 | 0.9990 |
+| 0.7 | 1.0286 | 1.0290 | 1.0227 | 1.0301 | 0.9990 |
+| 0.5 | 1.0229 | 1.0294 | 1.0150 | 1.0276 | 0.9990 |
 | 0 | 1.0002 | 1.0005 | 1.0006 | 0.9999 | 0.9990 |
 <!-- END brownout -->
 
