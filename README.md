@@ -117,7 +117,7 @@ Every block has zero errors in the kit's KLayout deck and matches its schematic 
 
 The last sign-off run of each of the five configurations in `signoff/` ended in SIGNOFF PASS. The open list, `signoff/pending`, which CI prints, holds no row. The project's stretch row `off_current_corners` is missed at ff_hot (26.3 uA against 1 uA, the pass devices' leakage) and stands in the table as such; a missed stretch row does not fail the run.
 
-On 8 cores `.ci/run` took 50 min 57 s in all on a clean clone with `../shared` beside it and an empty HOME (unit tests, layout, the five sign-off runs and the five planted faults), and exited 0. That is over the 30 min that CI aims at (`doc/notes/ci_time.rst`).
+On 8 cores `.ci/run` took 54 min 30 s in all (3270 s) on a clean clone with `../shared` beside it and an empty HOME (unit tests, layout, the five sign-off runs and the five planted faults), and exited 0. The spec check of `signoff/gelroot.toml` took 2435 s of that and its planted faults 478 s; on the extracted VOUT2 channel, whose capacitor has 558 fingers, `load_step` at tt runs about twice as long as on VOUT1. That is over the 30 min that CI aims at (`doc/notes/ci_time.rst`).
 
 ## Layout
 
