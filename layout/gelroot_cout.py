@@ -14,7 +14,9 @@ SOURCE_STEP = 3.48     # Activ to Activ across a strap-side ptap
 DRAIN_STEP = 2.38      # Activ to Activ across a ptap at the fingers' free ends
 STRAP_BLOCK = 1.78     # Metal1 VSS block around every ptap
 GATE_BAND = 8.0        # VOUT band from the poly straps over Activ
-FINGER_PAD = (0.19, 0.63)  # Metal1 under the fingers, from the Activ edge, 0.22 um (M1.e) short of the VSS block
+M1_WIDE_SPACE = 0.22   # M1.e: Metal1 beside a line wider than 0.3 um over a run of more than 1 um
+# Metal1 under the fingers, from the Activ edge to M1.e short of the VSS block on the strap side
+FINGER_PAD = (0.19, round((SOURCE_STEP - STRAP_BLOCK) / 2 - M1_WIDE_SPACE, 3))
 STRAP_GAP = 0.18       # poly strap to Activ, the fingers' end cap
 STRIP_REACH = 1.0      # diffusion strips carried past the Activ edge into the VSS block
 TIE_X = 2.7            # VOUT tie stacks outside the Metal5 sheet
